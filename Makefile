@@ -1,0 +1,39 @@
+PYTHON ?= python3
+OUT ?= build
+CONFIG = signoff/ubchain.toml
+CELLS = INV_1 CARRYN_1 TAP FILL_1
+KIT_CELLS = sky130_fd_sc_hd__maj3_1
+export OMP_NUM_THREADS = 1
+
+# runs a stage and prints its wall time
+stage = start=$$(date +%s); $(2) || exit 1; echo "stage $(1): $$(( $$(date +%s) - start )) s"
+
+.PHONY: all layout views extract check-tools pytest signoff test pending clean
+
+all: views extract signoff
+
+layout:
+	@$(call stage,layout,ubchain build --all --out $(OUT))
+
+# committed views are copied from a fresh build
+views: layout
+	@for cell in $(CELLS); do cp $(OUT)/lef/$$cell.lef cells/$$cell/$$cell.lef; done
+	@cp $(OUT)/site/*.lef lef/
+
+extract: layout
+	@$(call stage,extract,signoff extract $(CONFIG) $(CELLS) $(KIT_CELLS) > $(OUT)/extract.log)
+
+pytest: layout extract
+	@$(call stage,pytest,$(PYTHON) -m pytest -q tests)
+
+signoff:
+	@$(call stage,signoff,signoff run $(CONFIG) -D out=$(OUT))
+
+pending:
+	@echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending | sed 's/^/  /'
+
+test: layout extract pytest
+	@$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf $(OUT)

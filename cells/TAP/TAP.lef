@@ -1,0 +1,42 @@
+# written by ubchain build from the layout of TAP; do not edit
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO TAP
+  CLASS CORE WELLTAP ;
+  FOREIGN TAP ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 0.480 BY 3.330 ;
+  SYMMETRY X Y ;
+  SITE ubchain_site ;
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.090 0.480 3.570 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 0.480 0.240 ;
+    END
+  END VGND
+  OBS
+    LAYER li1 ;
+        RECT 0.000 -0.085 0.480 0.085 ;
+        RECT 0.155 0.085 0.325 1.070 ;
+        RECT 0.155 2.260 0.325 3.245 ;
+        RECT 0.000 3.245 0.480 3.415 ;
+    LAYER mcon ;
+        RECT 0.155 -0.085 0.325 0.085 ;
+        RECT 0.155 3.245 0.325 3.415 ;
+  END
+END TAP
+
+END LIBRARY

@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan and the locked specification were reviewed before the first cell was drawn. The table
+below holds each finding, the fix that was made and the test or run that covers it now. A finding
+whose test is not built yet says so, and its part stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - The own rule deck's rows put a TAP over a TAP and at row ends, so no psdm hole closes and
+       the planted small hole can never fail; the routed block's holes are never measured.
+     - blocks the release
+     - Arrangements X, TAP, Y for every ordered pair, mirrored, with logic cells or FILL_1 over
+       and under the TAP; the deck also runs on the routed GDS.
+     - Not built yet (brief:check:own_rules, brief:fault:psdm_hole). TAP is drawn with its nsdm
+       island 0.48 by 1.095 um (0.5256 um², against 0.265 um² for n/psd.11), in
+       cells/TAP/TAP.py.
+   * - 2
+     - inc8 and prio8 at half the kit's figure cannot be met, since CO and EN_OUT need two
+       stages.
+     - blocks the release
+     - inc8 and prio8 limits at 0.65 of the kit's figure, carry8 at 0.5; all rounded down.
+     - signoff's spec rows. carry8 runs now (benches/carry8.sp); inc8 and prio8 are not built
+       yet (brief:bench:inc8, brief:bench:prio8).
+   * - 3
+     - TAP with four supply ports fails LVS, because its taps extract as wires.
+     - blocks the release
+     - TAP has VPWR and VGND only; benches state that TAP and FILL_1 draw no DC current.
+     - signoff's lvs on TAP, and the rows tap_current and fill_current (benches/tap.sp,
+       benches/fill.sp), all passing in ``make test``.
+   * - 4
+     - The block was to be routed before the library had a buffer, a filler and a tie cell.
+     - costly rework
+     - FILL_1 is drawn with the first cells, TIEHL and BUF_2 with the other central cells.
+     - FILL_1 passes signoff's drawn checks now. TIEHL, BUF_2 and the block are not built yet
+       (brief:cell:TIEHL, brief:cell:BUF_2, brief:block:inc16_arb8).
+   * - 5
+     - make test ran pytest before the flow had written the netlists that the block tests read.
+     - blocks CI
+     - make test runs the flow before the own checks and pytest.
+     - Not built yet: there is no block flow. make test already builds and extracts before
+       pytest.
+   * - 6
+     - Stepping slew and load with alterparam and reset reparses the model library at every
+       point, which breaks the CI budget on 2 cores.
+     - costly rework
+     - Slew and load are stepped with alter; each session prints its model-load time and time per
+       transient.
+     - Not built yet (brief:corner rows): the characteriser comes with the Liberty views.
+   * - 7
+     - make corners rewrote every Verilog file with specify delays from another corner.
+     - blocks the landing
+     - Specify delays come from tt_025C_1v80 only; make corners writes only Liberty.
+     - Not built yet (brief:view:verilog).
+   * - 8
+     - The margin report named the corner nearer the rail as worst, with ties undefined.
+     - wrong result
+     - The longer settling time decides, then the larger distance; a full tie names both.
+     - Not built yet (brief:bench:margins).
+   * - 9
+     - ``ubchain build CARRYN_1 PRIOB_1 --out build/`` then ``ubchain check build/`` judged
+       missing cells at fixed paths, and another --out was ignored.
+     - wrong result
+     - build always adds TAP and FILL_1; check judges exactly the cells in its folder and names
+       the missing ones.
+     - tests/test_build.py covers the build half (TAP and FILL_1 are always built, at the
+       folder given). ``ubchain check`` is not built yet.
+   * - 10
+     - The flow's repair steps may resize CARRYN_1 or remove BUF_2, so the routed block no longer
+       uses every cell.
+     - costly rework
+     - dont_touch on every RTL instance; the block test counts cell types in 6_final.odb.
+     - Not built yet (brief:block:inc16_arb8).
+
+Second review
+-------------
+
+A second reading of the plan raised the cases below. Both held for the plan, which limited
+neither energy nor the delays of the sum, grant and prefix outputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - #
+     - Case
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - No row limits energy, so a cell widened for speed could use more energy than the kit's
+       and still be released.
+     - Each carry, increment and priority cell gets a row in signoff/ubchain.toml: its supply
+       energy per cycle, over that of the comparable extracted kit cell at the same load and input
+       ramp, must stay below 1 at every corner.
+     - carry_energy (benches/carry_energy.sp, CARRYN_1 against maj3_1, 5 fF): met at all five
+       corners. The rows for INCB_1, PRIOB_1 and GPC_1 come with those cells
+       (brief:energy rows).
+   * - 2
+     - The chain rows time only CI to CO and EN_IN to EN_OUT, so shrinking the sum or grant gate
+       speeds the chain while S and GRANT get slower; GPC_1 has no delay row.
+     - Rows for CI to S, EN_IN to GRANT, REQ to EN_OUT and GPC_1's G and P, at a stated load,
+       against the equivalent extracted kit circuits at every corner.
+     - Not built yet: the cells are not drawn (brief:delay rows). The rule is stated with the
+       cells in doc/library.rst.

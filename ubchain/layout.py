@@ -1,0 +1,425 @@
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from ubchain import ROOT, UbchainError
+from ubchain import rules as rule_tables
+
+# kit layer numbers, from SKY130 Design Rules, GDS layers
+LAYERS = {
+    "nwell": (64, 20),
+    "nwell.label": (64, 5),
+    "nwell.pin": (64, 16),
+    "pwell.label": (64, 59),
+    "pwell.pin": (122, 16),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon1": (66, 44),
+    "npc": (95, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "li1": (67, 20),
+    "li1.label": (67, 5),
+    "li1.pin": (67, 16),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1.label": (68, 5),
+    "met1.pin": (68, 16),
+    "areaid.sc": (81, 4),
+    "prBndry": (235, 4),
+}
+
+RULE_FILES = [ROOT / "rules" / "sky130_cells.csv", ROOT / "rules" / "ubchain_template.csv"]
+DBU = 0.001
+SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
+
+
+def nm(value):
+    return int(round(value / DBU))
+
+
+def um(value):
+    return value * DBU
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    width: float
+    length: float
+
+
+@dataclass(frozen=True)
+class Schematic:
+    name: str
+    ports: tuple
+    devices: dict
+
+
+def read_cdl(path, cell):
+    path = Path(path)
+    if not path.is_file():
+        raise UbchainError(f"{path}: no CDL for {cell}")
+    lines = []
+    for raw in path.read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+
+    ports = None
+    devices = {}
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].upper()
+        if head == ".SUBCKT":
+            if words[1] != cell:
+                raise UbchainError(f"{path}: subcircuit {words[1]} is not {cell}")
+            ports = tuple(words[2:])
+        elif head.startswith("M"):
+            if len(words) < 6:
+                raise UbchainError(f"{path}: device line '{line}' is short")
+            model = words[5]
+            kind = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p"}.get(model)
+            if kind is None:
+                raise UbchainError(f"{path}: {words[0]} uses {model}, which the library does not draw")
+            params = dict(re.findall(r"(\w+)=([0-9.eE+-]+)", line.lower()))
+            if "w" not in params or "l" not in params:
+                raise UbchainError(f"{path}: {words[0]} has no w or l")
+            devices[words[0]] = Device(words[0], kind, words[1], words[2], words[3], words[4],
+                                       float(params["w"]), float(params["l"]))
+        elif head == ".ENDS":
+            break
+    if ports is None:
+        raise UbchainError(f"{path}: no .SUBCKT {cell}")
+    return Schematic(cell, ports, devices)
+
+
+class Template:
+    def __init__(self, table):
+        value = table.value
+        self.height = value("row.height")
+        self.site = value("site.width")
+        self.site_name = table.description("site.name").strip()
+        self.met1_pitch = value("met1.track.pitch")
+        self.met1_offset = value("met1.track.offset")
+        self.li1_pitch = value("li1.track.pitch")
+        self.li1_offset = value("li1.track.offset")
+        self.rail_width = value("rail.width")
+        self.rail_li1 = value("rail.li1.width")
+        self.nwell_edge = value("nwell.edge")
+        self.nwell_overhang = value("nwell.overhang")
+        self.implant_edge = value("implant.edge")
+        self.implant_overhang = value("implant.overhang")
+        self.ndiff_bottom = value("ndiff.bottom")
+        self.pdiff_top = value("pdiff.top")
+        self.band_bottom = value("gate.band.bottom")
+        self.band_top = value("gate.band.top")
+
+    def track_x(self, index):
+        return self.li1_offset + index * self.li1_pitch
+
+    def track_y(self, index):
+        return self.met1_offset + index * self.met1_pitch
+
+    def tracks_y(self):
+        count = int(round((self.height - self.met1_offset) / self.met1_pitch)) + 1
+        return [self.track_y(index) for index in range(count)]
+
+
+def load_rules(files=None):
+    return rule_tables.load_all(files or RULE_FILES)
+
+
+class Cell:
+    """One cell drawn on the row template, in um."""
+
+    def __init__(self, name, sites, table):
+        self.name = name
+        self.rules = table
+        self.template = Template(table)
+        self.sites = sites
+        self.width = sites * self.template.site
+        self.layout = db.Layout()
+        self.layout.dbu = DBU
+        self.top = self.layout.create_cell(name)
+        self.nets = {}
+        self.labels = []
+
+    def rule(self, name):
+        return self.rules.value(name)
+
+    def layer(self, name):
+        number, datatype = LAYERS[name]
+        return self.layout.layer(number, datatype)
+
+    def box(self, layer, x0, y0, x1, y1, net=None):
+        if x1 <= x0 or y1 <= y0:
+            raise UbchainError(f"{self.name}: empty {layer} box ({x0}, {y0}, {x1}, {y1})")
+        shape = db.Box(nm(x0), nm(y0), nm(x1), nm(y1))
+        self.top.shapes(self.layer(layer)).insert(shape)
+        if net is not None:
+            self.nets.setdefault((layer, net), db.Region()).insert(shape)
+        return shape
+
+    def label(self, layer, text, x, y):
+        self.top.shapes(self.layer(layer)).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+
+    # row frame
+
+    def frame(self, supplies=SUPPLIES):
+        t = self.template
+        width, height = self.width, t.height
+        self.box("prBndry", 0, 0, width, height)
+        self.box("areaid.sc", 0, 0, width, height)
+
+        half = t.rail_width / 2
+        strip = t.rail_li1 / 2
+        for net, y in (("VGND", 0.0), ("VPWR", height)):
+            self.box("met1", 0, y - half, width, y + half, net=net)
+            self.box("li1", 0, y - strip, width, y + strip, net=net)
+            for index in range(self.sites):
+                self.cut("mcon", t.track_x(index), y)
+
+        well = t.nwell_overhang
+        self.box("nwell", -well, t.nwell_edge, width + well, height + well)
+        if "VPB" in supplies:
+            self.box("nwell.pin", 0, t.nwell_edge, width, height)
+            self.label("nwell.label", "VPB", width / 2, (t.nwell_edge + height) / 2)
+        if "VNB" in supplies:
+            self.box("pwell.pin", 0, 0, width, t.nwell_edge)
+            self.label("pwell.label", "VNB", width / 2, t.nwell_edge / 2)
+
+    def implants(self, nsdm=None, psdm=None):
+        """Implants of a logic cell, or the given boxes of a tap cell."""
+        t = self.template
+        if nsdm is None:
+            nsdm = [(0, -t.implant_overhang, self.width, t.implant_edge)]
+        if psdm is None:
+            psdm = [(0, t.implant_edge, self.width, t.height + t.implant_overhang)]
+        for box in nsdm:
+            self.box("nsdm", *box)
+        for box in psdm:
+            self.box("psdm", *box)
+
+    def cut(self, layer, x, y):
+        size = self.rule("licon.1") if layer == "licon1" else self.rule("ct.1")
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    # devices
+
+    def diffusion(self, kind, x0, x1, width):
+        t = self.template
+        if kind == "n":
+            y0, y1 = t.ndiff_bottom, t.ndiff_bottom + width
+        else:
+            y0, y1 = t.pdiff_top - width, t.pdiff_top
+        self.box("diff", x0, y0, x1, y1)
+        return y0, y1
+
+    def gate(self, x, n_range, p_range):
+        """Vertical poly from below the n diffusion to above the p diffusion."""
+        half = self.rule("poly.1a") / 2
+        endcap = self.rule("poly.8")
+        self.box("poly", x - half, n_range[0] - endcap, x + half, p_range[1] + endcap)
+
+    def contact_offset(self):
+        """Distance from a gate's centre to the centre of a diffusion contact beside it."""
+        return self.rule("poly.1a") / 2 + self.rule("licon.11a") + self.rule("licon.1") / 2
+
+    def end_extension(self):
+        """Distance from the centre of an end contact to the diffusion's end."""
+        return self.rule("licon.1") / 2 + self.rule("licon.5c")
+
+    def stack(self, x, y0, y1, count=None):
+        """Licons centred on x, spread between y0 and y1; returns the (bottom, top) span."""
+        size = self.rule("licon.1")
+        pitch = size + self.rule("licon.2")
+        fits = int((y1 - y0 - size) / pitch + 1e-9) + 1
+        count = fits if count is None else min(count, fits)
+        if count < 1:
+            raise UbchainError(f"{self.name}: no room for a licon at x = {x:.3f}")
+        used = size + (count - 1) * pitch
+        start = round((y0 + (y1 - y0 - used) / 2) * 200) / 200
+        for index in range(count):
+            self.cut("licon1", x, start + index * pitch + size / 2)
+        return start, start + used
+
+    def licon_window(self, kind, width):
+        """Licon window in a diffusion of this kind and width."""
+        enclosure = self.rule("licon.5a")
+        t = self.template
+        if kind == "n":
+            return t.ndiff_bottom + enclosure, t.ndiff_bottom + width - enclosure
+        return t.pdiff_top - width + enclosure, t.pdiff_top - enclosure
+
+    def band_limit(self, kind):
+        """Nearest that li1 on a diffusion may come to the gate band."""
+        t = self.template
+        if kind == "n":
+            return t.band_bottom - self.rule("li.3.-")
+        return t.band_top + self.rule("li.3.-")
+
+    def contact(self, kind, x, width, side="all", count=None, reach=0.0):
+        """Licons in a diffusion at its rail side, its band side or all along it.
+
+        reach is how far the li1 over them extends towards the band, which
+        must still keep li.3 from the band.
+        """
+        low, high = self.licon_window(kind, width)
+        size = self.rule("licon.1")
+        if kind == "n":
+            high = min(high, self.band_limit(kind) - reach)
+        else:
+            low = max(low, self.band_limit(kind) + reach)
+        if count is not None:
+            span = count * size + (count - 1) * self.rule("licon.2")
+            rail_side = (side == "rail") == (kind == "n")
+            low, high = (low, low + span) if rail_side else (high - span, high)
+        elif side != "all":
+            raise UbchainError(f"{self.name}: a {side} contact needs a count")
+        return self.stack(x, low, high, count)
+
+    def rail_strap(self, kind, x, width, net, side="all", count=None, wide=False):
+        """Licons tied to the rail by li1.
+
+        A narrow strap must overlap its licons by li.5 above and below; a wide
+        one overlaps them by li.5 on both sides and may stop level with them.
+        """
+        overlap = self.rule("li.5.-")
+        reach = 0.0 if wide else overlap
+        bottom, top = self.contact(kind, x, width, side, count, reach)
+        half = self.rule("licon.1") / 2 + (overlap if wide else 0.0)
+        if kind == "n":
+            self.box("li1", x - half, 0, x + half, top + reach, net=net)
+        else:
+            self.box("li1", x - half, bottom - reach, x + half, self.template.height, net=net)
+        return bottom, top
+
+    def run(self, x0, x1, span, net, contact_at_end=True):
+        """Horizontal li1 at the span's height from a licon at x0 to x1.
+
+        Over a licon the run reaches li.5 past it; where x1 is a plain li1
+        column (contact_at_end false) it stops at the column's edge.
+        """
+        reach = self.rule("licon.1") / 2 + self.rule("li.5.-")
+        end = reach if contact_at_end else self.rule("li.1.-") / 2
+        self.box("li1", x0 - reach, span[0], x1 + end, span[1], net=net)
+
+    def gate_contact(self, x, net, pad_x=None):
+        """Poly pad with a licon in the gate band and an li1 pad over the band."""
+        t = self.template
+        pad_x = x if pad_x is None else pad_x
+        size = self.rule("licon.1")
+        centre = (t.band_bottom + t.band_top) / 2
+        poly_side = self.rule("licon.8")
+        poly_end = self.rule("licon.8a")
+        low, high = centre - size / 2 - poly_end, centre + size / 2 + poly_end
+        self.box("poly", pad_x - size / 2 - poly_side, low, pad_x + size / 2 + poly_side, high)
+        if pad_x != x:
+            half = self.rule("poly.1a") / 2
+            self.box("poly", min(x, pad_x) - half, low, max(x, pad_x) + half, high)
+        self.cut("licon1", pad_x, centre)
+        self.box("li1", pad_x - size / 2, t.band_bottom, pad_x + size / 2, t.band_top, net=net)
+        return centre
+
+    def poly_bridge(self, x0, x1):
+        t = self.template
+        centre = (t.band_bottom + t.band_top) / 2
+        reach = self.rule("licon.1") / 2 + self.rule("licon.8a")
+        half = self.rule("poly.1a") / 2
+        self.box("poly", x0 - half, centre - reach, x1 + half, centre + reach)
+
+    def npc_band(self):
+        t = self.template
+        centre = (t.band_bottom + t.band_top) / 2
+        reach = self.rule("licon.1") / 2 + self.rule("licon.15")
+        self.box("npc", 0, centre - reach, self.width, centre + reach)
+
+    def met1_join(self, points, y, net):
+        """mcons at each x on li1 pads at height y, joined by a met1 bar."""
+        size = self.rule("ct.1")
+        side = self.rule("m1.4")
+        end = self.rule("m1.5")
+        for x in points:
+            self.cut("mcon", x, y)
+        self.box("met1", min(points) - size / 2 - end, y - size / 2 - side,
+                 max(points) + size / 2 + end, y + size / 2 + side, net=net)
+
+    # pins
+
+    def pins(self, schematic):
+        """Pin shapes and labels for every signal port of the schematic."""
+        for port in schematic.ports:
+            if port in SUPPLIES:
+                continue
+            found = False
+            for layer in ("li1", "met1"):
+                region = self.nets.get((layer, port))
+                if region is None:
+                    continue
+                found = True
+                for polygon in region.merged().each():
+                    self.top.shapes(self.layer(layer + ".pin")).insert(polygon)
+                point = self.access_point(port) if layer == "li1" else None
+                if point is None:
+                    box = region.merged().bbox()
+                    point = (um(box.center().x), um(box.center().y))
+                self.label(layer + ".label", port, *point)
+            if not found:
+                raise UbchainError(f"{self.name}: port {port} has no li1 shape")
+        for net in ("VPWR", "VGND"):
+            if net in schematic.ports:
+                region = self.nets[("met1", net)]
+                for polygon in region.merged().each():
+                    self.top.shapes(self.layer("met1.pin")).insert(polygon)
+                box = region.bbox()
+                self.label("met1.label", net, self.width / 2, um(box.center().y))
+
+    def access_points(self, port):
+        """Every (x, y) on a li1 pin track and a free met1 track where an mcon fits in the pin."""
+        t = self.template
+        region = self.nets[("li1", port)].merged()
+        blocked = db.Region()
+        for (layer, net), shapes in self.nets.items():
+            if layer == "met1" and net != port:
+                blocked += shapes
+        half = self.rule("ct.1") / 2
+        spacing = self.rule("m1.2")
+        points = []
+        for y in t.tracks_y()[1:-1]:
+            for index in range(self.sites):
+                x = t.track_x(index)
+                square = db.Region(db.Box(nm(x - half), nm(y - half), nm(x + half), nm(y + half)))
+                if not (square - region).is_empty():
+                    continue
+                keep_out = square.sized(nm(spacing + self.rule("m1.4")))
+                if not (keep_out & blocked).is_empty():
+                    continue
+                points.append((x, y))
+        return points
+
+    def access_point(self, port):
+        points = self.access_points(port)
+        if not points:
+            raise UbchainError(f"{self.name}: pin {port} has no access point on a track")
+        return points[0]
+
+    def write(self, path):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        options = db.SaveLayoutOptions()
+        options.write_context_info = False
+        options.gds2_write_timestamps = False
+        self.layout.write(str(path), options)
+        return path

@@ -1,0 +1,164 @@
+import csv
+import io
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from ubchain import UbchainError
+
+HEADER = ["Name", "Description", "Flags", "Value"]
+
+
+class RuleError(UbchainError):
+    pass
+
+
+@dataclass(frozen=True)
+class Rule:
+    name: str
+    description: str
+    flags: frozenset[str]
+    value: float | None
+    path: str
+    line: int
+
+    def listing(self):
+        value = show(self.value)
+        flags = " ".join(sorted(self.flags)) or "-"
+        description = " ".join(self.description.split())
+        return f"{self.name:<14} {value:>8}  {flags:<8} {description}"
+
+
+class RuleTable:
+    def __init__(self, rules=(), paths=()):
+        self.paths = list(paths)
+        self._rules = {}
+        for rule in rules:
+            self._add(rule)
+
+    def _add(self, rule):
+        known = self._rules.get(rule.name)
+        if known is None:
+            self._rules[rule.name] = rule
+        elif known.value != rule.value:
+            raise RuleError(
+                f"{rule.path}:{rule.line}: rule {rule.name} is {show(rule.value)} here "
+                f"but {show(known.value)} at {known.path}:{known.line}")
+
+    def __iter__(self):
+        return iter(self._rules.values())
+
+    def __len__(self):
+        return len(self._rules)
+
+    def __contains__(self, name):
+        return normal_name(name) in self._rules
+
+    def rule(self, name):
+        try:
+            return self._rules[normal_name(name)]
+        except KeyError:
+            files = ", ".join(self.paths) or "the rule table"
+            raise RuleError(f"rule {name} is not in {files}") from None
+
+    def value(self, name):
+        rule = self.rule(name)
+        if rule.value is None:
+            raise RuleError(f"rule {rule.name} has no value ({rule.path}:{rule.line})")
+        return rule.value
+
+    def description(self, name):
+        return self.rule(name).description
+
+
+def show(value):
+    return "-" if value is None else f"{value:g}"
+
+
+def normal_name(text):
+    name = "".join(text.split())
+    if name.startswith("(") and name.endswith(")"):
+        name = name[1:-1]
+    return name
+
+
+def load(path):
+    return RuleTable(read_rules(path), [str(path)])
+
+
+def load_all(paths):
+    paths = [str(path) for path in paths]
+    return RuleTable([rule for path in paths for rule in read_rules(path)], paths)
+
+
+def read_rules(path):
+    path = str(path)
+    records = read_records(path)
+    if not records or [field.strip() for field in records[0][1]] != HEADER:
+        line = records[0][0] if records else 1
+        raise RuleError(f"{path}:{line}: expected the header {','.join(HEADER)}")
+
+    records = [(line, fields) for line, fields in records[1:]
+               if not fields[0].lstrip().startswith("Section ")]
+    return [parse_row(path, line, fields) for line, fields in strip_flags(records)]
+
+
+def read_records(path):
+    try:
+        data = Path(path).read_bytes()
+    except OSError as error:
+        raise RuleError(f"{path}: cannot read ({error.strerror})") from None
+    try:
+        text = data.decode("utf-8-sig")
+    except UnicodeDecodeError as error:
+        line = data.count(b"\n", 0, error.start) + 1
+        raise RuleError(f"{path}:{line}: byte 0x{data[error.start]:02x} is not UTF-8") from None
+
+    # csv counts physical lines, so a record starts one line after the previous one ended
+    reader = csv.reader(io.StringIO(text, newline=""))
+    records = []
+    start = 1
+    try:
+        for fields in reader:
+            if any(field.strip() for field in fields):
+                records.append((start, fields))
+            start = reader.line_num + 1
+    except csv.Error as error:
+        raise RuleError(f"{path}:{start}: {error}") from None
+    return records
+
+
+def strip_flags(records):
+    found = False
+    for index, (line, fields) in enumerate(records):
+        if [field.strip() for field in fields[:2]] == ["Use", "Explanation"]:
+            found = True
+            break
+    if found:
+        records = records[:index]
+    return records
+
+
+def parse_row(path, line, fields):
+    where = f"{path}:{line}"
+    if len(fields) != len(HEADER):
+        raise RuleError(f"{where}: expected {len(HEADER)} fields, found {len(fields)}")
+
+    name, description, flags, text = (field.strip() for field in fields)
+    name = normal_name(name)
+    if not name:
+        raise RuleError(f"{where}: rule has no name")
+    return Rule(name, description, frozenset(flags.split()), parse_value(where, name, text),
+                path, line)
+
+
+def parse_value(where, name, text):
+    if text == "" or text.upper() == "N/A":
+        return None
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise RuleError(f"{where}: rule {name} has value {text!r}, which is not a number")
+    return value

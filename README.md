@@ -1,0 +1,47 @@
+# ubchain
+
+ubchain is a small arithmetic standard-cell library for SKY130, drawn on the row of the kit's
+high-speed library (3.33 um high, 0.48 um site). Its cells carry the carry, increment and priority
+paths of datapaths. Every view is rebuilt from source: the layout by klayout.db generators that
+read every dimension from the rule tables in rules/, the LEF from that layout, and the judgement
+by the machine's `signoff` command.
+
+The library is described in doc/library.rst, and the review of its plan in doc/design_review.rst.
+
+## Set-up
+
+On a fresh machine, from the repository's root:
+
+    make          # the whole library, from source to signoff run
+    make test     # the tests and signoff run (what CI runs, through .ci/run)
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/ubchain.toml` is signed off.
+`SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which CI prints.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| signoff | the project's sign-off: DRC, abutment, LVS, extraction, LEF, Liberty and benches |
+| Python 3.11 with klayout (PyPI) | rule loader, layout generators, LEF writer, tests |
+| ngspice | benches and tests |
+| Magic, Netgen, KLayout | called by signoff |
+| make, patch | the build, and signoff's planted faults |
+
+The kit is read from $PDK_ROOT (sky130A). `.ci/run` installs the Python package with its test
+extras and any missing Debian package, checks that every tool is on PATH, runs `make test` and
+prints each stage's time. Every package that the project names is served on this machine.
+
+## Layout of the repository
+
+| Folder | Holds |
+|---|---|
+| ubchain/ | the package: command line, rule loader, drawing helpers, LEF writer |
+| rules/ | sky130_cells.csv (kit rules), ubchain_template.csv (the row template) |
+| cells/NAME/ | the cell's CDL (written by hand), its generator and its LEF |
+| lef/ | ubchain_site.lef |
+| benches/ | specification and project benches for signoff |
+| signoff/ | ubchain.toml, ubchain.limits.toml (locked), pending |
+| tests/ | pytest files, cases/ (inputs written here), faults/ (planted bugs) |
+
+Nothing under build/ is committed.
