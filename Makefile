@@ -3,6 +3,8 @@ OUT ?= build
 CONFIG = signoff/ubchain.toml
 CELLS = INV_1 CARRYN_1 TAP FILL_1
 KIT_CELLS = sky130_fd_sc_hd__maj3_1
+# the checkout's own package, whatever copy is installed
+UBCHAIN = $(PYTHON) -m ubchain.cli
 export OMP_NUM_THREADS = 1
 
 # runs a stage and prints its wall time
@@ -13,7 +15,7 @@ stage = start=$$(date +%s); $(2) || exit 1; echo "stage $(1): $$(( $$(date +%s) 
 all: views extract signoff
 
 layout:
-	@$(call stage,layout,ubchain build --all --out $(OUT))
+	@$(call stage,layout,$(UBCHAIN) build --all --out $(OUT))
 
 # committed views are copied from a fresh build
 views: layout
