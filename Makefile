@@ -1,7 +1,7 @@
 PYTHON ?= python3
 OUT ?= build
 CONFIG = signoff/ubchain.toml
-CELLS = INV_1 CARRYN_1 TAP FILL_1
+CELLS = INV_1 CARRYN_1 TIEHL BUF_2 TAP FILL_1
 KIT_CELLS = sky130_fd_sc_hd__maj3_1
 # the checkout's own package, whatever copy is installed
 UBCHAIN = $(PYTHON) -m ubchain.cli

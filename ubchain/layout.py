@@ -58,6 +58,14 @@ class Device:
 
 
 @dataclass(frozen=True)
+class Segment:
+    gates: list
+    nodes: list
+    n_width: float
+    p_width: float
+
+
+@dataclass(frozen=True)
 class Schematic:
     name: str
     ports: tuple
@@ -154,7 +162,6 @@ class Cell:
         self.layout.dbu = DBU
         self.top = self.layout.create_cell(name)
         self.nets = {}
-        self.labels = []
 
     def rule(self, name):
         return self.rules.value(name)
@@ -316,35 +323,44 @@ class Cell:
         end = reach if contact_at_end else self.rule("li.1.-") / 2
         self.box("li1", x0 - reach, span[0], x1 + end, span[1], net=net)
 
-    def gate_contact(self, x, net, pad_x=None):
+    def middle_licon(self):
+        """Centre of a band licon: mid band, but licon.9 clear of the psdm above the implant edge."""
+        t = self.template
+        highest = t.implant_edge - self.rule("licon.9") - self.rule("licon.1") / 2
+        return min((t.band_bottom + t.band_top) / 2, highest)
+
+    def gate_contact(self, x, net):
         """Poly pad with a licon in the gate band and an li1 pad over the band."""
         t = self.template
-        pad_x = x if pad_x is None else pad_x
         size = self.rule("licon.1")
-        centre = (t.band_bottom + t.band_top) / 2
+        centre = self.middle_licon()
         poly_side = self.rule("licon.8")
         poly_end = self.rule("licon.8a")
         low, high = centre - size / 2 - poly_end, centre + size / 2 + poly_end
-        self.box("poly", pad_x - size / 2 - poly_side, low, pad_x + size / 2 + poly_side, high)
-        if pad_x != x:
-            half = self.rule("poly.1a") / 2
-            self.box("poly", min(x, pad_x) - half, low, max(x, pad_x) + half, high)
-        self.cut("licon1", pad_x, centre)
-        self.box("li1", pad_x - size / 2, t.band_bottom, pad_x + size / 2, t.band_top, net=net)
+        self.box("poly", x - size / 2 - poly_side, low, x + size / 2 + poly_side, high)
+        self.cut("licon1", x, centre)
+        self.box("li1", x - size / 2, t.band_bottom, x + size / 2, t.band_top, net=net)
         return centre
 
     def poly_bridge(self, x0, x1):
-        t = self.template
-        centre = (t.band_bottom + t.band_top) / 2
+        centre = self.middle_licon()
         reach = self.rule("licon.1") / 2 + self.rule("licon.8a")
         half = self.rule("poly.1a") / 2
         self.box("poly", x0 - half, centre - reach, x1 + half, centre + reach)
 
     def npc_band(self):
-        t = self.template
-        centre = (t.band_bottom + t.band_top) / 2
-        reach = self.rule("licon.1") / 2 + self.rule("licon.15")
-        self.box("npc", 0, centre - reach, self.width, centre + reach)
+        """One npc band for every cell with poly contacts, so that abutting bands merge.
+
+        It encloses both the low-row and the middle licons by licon.15, which
+        keeps every n diffusion of such a cell below the low row's limit.
+        """
+        reach = self.rule("licon.15")
+        low = self.row("low")[0] - reach
+        high = self.middle_licon() + self.rule("licon.1") / 2 + reach
+        n_top, _ = self.two_row_limits()
+        if low - self.rule("npc.4") < n_top - 1e-9:
+            raise UbchainError(f"{self.name}: npc band too close to the n gates")
+        self.box("npc", 0, low, self.width, high)
 
     def met1_join(self, points, y, net):
         """mcons at each x on li1 pads at height y, joined by a met1 bar."""
@@ -355,6 +371,158 @@ class Cell:
             self.cut("mcon", x, y)
         self.box("met1", min(points) - size / 2 - end, y - size / 2 - side,
                  max(points) + size / 2 + end, y + size / 2 + side, net=net)
+
+    # routing rows of the newer cells: every li1 row is centred on a met1 track
+
+    def row(self, name):
+        """li1 row by name: n and p channels, and the low and high rows of the gate band."""
+        index = {"n": 2, "low": 3, "high": 4, "p": 5}[name]
+        y = self.template.track_y(index)
+        half = self.rule("li.1.-") / 2
+        return y - half, y + half
+
+    def two_row_limits(self):
+        """Highest n and lowest p diffusion edge beside poly contacts in the low row."""
+        t = self.template
+        return self.row("low")[0] - self.rule("licon.14"), t.nwell_edge + self.rule("difftap.8")
+
+    def segment(self, first_gate, gates, n_width, p_width, pitch=None):
+        """One diffusion island of each kind under a run of shared gates.
+
+        Returns the gate centres and the contact centres (ends and between gates).
+        """
+        pitch = pitch or self.template.li1_pitch
+        offset = self.contact_offset()
+        centres = [first_gate + index * pitch for index in range(gates)]
+        nodes = [centres[0] - offset]
+        nodes += [(left + right) / 2 for left, right in zip(centres, centres[1:])]
+        nodes.append(centres[-1] + offset)
+        reach = self.rule("licon.1") / 2 + self.rule("licon.5a")
+        ends = (nodes[0] - reach, nodes[-1] + reach)
+        if ends[0] < self.rule("difftap.3") / 2 - 1e-9 or ends[1] > self.width - self.rule("difftap.3") / 2 + 1e-9:
+            raise UbchainError(f"{self.name}: diffusion {ends} leaves the cell")
+        n_top, p_bottom = self.two_row_limits()
+        n_range = self.diffusion("n", *ends, n_width)
+        p_range = self.diffusion("p", *ends, p_width)
+        if n_range[1] > n_top + 1e-9 or p_range[0] < p_bottom - 1e-9:
+            raise UbchainError(f"{self.name}: diffusion too wide for poly contacts in the low row")
+        for x in centres:
+            self.gate(x, n_range, p_range)
+        return Segment(centres, nodes, n_width, p_width)
+
+    def window(self, kind, width):
+        """Licon window of a diffusion, kept licon.5c from its long edges."""
+        margin = self.rule("licon.5c")
+        t = self.template
+        if kind == "n":
+            return t.ndiff_bottom + margin, t.ndiff_bottom + width - margin
+        return t.pdiff_top - width + margin, t.pdiff_top - margin
+
+    def rail_contact(self, kind, x, width, net, under_channel=True):
+        """Licons from the rail side, tied to the rail by a narrow li1 strap."""
+        overlap = self.rule("li.5.-")
+        spacing = self.rule("li.3.-")
+        low, high = self.window(kind, width)
+        if kind == "n":
+            limit = self.row("n")[0] if under_channel else self.row("low")[0]
+            high = min(high, limit - spacing - overlap)
+        else:
+            limit = self.row("p")[1] if under_channel else self.row("high")[1]
+            low = max(low, limit + spacing + overlap)
+        bottom, top = self.stack(x, low, high)
+        half = self.rule("li.1.-") / 2
+        if kind == "n":
+            self.box("li1", x - half, 0, x + half, top + overlap, net=net)
+        else:
+            self.box("li1", x - half, bottom - overlap, x + half, self.template.height, net=net)
+
+    def channel_contact(self, kind, x, width, net):
+        """One licon at the band side of a diffusion, tied by li1 to its channel.
+
+        The li1 reaches li.5 past the licon but never past the channel row, so
+        that it leaves no notch beside other li1 of the net.
+        """
+        overlap = self.rule("li.5.-")
+        size = self.rule("licon.1")
+        low, high = self.window(kind, width)
+        channel = self.row(kind)
+        half = self.rule("li.1.-") / 2
+        if kind == "n":
+            top = min(high, channel[1] - overlap)
+            self.cut("licon1", x, top - size / 2)
+            self.box("li1", x - half, top - size - overlap, x + half, channel[1], net=net)
+        else:
+            bottom = max(low, channel[0] + overlap)
+            self.cut("licon1", x, bottom + size / 2)
+            self.box("li1", x - half, channel[0], x + half, bottom + size + overlap, net=net)
+
+    def route(self, row, x0, x1, net):
+        """li1 along a row from the centre x0 to the centre x1."""
+        half = self.rule("li.1.-") / 2
+        y0, y1 = self.row(row)
+        self.box("li1", min(x0, x1) - half, y0, max(x0, x1) + half, y1, net=net)
+
+    def rise(self, x, row0, row1, net):
+        """Vertical li1 at x from one row to another."""
+        half = self.rule("li.1.-") / 2
+        spans = self.row(row0) + self.row(row1)
+        self.box("li1", x - half, min(spans), x + half, max(spans), net=net)
+
+    def pad(self, column, net, x=None, style="row", to=None, cover=None):
+        """Poly contact of the gate at column, its licon in the low row.
+
+        style "row" lays li1 along the low row (li.5 to each side); "column"
+        stands it upright (li.5 above and below). to names a row that an
+        upright strip of li1 then reaches. cover is a pin track whose access
+        square the li1 must also hold.
+        """
+        x = column if x is None else x
+        size = self.rule("licon.1")
+        overlap = self.rule("li.5.-")
+        half = self.rule("li.1.-") / 2
+        y0, y1 = self.row("low")
+        centre = (y0 + y1) / 2
+        if style == "row":
+            left, right = x - size / 2 - overlap, x + size / 2 + overlap
+            if cover is not None:
+                left, right = min(left, cover - size / 2), max(right, cover + size / 2)
+            self.box("li1", left, y0, right, y1, net=net)
+        else:
+            self.box("li1", x - half, y0 - overlap, x + half, y1 + overlap, net=net)
+        if to is not None:
+            self.rise(x, "low", to, net)
+
+        side, end = self.rule("licon.8"), self.rule("licon.8a")
+        low, high = centre - size / 2 - end, centre + size / 2 + end
+        self.box("poly", x - size / 2 - side, low, x + size / 2 + side, high)
+        if x != column:
+            width = self.rule("poly.1a") / 2
+            self.box("poly", min(x, column) - width, low, max(x, column) + width, high)
+        self.cut("licon1", x, centre)
+
+    def bridge(self, x0, x1):
+        """Poly in the low row joining two gates."""
+        centre = sum(self.row("low")) / 2
+        reach = self.rule("licon.1") / 2 + self.rule("licon.8a")
+        half = self.rule("poly.1a") / 2
+        self.box("poly", x0 - half, centre - reach, x1 + half, centre + reach)
+
+    def via(self, x, y, net, direction="vertical"):
+        """mcon at (x, y) under met1 that meets m1.4 all round and m1.5 one way."""
+        size = self.rule("ct.1")
+        side, end = self.rule("m1.4"), self.rule("m1.5")
+        self.cut("mcon", x, y)
+        across, along = size / 2 + side, size / 2 + end
+        if direction == "vertical":
+            self.box("met1", x - across, y - along, x + across, y + along, net=net)
+        else:
+            self.box("met1", x - along, y - across, x + along, y + across, net=net)
+
+    def wire(self, x0, y0, x1, y1, net):
+        """met1 from (x0, y0) to (x1, y1), horizontal or vertical, as wide as a via's met1."""
+        half = self.rule("ct.1") / 2 + self.rule("m1.4")
+        self.box("met1", min(x0, x1) - half, min(y0, y1) - half,
+                 max(x0, x1) + half, max(y0, y1) + half, net=net)
 
     # pins
 

@@ -84,7 +84,7 @@ MACRO CARRYN_1
         RECT 0.000 -0.085 3.840 0.085 ;
         RECT 0.425 0.085 0.595 1.000 ;
         RECT 1.275 0.085 1.605 0.540 ;
-        RECT 0.795 0.860 3.015 1.030 ;
+        RECT 0.795 0.810 3.015 0.980 ;
         RECT 2.075 1.210 2.245 1.750 ;
         RECT 0.795 1.920 3.015 2.090 ;
         RECT 0.425 1.975 0.595 3.245 ;

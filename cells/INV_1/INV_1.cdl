@@ -1,6 +1,6 @@
 * INV_1: Y = !A
 .SUBCKT INV_1 A Y VPWR VGND VPB VNB
 *.PININFO A:I Y:O VPWR:P VGND:G VPB:P VNB:G
-MN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+MN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.69 l=0.15
 MP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
 .ENDS INV_1

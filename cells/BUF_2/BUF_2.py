@@ -1,0 +1,59 @@
+from pathlib import Path
+
+from ubchain import UbchainError
+from ubchain.layout import Cell, read_cdl
+
+SITES = 5
+
+
+def widths(schematic):
+    n = {device.width for device in schematic.devices.values() if device.kind == "n"}
+    p = {device.width for device in schematic.devices.values() if device.kind == "p"}
+    if len(n) != 1 or len(p) != 1:
+        raise UbchainError("BUF_2: the devices of each kind must share one width")
+    return n.pop(), p.pop()
+
+
+def generate(table):
+    schematic = read_cdl(Path(__file__).with_suffix(".cdl"), "BUF_2")
+    n_width, p_width = widths(schematic)
+    cell = Cell("BUF_2", SITES, table)
+    t = cell.template
+    half = cell.rule("li.1.-") / 2
+    spacing = cell.rule("li.3.-")
+    pad_reach = cell.rule("licon.1") / 2 + cell.rule("li.5.-")
+
+    cell.frame()
+    cell.implants()
+
+    # input inverter, then two output fingers sharing the output contact
+    inner_column = 2 * half
+    first = inner_column + half + spacing + pad_reach
+    row = cell.segment(first, 3, n_width, p_width)
+    a_gate, left_finger, right_finger = row.gates
+    inner, supply_left, output, supply_right = row.nodes
+
+    for x in (supply_left, supply_right):
+        cell.rail_contact("n", x, n_width, "VGND")
+        cell.rail_contact("p", x, p_width, "VPWR")
+
+    # inner node crosses the band at the left edge and feeds both fingers from the high row
+    for kind, width in (("n", n_width), ("p", p_width)):
+        cell.channel_contact(kind, inner, width, "inner")
+        cell.route(kind, inner_column, inner, "inner")
+    cell.rise(inner_column, "n", "p", "inner")
+    cell.route("high", inner_column, output, "inner")
+    cell.bridge(left_finger, right_finger)
+    cell.pad(left_finger, "inner", x=output, to="high")
+
+    # output runs along both channels to its own column at the right
+    column = t.track_x(SITES - 1)
+    for kind, width in (("n", n_width), ("p", p_width)):
+        cell.channel_contact(kind, output, width, "X")
+        cell.route(kind, output, column, "X")
+    cell.rise(column, "n", "p", "X")
+
+    cell.pad(a_gate, "A", cover=t.track_x(1))
+    cell.npc_band()
+    cell.pins(schematic)
+    return cell
