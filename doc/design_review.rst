@@ -40,8 +40,8 @@ whose test is not built yet says so, and its part stands in signoff/pending.
      - The block was to be routed before the library had a buffer, a filler and a tie cell.
      - costly rework
      - FILL_1 is drawn with the first cells, TIEHL and BUF_2 with the other central cells.
-     - FILL_1 passes signoff's drawn checks now. TIEHL, BUF_2 and the block are not built yet
-       (brief:cell:TIEHL, brief:cell:BUF_2, brief:block:inc16_arb8).
+     - FILL_1, TIEHL and BUF_2 pass signoff's drc, abutment, lvs, pex, lef and original in
+       ``make test``. The block is not built yet (brief:block:inc16_arb8).
    * - 5
      - make test ran pytest before the flow had written the netlists that the block tests read.
      - blocks CI
@@ -71,8 +71,10 @@ whose test is not built yet says so, and its part stands in signoff/pending.
      - wrong result
      - build always adds TAP and FILL_1; check judges exactly the cells in its folder and names
        the missing ones.
-     - tests/test_build.py covers the build half (TAP and FILL_1 are always built, at the
-       folder given). ``ubchain check`` is not built yet.
+     - tests/test_check.py runs ``ubchain build CARRYN_1 PRIOB_1 --out other`` and then
+       ``ubchain check other --magic --klayout --netgen`` in a copy of the project, and checks the
+       cells judged, the cells named as lacking and signoff's verdict. tests/test_build.py checks
+       that TAP and FILL_1 are always built.
    * - 10
      - The flow's repair steps may resize CARRYN_1 or remove BUF_2, so the routed block no longer
        uses every cell.

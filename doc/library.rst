@@ -32,10 +32,22 @@ Rules, Periphery Rules) or rules/ubchain_template.csv (the template below).
      - nsdm from 0.19 um below the lower edge to y = 1.665, psdm from there to 0.19 um past
        the upper edge, both across the whole cell
    * - Diffusion
-     - n from y = 0.33 upwards, p from y = 3.00 downwards
+     - n from y = 0.33 upwards, at most 0.865 um wide; p from y = 3.00 downwards, at most
+       1.155 um wide
    * - Gate band
-     - poly contacts between the diffusions, with their li1 pads from y = 1.21 to 1.75, so that
-       each pad covers the met1 tracks at 1.295 and 1.665; npc spans the cell at the band
+     - every poly contact has its licon at y = 1.385 to 1.555, under an upright li1 strip from
+       y = 1.21 to 1.75 that covers the met1 tracks at 1.295 and 1.665; npc spans the cell from
+       y = 1.285 to 1.655
+   * - Channels
+     - li1 rows on the met1 tracks at y = 0.925 (over the n diffusion) and y = 2.035 (over the
+       p diffusion) join the contacts of a net along the row
+
+The licon height keeps licon.9 (0.11 um) from the psdm above the implant edge, and the n
+diffusion limit keeps licon.14 and npc.4 from the band. A net that joins an n contact to a p
+contact crosses the band as an upright li1 strip at a cell edge, in the gap between two
+diffusion islands, or between two gates set 0.68 um apart. Where two gates of one input stand
+side by side, a poly bridge in the band joins them. The remaining long joins run on met1 along
+the band's two tracks, so a cell uses met1 only inside the band.
 
 Logic cells have no taps. TAP ties the n-well to VPWR and the substrate to VGND, and its ntap and
 ptap sit in implant islands 0.48 by 1.095 um, so that the hole each island leaves in the other
@@ -50,121 +62,203 @@ Cells
    * - Cell
      - Function
      - Sites
-     - Devices (W in um)
-     - State
+     - Structure
    * - INV_1
      - Y = !A
      - 3
-     - n 0.74, p 1.12
-     - drawn
+     - inverter, n 0.69, p 1.12
    * - CARRYN_1
-     - CON = !(A&B | A&CI | B&CI), one mirror stage
+     - CON = !(A&B | A&CI | B&CI)
      - 8
-     - 5 n 0.74, 5 p 1.12
-     - drawn
+     - one mirror stage, CI next to CON, n 0.69, p 1.12
+   * - INCB_1
+     - S = A ^ CI, CO = A & CI
+     - 10
+     - nand2 and inverter for CO (n 0.86, p 0.84 and 1.15), oai21 and inverter for S (minimum
+       size and 0.55 / 0.84)
+   * - PRIOB_1
+     - GRANT = REQ & EN_IN, EN_OUT = EN_IN & !REQ
+     - 12
+     - nand2 on EN_IN and the inverted REQ, then an inverter, for EN_OUT (n 0.86, p 0.84 and
+       1.15); a minimum nand2 and inverter for GRANT
+   * - GPC_1
+     - G = GH | PH&GL, P = PH&PL
+     - 12
+     - aoi21 and inverter for G, nand2 and inverter for P
+   * - TIEHL
+     - HI = 1, LO = 0
+     - 3
+     - each device gated by the other's output
+   * - BUF_2
+     - X = A
+     - 5
+     - inverter driving two inverter fingers, n 0.69, p 1.06
    * - TAP
      - ties the wells; ports VPWR and VGND only
      - 1
-     - none
-     - drawn
+     - no device
    * - FILL_1
      - filler with its wells labelled
      - 1
-     - none
-     - drawn
-   * - INCB_1
-     - S = A ^ CI, CO = A & CI
+     - no device
+   * - CARRYN_2, INV_4
+     - as CARRYN_1 and INV_1 at twice and four times the drive
      -
-     -
-     - not drawn
-   * - PRIOB_1
-     - GRANT = REQ & EN_IN, EN_OUT = EN_IN & !REQ
-     -
-     -
-     - not drawn
-   * - GPC_1
-     - G = GH | PH&GL, P = PH&PL
-     -
-     -
-     - not drawn
-   * - TIEHL, BUF_2, CARRYN_2, INV_4
-     - as their names say
-     -
-     -
-     - not drawn
+     - not drawn yet
 
 Every logic cell has the supply ports VPWR, VGND, VPB and VNB. Signal pins are li1 shapes, each
-with an access point where a li1 pin track crosses a free met1 track. CARRYN_1's two A gates are
-joined by a met1 bar on the track at y = 1.665, so its B pin is reached on the track at 1.295.
+with an access point where a li1 pin track crosses a free met1 track. Device sizes and the reason
+for unusual ones are given in each cell's CDL.
 
 Besides the delay of its chain bench, each carry, increment and priority cell must beat the
-comparable extracted kit cell in supply energy per cycle at the same load and input ramp, at every
-corner. INCB_1 must also beat ha_1 from CI to S, PRIOB_1 must be timed from EN_IN to GRANT and
-from REQ to EN_OUT, and GPC_1 must beat a21o_1 on G and P, each at a stated load and at every
-corner. These rows are written with each cell.
+comparable extracted kit cell in supply energy per cycle at the same load and input ramp, and
+INCB_1, PRIOB_1 and GPC_1 must also beat the kit on the delays that the chains do not time (CI to
+S, EN_IN to GRANT, REQ to EN_OUT, G and P), at every corner. These rows are the project's own, in
+signoff/ubchain.toml.
 
 Results
 -------
 
 Figures from ``make test`` (``signoff run signoff/ubchain.toml``, report in
-build/signoff/ubchain/report.json), run on 2026-12-19 on the 8-core machine.
+build/signoff/ubchain/report.json), run on 2026-12-19 on an 8-core machine.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
+     - Sites
      - Area (um²)
      - Goal (um²)
      - Wiring (fF)
    * - INV_1
+     - 3
      - 4.7952
      - 4.7952
-     - 1.68
+     - 1.69
    * - CARRYN_1
+     - 8
      - 12.7872
      - 12.7872
-     - 4.48
+     - 4.50
+   * - INCB_1
+     - 10
+     - 15.984
+     - 15.984
+     - 6.71
+   * - PRIOB_1
+     - 12
+     - 19.1808
+     -
+     - 7.23
+   * - GPC_1
+     - 12
+     - 19.1808
+     -
+     - 6.53
+   * - TIEHL
+     - 3
+     - 4.7952
+     -
+     - 1.74
+   * - BUF_2
+     - 5
+     - 7.992
+     -
+     - 2.78
    * - TAP
+     - 1
      - 1.5984
      -
      - 0.37
    * - FILL_1
+     - 1
      - 1.5984
      -
      - 0.45
 
-.. list-table:: Benches, slower edge of the chain and energy against the kit
+.. list-table:: Chain benches, slower edge in ps, against the locked limit
    :header-rows: 1
 
    * - Corner
-     - carry8 (ps)
-     - carry8 limit (ps)
-     - carry_energy (ratio)
+     - carry8
+     - limit
+     - inc8
+     - limit
+     - prio8
+     - limit
    * - tt_025C_1v80
-     - 885.8
+     - 889.1
      - 1279
-     - 0.682
+     - 914.3
+     - 1002
+     - 790.7
+     - 820
    * - ss_125C_1v60
-     - 1296.1
+     - 1307.1
      - 2207
-     - 0.691
+     - 1353.6
+     - 1639
+     - 1164.4
+     - 1344
    * - ss_n40C_1v60
-     - 1417.9
+     - 1415.4
      - 2526
-     - 0.697
+     - 1419.9
+     - 1794
+     - 1221.1
+     - 1455
    * - ff_n40C_1v95
-     - 663.1
+     - 662.0
      - 845
-     - 0.675
+     - 694.4
+     - 695
+     - 603.2 (missed)
+     - 567
    * - ff_125C_1v95
-     - 686.8
+     - 689.8
      - 870
-     - 0.717
+     - 741.9 (missed)
+     - 713
+     - 635.2 (missed)
+     - 583
 
-carry_energy is the supply energy of one CI cycle of CARRYN_1 over that of the kit's maj3_1
-(C input), both propagating with A = 1 and B = 0 into 5 fF from a 100 ps ramp. Its per-corner
-values come from ``signoff sim signoff/ubchain.toml carry_energy``, run the same day. TAP and
-FILL_1 draw 0 pA from VPWR at every corner (rows tap_current and fill_current).
+.. list-table:: Comparison with the kit's cells, worst corner, ours over the kit's
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Worst ratio
+   * - carry_energy
+     - CARRYN_1 against maj3_1, energy a CI cycle
+     - 0.707
+   * - inc_sum
+     - INCB_1 CI to S against ha_1 B to SUM
+     - 0.837
+   * - inc_energy
+     - INCB_1 against ha_1, energy a CI cycle
+     - 1.075 (missed)
+   * - prio_grant
+     - PRIOB_1 EN_IN to GRANT against and2_1
+     - 0.805
+   * - prio_request
+     - PRIOB_1 REQ to EN_OUT against and2b_1
+     - 0.846
+   * - prio_energy
+     - PRIOB_1 against and2b_1, energy an EN_IN cycle
+     - 1.201 (missed)
+   * - gpc_generate
+     - GPC_1 to G against a21o_1
+     - 0.870
+   * - gpc_propagate
+     - GPC_1 to P against and2_1
+     - 0.727
+   * - gpc_energy
+     - GPC_1 against a21o_1 and and2_1, energy a PH cycle
+     - 1.031 (missed)
+
+Every comparison bench drives 5 fF on each output from a 100 ps ramp and holds the other inputs
+at the states named in its deck under benches/. TAP and FILL_1 draw 0 pA from VPWR at every
+corner. The missed rows stand in signoff/pending with their reasons.
 
 Views and checks
 ----------------

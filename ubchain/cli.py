@@ -18,6 +18,11 @@ def build_command(args):
     build.build(args.cells, args.out, everything=args.all, rule_files=args.rules)
 
 
+def check_command(args):
+    from ubchain import check
+    return check.check(args.folder, magic=args.magic, klayout=args.klayout, netgen=args.netgen)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="ubchain")
     commands = top.add_subparsers(dest="command", required=True)
@@ -35,17 +40,29 @@ def parser():
     build_parser.add_argument("--out", default="build")
     build_parser.add_argument("--rules", action="append", help="rule tables in place of rules/*.csv")
     build_parser.set_defaults(run=build_command)
+
+    check_parser = commands.add_parser(
+        "check", help="run sign-off's drawn checks on the cells of a build folder",
+        description="Judge the library cells in DIR/gds with signoff's drc, abutment and lvs. "
+                    "A tool's flag selects its checks, and with no flag all three are run.")
+    check_parser.add_argument("folder", metavar="DIR", help="a folder written by ubchain build --out")
+    check_parser.add_argument("--magic", action="store_true",
+                              help="drc and abutment (Magic's and KLayout's decks)")
+    check_parser.add_argument("--klayout", action="store_true",
+                              help="drc and abutment (KLayout's and Magic's decks)")
+    check_parser.add_argument("--netgen", action="store_true", help="lvs (Magic extraction, netgen)")
+    check_parser.set_defaults(run=check_command)
     return top
 
 
 def main(argv=None):
     args = parser().parse_args(argv)
     try:
-        args.run(args)
+        status = args.run(args)
     except UbchainError as error:
         print(f"ubchain: {error}", file=sys.stderr)
         return 1
-    return 0
+    return status or 0
 
 
 if __name__ == "__main__":

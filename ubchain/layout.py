@@ -61,8 +61,16 @@ class Device:
 class Segment:
     gates: list
     nodes: list
-    n_width: float
-    p_width: float
+    n_widths: list
+    p_widths: list
+
+    @property
+    def n_width(self):
+        return min(self.n_widths)
+
+    @property
+    def p_width(self):
+        return min(self.p_widths)
 
 
 @dataclass(frozen=True)
@@ -329,38 +337,17 @@ class Cell:
         highest = t.implant_edge - self.rule("licon.9") - self.rule("licon.1") / 2
         return min((t.band_bottom + t.band_top) / 2, highest)
 
-    def gate_contact(self, x, net):
-        """Poly pad with a licon in the gate band and an li1 pad over the band."""
-        t = self.template
-        size = self.rule("licon.1")
-        centre = self.middle_licon()
-        poly_side = self.rule("licon.8")
-        poly_end = self.rule("licon.8a")
-        low, high = centre - size / 2 - poly_end, centre + size / 2 + poly_end
-        self.box("poly", x - size / 2 - poly_side, low, x + size / 2 + poly_side, high)
-        self.cut("licon1", x, centre)
-        self.box("li1", x - size / 2, t.band_bottom, x + size / 2, t.band_top, net=net)
-        return centre
-
-    def poly_bridge(self, x0, x1):
+    def bridge(self, x0, x1):
         centre = self.middle_licon()
         reach = self.rule("licon.1") / 2 + self.rule("licon.8a")
         half = self.rule("poly.1a") / 2
         self.box("poly", x0 - half, centre - reach, x1 + half, centre + reach)
 
     def npc_band(self):
-        """One npc band for every cell with poly contacts, so that abutting bands merge.
-
-        It encloses both the low-row and the middle licons by licon.15, which
-        keeps every n diffusion of such a cell below the low row's limit.
-        """
-        reach = self.rule("licon.15")
-        low = self.row("low")[0] - reach
-        high = self.middle_licon() + self.rule("licon.1") / 2 + reach
-        n_top, _ = self.two_row_limits()
-        if low - self.rule("npc.4") < n_top - 1e-9:
-            raise UbchainError(f"{self.name}: npc band too close to the n gates")
-        self.box("npc", 0, low, self.width, high)
+        """npc over the middle licons across the whole cell, so that abutting bands merge."""
+        centre = self.middle_licon()
+        half = self.rule("licon.1") / 2 + self.rule("licon.15")
+        self.box("npc", 0, centre - half, self.width, centre + half)
 
     def met1_join(self, points, y, net):
         """mcons at each x on li1 pads at height y, joined by a met1 bar."""
@@ -381,34 +368,63 @@ class Cell:
         half = self.rule("li.1.-") / 2
         return y - half, y + half
 
-    def two_row_limits(self):
-        """Highest n and lowest p diffusion edge beside poly contacts in the low row."""
+    def gate_limits(self):
+        """Highest n and lowest p gate edge beside the band's licons and npc."""
         t = self.template
-        return self.row("low")[0] - self.rule("licon.14"), t.nwell_edge + self.rule("difftap.8")
+        licon = self.middle_licon() - self.rule("licon.1") / 2
+        npc = licon - self.rule("licon.15")
+        n_top = min(licon - self.rule("licon.14"), npc - self.rule("npc.4"))
+        return n_top, t.nwell_edge + self.rule("difftap.8")
 
-    def segment(self, first_gate, gates, n_width, p_width, pitch=None):
-        """One diffusion island of each kind under a run of shared gates.
+    def segment(self, gates, n_width, p_width):
+        """One diffusion island of each kind under gates at the given centres.
 
-        Returns the gate centres and the contact centres (ends and between gates).
+        A width may be a list with one entry a gate; the diffusion then steps
+        at the contact between two gates of different widths. Returns the gate
+        centres, the contact centres (ends and between gates) and, for each
+        contact, the narrower width beside it.
         """
-        pitch = pitch or self.template.li1_pitch
         offset = self.contact_offset()
-        centres = [first_gate + index * pitch for index in range(gates)]
-        nodes = [centres[0] - offset]
-        nodes += [(left + right) / 2 for left, right in zip(centres, centres[1:])]
-        nodes.append(centres[-1] + offset)
+        nodes = [gates[0] - offset]
+        nodes += [(left + right) / 2 for left, right in zip(gates, gates[1:])]
+        nodes.append(gates[-1] + offset)
         reach = self.rule("licon.1") / 2 + self.rule("licon.5a")
-        ends = (nodes[0] - reach, nodes[-1] + reach)
-        if ends[0] < self.rule("difftap.3") / 2 - 1e-9 or ends[1] > self.width - self.rule("difftap.3") / 2 + 1e-9:
-            raise UbchainError(f"{self.name}: diffusion {ends} leaves the cell")
-        n_top, p_bottom = self.two_row_limits()
-        n_range = self.diffusion("n", *ends, n_width)
-        p_range = self.diffusion("p", *ends, p_width)
-        if n_range[1] > n_top + 1e-9 or p_range[0] < p_bottom - 1e-9:
-            raise UbchainError(f"{self.name}: diffusion too wide for poly contacts in the low row")
-        for x in centres:
+        margin = self.rule("difftap.3") / 2
+        if nodes[0] - reach < margin - 1e-9 or nodes[-1] + reach > self.width - margin + 1e-9:
+            raise UbchainError(f"{self.name}: diffusion from {nodes[0] - reach:.3f} to "
+                               f"{nodes[-1] + reach:.3f} leaves the cell")
+        n_widths = n_width if isinstance(n_width, list) else [n_width] * len(gates)
+        p_widths = p_width if isinstance(p_width, list) else [p_width] * len(gates)
+        n_top, p_bottom = self.gate_limits()
+        if self.template.ndiff_bottom + max(n_widths) > n_top + 1e-9 or \
+                self.template.pdiff_top - max(p_widths) < p_bottom - 1e-9:
+            raise UbchainError(f"{self.name}: diffusion too wide beside the gate band")
+        # a step keeps poly.7 of diffusion beyond the wider gate
+        overhang = self.rule("poly.7") + self.rule("poly.1a") / 2
+        for widths, kind in ((n_widths, "n"), (p_widths, "p")):
+            bounds = [nodes[0] - reach] + nodes[1:-1] + [nodes[-1] + reach]
+            for index in range(1, len(gates)):
+                left, right = widths[index - 1], widths[index]
+                if left > right:
+                    bounds[index] = gates[index - 1] + overhang
+                elif right > left:
+                    bounds[index] = gates[index] - overhang
+            for index in range(len(gates)):
+                self.diffusion(kind, bounds[index], bounds[index + 1], widths[index])
+        for index, x in enumerate(gates):
+            n_range = (self.template.ndiff_bottom, self.template.ndiff_bottom + n_widths[index])
+            p_range = (self.template.pdiff_top - p_widths[index], self.template.pdiff_top)
             self.gate(x, n_range, p_range)
-        return Segment(centres, nodes, n_width, p_width)
+        n_nodes = [n_widths[0]] + [min(a, b) for a, b in zip(n_widths, n_widths[1:])] + [n_widths[-1]]
+        p_nodes = [p_widths[0]] + [min(a, b) for a, b in zip(p_widths, p_widths[1:])] + [p_widths[-1]]
+        return Segment(list(gates), nodes, n_nodes, p_nodes)
+
+    def pitches(self, first, *steps):
+        """Gate centres from a first centre and the steps between them."""
+        centres = [first]
+        for step in steps:
+            centres.append(centres[-1] + step)
+        return centres
 
     def window(self, kind, width):
         """Licon window of a diffusion, kept licon.5c from its long edges."""
@@ -468,29 +484,24 @@ class Cell:
         spans = self.row(row0) + self.row(row1)
         self.box("li1", x - half, min(spans), x + half, max(spans), net=net)
 
-    def pad(self, column, net, x=None, style="row", to=None, cover=None):
-        """Poly contact of the gate at column, its licon in the low row.
+    def pad(self, column, net, x=None, to=None, cover=None, cover_row="low"):
+        """Poly contact of the gate at column: a licon at the middle of the band
+        under an upright li1 strip across the band.
 
-        style "row" lays li1 along the low row (li.5 to each side); "column"
-        stands it upright (li.5 above and below). to names a row that an
-        upright strip of li1 then reaches. cover is a pin track whose access
-        square the li1 must also hold.
+        to names a channel ("n" or "p") that the strip then reaches. cover is
+        a pin track whose access square, in cover_row, the li1 must also hold.
         """
+        t = self.template
         x = column if x is None else x
         size = self.rule("licon.1")
-        overlap = self.rule("li.5.-")
         half = self.rule("li.1.-") / 2
-        y0, y1 = self.row("low")
-        centre = (y0 + y1) / 2
-        if style == "row":
-            left, right = x - size / 2 - overlap, x + size / 2 + overlap
-            if cover is not None:
-                left, right = min(left, cover - size / 2), max(right, cover + size / 2)
-            self.box("li1", left, y0, right, y1, net=net)
-        else:
-            self.box("li1", x - half, y0 - overlap, x + half, y1 + overlap, net=net)
+        centre = self.middle_licon()
+        self.box("li1", x - half, t.band_bottom, x + half, t.band_top, net=net)
         if to is not None:
-            self.rise(x, "low", to, net)
+            self.rise(x, "low" if to == "n" else "high", to, net)
+        if cover is not None:
+            y0, y1 = self.row(cover_row)
+            self.box("li1", min(x, cover) - half, y0, max(x, cover) + half, y1, net=net)
 
         side, end = self.rule("licon.8"), self.rule("licon.8a")
         low, high = centre - size / 2 - end, centre + size / 2 + end
@@ -499,13 +510,6 @@ class Cell:
             width = self.rule("poly.1a") / 2
             self.box("poly", min(x, column) - width, low, max(x, column) + width, high)
         self.cut("licon1", x, centre)
-
-    def bridge(self, x0, x1):
-        """Poly in the low row joining two gates."""
-        centre = sum(self.row("low")) / 2
-        reach = self.rule("licon.1") / 2 + self.rule("licon.8a")
-        half = self.rule("poly.1a") / 2
-        self.box("poly", x0 - half, centre - reach, x1 + half, centre + reach)
 
     def via(self, x, y, net, direction="vertical"):
         """mcon at (x, y) under met1 that meets m1.4 all round and m1.5 one way."""
@@ -517,6 +521,12 @@ class Cell:
             self.box("met1", x - across, y - along, x + across, y + along, net=net)
         else:
             self.box("met1", x - along, y - across, x + along, y + across, net=net)
+
+    def bar(self, x0, x1, y, net):
+        """Horizontal met1 on the track at y, landing by mcon on li1 at x0 and x1."""
+        self.via(x0, y, net, direction="horizontal")
+        self.via(x1, y, net, direction="horizontal")
+        self.wire(x0, y, x1, y, net)
 
     def wire(self, x0, y0, x1, y1, net):
         """met1 from (x0, y0) to (x1, y1), horizontal or vertical, as wide as a via's met1."""

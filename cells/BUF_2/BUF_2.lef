@@ -14,7 +14,8 @@ MACRO BUF_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.425 1.210 0.805 1.380 ;
+        RECT 0.470 1.210 0.805 1.380 ;
+        RECT 0.470 1.380 0.640 1.750 ;
     END
   END A
   PIN X
@@ -22,11 +23,11 @@ MACRO BUF_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.225 0.680 1.395 1.010 ;
-        RECT 1.395 0.840 2.245 1.010 ;
-        RECT 2.075 1.010 2.245 2.120 ;
-        RECT 1.225 1.950 1.395 2.280 ;
-        RECT 1.395 1.950 2.075 2.120 ;
+        RECT 1.190 0.680 1.360 1.010 ;
+        RECT 1.360 0.840 2.245 1.010 ;
+        RECT 2.075 1.010 2.245 1.950 ;
+        RECT 1.190 1.950 1.360 2.280 ;
+        RECT 1.360 1.950 2.245 2.120 ;
     END
   END X
   PIN VPWR
@@ -66,19 +67,15 @@ MACRO BUF_2
   OBS
     LAYER li1 ;
         RECT 0.000 -0.085 2.400 0.085 ;
-        RECT 0.745 0.085 0.915 0.655 ;
-        RECT 1.675 0.085 1.845 0.655 ;
-        RECT 0.295 0.680 0.465 0.840 ;
-        RECT 0.085 0.840 0.465 1.010 ;
-        RECT 0.085 1.010 0.255 1.580 ;
-        RECT 1.145 1.210 1.475 1.380 ;
-        RECT 1.225 1.380 1.395 1.750 ;
-        RECT 0.085 1.580 0.255 1.950 ;
-        RECT 0.255 1.580 1.225 1.750 ;
-        RECT 0.085 1.950 0.465 2.120 ;
-        RECT 0.295 2.120 0.465 2.280 ;
-        RECT 0.745 2.320 0.915 3.245 ;
-        RECT 1.675 2.320 1.845 3.245 ;
+        RECT 0.710 0.085 0.880 0.655 ;
+        RECT 1.640 0.085 1.810 0.655 ;
+        RECT 0.260 0.680 0.300 1.950 ;
+        RECT 0.300 0.680 0.430 1.010 ;
+        RECT 0.130 0.840 0.260 2.120 ;
+        RECT 1.190 1.210 1.360 1.750 ;
+        RECT 0.260 1.950 0.430 2.280 ;
+        RECT 0.710 2.320 0.880 3.245 ;
+        RECT 1.640 2.320 1.810 3.245 ;
         RECT 0.000 3.245 2.400 3.415 ;
     LAYER mcon ;
         RECT 0.155 -0.085 0.325 0.085 ;
@@ -86,11 +83,15 @@ MACRO BUF_2
         RECT 1.115 -0.085 1.285 0.085 ;
         RECT 1.595 -0.085 1.765 0.085 ;
         RECT 2.075 -0.085 2.245 0.085 ;
+        RECT 0.130 1.580 0.300 1.750 ;
+        RECT 1.190 1.580 1.360 1.750 ;
         RECT 0.155 3.245 0.325 3.415 ;
         RECT 0.635 3.245 0.805 3.415 ;
         RECT 1.115 3.245 1.285 3.415 ;
         RECT 1.595 3.245 1.765 3.415 ;
         RECT 2.075 3.245 2.245 3.415 ;
+    LAYER met1 ;
+        RECT 0.070 1.550 1.420 1.780 ;
   END
 END BUF_2
 

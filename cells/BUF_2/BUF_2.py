@@ -21,15 +21,17 @@ def generate(table):
     t = cell.template
     half = cell.rule("li.1.-") / 2
     spacing = cell.rule("li.3.-")
-    pad_reach = cell.rule("licon.1") / 2 + cell.rule("li.5.-")
+    via_reach = cell.rule("ct.1") / 2 + cell.rule("m1.5")
 
     cell.frame()
     cell.implants()
 
     # input inverter, then two output fingers sharing the output contact
-    inner_column = 2 * half
-    first = inner_column + half + spacing + pad_reach
-    row = cell.segment(first, 3, n_width, p_width)
+    # the inner column carries a via, so its met1 keeps half of m1.2 from the cell edge
+    inner_column = cell.rule("m1.2") / 2 + via_reach
+    first = inner_column + 2 * half + spacing
+    pitch = t.li1_pitch
+    row = cell.segment(cell.pitches(first, pitch, pitch), n_width, p_width)
     a_gate, left_finger, right_finger = row.gates
     inner, supply_left, output, supply_right = row.nodes
 
@@ -37,14 +39,14 @@ def generate(table):
         cell.rail_contact("n", x, n_width, "VGND")
         cell.rail_contact("p", x, p_width, "VPWR")
 
-    # inner node crosses the band at the left edge and feeds both fingers from the high row
+    # inner node crosses the band at the left edge and feeds both fingers over met1
     for kind, width in (("n", n_width), ("p", p_width)):
         cell.channel_contact(kind, inner, width, "inner")
         cell.route(kind, inner_column, inner, "inner")
     cell.rise(inner_column, "n", "p", "inner")
-    cell.route("high", inner_column, output, "inner")
     cell.bridge(left_finger, right_finger)
-    cell.pad(left_finger, "inner", x=output, to="high")
+    cell.pad(left_finger, "inner", x=output)
+    cell.bar(inner_column, output, t.track_y(4), "inner")
 
     # output runs along both channels to its own column at the right
     column = t.track_x(SITES - 1)

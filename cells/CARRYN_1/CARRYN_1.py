@@ -59,11 +59,11 @@ def generate(table):
     cell.box("li1", column - size / 2, n_span[0], column + size / 2, p_span[1], net="CON")
 
     # gate contacts; the two A pads are joined on met1
-    cell.gate_contact(a_left, "A")
-    cell.gate_contact(b_left, "B")
-    cell.poly_bridge(b_left, b_right)
-    cell.gate_contact(a_right, "A")
-    cell.gate_contact(carry_in, "CI")
+    cell.pad(a_left, "A")
+    cell.pad(b_left, "B")
+    cell.bridge(b_left, b_right)
+    cell.pad(a_right, "A")
+    cell.pad(carry_in, "CI")
     cell.met1_join([a_left, a_right], t.track_y(4), "A")
     cell.npc_band()
     cell.pins(schematic)

@@ -37,7 +37,7 @@ def generate(table):
     cell.box("li1", left, p_low - overlap, right, p_high + overlap, net="Y")
     cell.box("li1", right - cell.rule("li.1.-"), n_high, right, p_low, net="Y")
 
-    cell.gate_contact(gate, "A")
+    cell.pad(gate, "A")
     cell.npc_band()
     cell.pins(schematic)
     return cell

@@ -14,8 +14,7 @@ MACRO TIEHL
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.785 1.210 1.115 1.380 ;
-        RECT 0.865 1.380 1.035 1.950 ;
+        RECT 0.865 1.210 1.035 1.950 ;
         RECT 0.595 1.950 1.035 2.120 ;
         RECT 0.595 2.120 0.765 2.670 ;
     END
@@ -27,7 +26,7 @@ MACRO TIEHL
       LAYER li1 ;
         RECT 0.655 0.440 0.825 0.840 ;
         RECT 0.385 0.840 0.825 1.010 ;
-        RECT 0.385 1.010 0.555 1.460 ;
+        RECT 0.385 1.010 0.555 1.750 ;
     END
   END LO
   PIN VPWR

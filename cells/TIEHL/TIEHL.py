@@ -18,16 +18,16 @@ def generate(table):
     cell.frame()
     cell.implants()
 
-    # pull-up on the left, pull-down on the right, both gate contacts in the low row
+    # pull-up on the left, pull-down on the right
     p_gate = cell.rule("difftap.3") / 2 + reach + offset
     n_gate = p_gate + t.li1_pitch
     p_source, hi = p_gate - offset, p_gate + offset
     lo, n_source = n_gate - offset, n_gate + offset
     p_range = cell.diffusion("p", p_source - reach, hi + reach, pmos.width)
     n_range = cell.diffusion("n", lo - reach, n_source + reach, nmos.width)
-    low_row = cell.row("low")
-    cell.box("poly", p_gate - half, low_row[0], p_gate + half, p_range[1] + endcap)
-    cell.box("poly", n_gate - half, n_range[0] - endcap, n_gate + half, low_row[1])
+    middle = cell.middle_licon()
+    cell.box("poly", p_gate - half, middle, p_gate + half, p_range[1] + endcap)
+    cell.box("poly", n_gate - half, n_range[0] - endcap, n_gate + half, middle)
 
     cell.rail_contact("p", p_source, pmos.width, "VPWR")
     cell.rail_contact("n", n_source, nmos.width, "VGND")
@@ -40,8 +40,7 @@ def generate(table):
     # LO: drain to the channel, then up to the pull-up's gate
     cell.channel_contact("n", lo, nmos.width, "LO")
     cell.route("n", p_gate, lo, "LO")
-    cell.rise(p_gate, "n", "low", "LO")
-    cell.pad(p_gate, "LO", style="column")
+    cell.pad(p_gate, "LO", to="n")
 
     cell.npc_band()
     cell.pins(schematic)

@@ -1,0 +1,117 @@
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from ubchain import build, check, cli
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILT = ("CARRYN_1", "PRIOB_1")
+SIGNOFF_MINUTES = 10
+
+
+@pytest.fixture(scope="module")
+def project(tmp_path_factory):
+    listing = subprocess.run(["git", "ls-files", "-co", "--exclude-standard", "-z"], cwd=ROOT,
+                             capture_output=True, check=True).stdout.decode()
+    copy = tmp_path_factory.mktemp("check") / "project"
+    for name in filter(None, listing.split("\0")):
+        source = ROOT / name
+        if source.is_file() or source.is_symlink():
+            (copy / name).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(source, copy / name, follow_symlinks=False)
+    return copy
+
+
+def ubchain(project, *arguments):
+    result = subprocess.run([sys.executable, "-m", "ubchain.cli", *map(str, arguments)],
+                            cwd=project, capture_output=True, text=True,
+                            timeout=SIGNOFF_MINUTES * 60)
+    return result.returncode, result.stdout, result.stderr
+
+
+def last_line(text):
+    lines = [line for line in text.splitlines() if line.strip()]
+    return lines[-1] if lines else ""
+
+
+# errors
+
+def test_unknown_folder(tmp_path, capsys):
+    folder = tmp_path / "nowhere"
+    assert cli.main(["check", str(folder)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("ubchain: ")
+    assert str(folder) in error
+
+
+def test_empty_folder(tmp_path, capsys):
+    assert cli.main(["check", str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("ubchain: ")
+    assert "no library cell" in error
+
+
+@pytest.mark.parametrize("flags, checks", [
+    ([], ["drc", "abutment", "lvs"]),
+    (["--magic"], ["drc", "abutment"]),
+    (["--klayout"], ["drc", "abutment"]),
+    (["--netgen"], ["lvs"]),
+    (["--magic", "--klayout", "--netgen"], ["drc", "abutment", "lvs"]),
+])
+def test_flags_select_checks(flags, checks):
+    args = cli.parser().parse_args(["check", "other", *flags])
+    chosen = check.selected(magic=args.magic, klayout=args.klayout, netgen=args.netgen)
+    assert chosen == checks
+    arguments = check.command("other/check.toml", chosen)
+    assert arguments[:3] == ["signoff", "run", "other/check.toml"]
+    assert arguments[3:] == ["--only", ",".join(checks)]
+
+
+# sign-off runs
+
+def test_build_then_check(project):
+    status, output, error = ubchain(project, "build", *BUILT, "--out", "other")
+    assert status == 0, error
+
+    status, output, error = ubchain(project, "check", "other", "--magic", "--klayout", "--netgen")
+    assert status == 0, output + error
+
+    present = [*BUILT, *build.ALWAYS]
+    lacking = [name for name in build.CELLS if name not in present]
+    assert f"check: other lacks {', '.join(lacking)}" in output.splitlines()
+    assert "own rule deck: not built yet" in output
+
+    config = (project / "other" / "check.toml").read_text()
+    assert "ubchain check" in config.splitlines()[0]
+    values = tomllib.loads(config)
+    assert values["name"] == "ubchain-check"
+    assert values["include"] == "signoff/ubchain.limits.toml"
+    library = values["library"]
+    assert sorted(library["cells"]) == sorted(present)
+    folder = project / values["vars"]["dir"]
+    assert folder.resolve() == (project / "other").resolve()
+    for name in present:
+        layout = library["layout"].replace("$dir", str(folder)).format(cell=name)
+        assert Path(layout) == folder / "gds" / f"{name}.gds"
+        lefs = [Path(path.replace("$dir", str(folder)).format(cell=name)) for path in library["lef"]]
+        assert lefs == [folder / "lef" / f"{name}.lef", folder / "site" / "ubchain_site.lef"]
+
+    for name in ("drc", "abutment", "lvs"):
+        assert re.search(rf"^PASS\s+{name}\b", output, re.MULTILINE), output
+    assert last_line(output).startswith("SIGNOFF PARTIAL"), output
+
+
+def test_damaged_layout_fails(project, tmp_path):
+    folder = tmp_path / "damaged"
+    status, output, error = ubchain(project, "build", BUILT[0], "--out", folder)
+    assert status == 0, error
+    (folder / "gds" / f"{BUILT[0]}.gds").write_bytes(b"")
+
+    status, output, error = ubchain(project, "check", folder, "--netgen")
+    assert status != 0
+    assert last_line(output).startswith(("SIGNOFF FAIL", "SIGNOFF ERROR")), output + error

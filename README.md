@@ -18,6 +18,14 @@ On a fresh machine, from the repository's root:
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/ubchain.toml` is signed off.
 `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which CI prints.
 
+Cells can also be built and judged in a folder of their own:
+
+    ubchain build CARRYN_1 PRIOB_1 --out DIR      # TAP and FILL_1 are always built too
+    ubchain check DIR --magic --klayout --netgen  # signoff's drc, abutment and lvs on DIR's cells
+
+`ubchain check` names every library cell that DIR lacks, writes DIR/check.toml and ends with
+signoff's last line and exit status.
+
 ## Tools
 
 | Tool | Use |
