@@ -10,7 +10,7 @@ export OMP_NUM_THREADS = 1
 # runs a stage and prints its wall time
 stage = start=$$(date +%s); $(2) || exit 1; echo "stage $(1): $$(( $$(date +%s) - start )) s"
 
-.PHONY: all layout views extract check-tools pytest signoff test pending clean
+.PHONY: all layout char views extract pytest signoff test pending clean
 
 all: views extract signoff
 
@@ -18,12 +18,16 @@ layout:
 	@$(call stage,layout,$(UBCHAIN) build --all --out $(OUT))
 
 # committed views are copied from a fresh build
-views: layout
-	@for cell in $(CELLS); do cp $(OUT)/lef/$$cell.lef cells/$$cell/$$cell.lef; done
+views: layout char
+	@for cell in $(CELLS); do cp $(OUT)/lef/$$cell.lef $(OUT)/verilog/$$cell.v cells/$$cell/; done
 	@cp $(OUT)/site/*.lef lef/
+	@cp $(OUT)/lib/*.lib lib/
 
 extract: layout
 	@$(call stage,extract,signoff extract $(CONFIG) $(CELLS) $(KIT_CELLS) > $(OUT)/extract.log)
+
+char: extract
+	@$(call stage,char,$(UBCHAIN) char $(OUT) --corner tt_025C --corner ss_125C)
 
 pytest: layout extract
 	@$(call stage,pytest,$(PYTHON) -m pytest -q tests)
@@ -34,7 +38,7 @@ signoff:
 pending:
 	@echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending | sed 's/^/  /'
 
-test: layout extract pytest
+test: layout extract char pytest
 	@$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:

@@ -54,12 +54,16 @@ whose test is not built yet says so, and its part stands in signoff/pending.
      - costly rework
      - Slew and load are stepped with alter; each session prints its model-load time and time per
        transient.
-     - Not built yet (brief:corner rows): the characteriser comes with the Liberty views.
+     - ``ubchain char`` steps both with alter and prints each session's model-load time,
+       transient count and time a transient in every ``make test``; tests/test_char.py checks its
+       figures against hand calculations and a plain transient deck.
    * - 7
      - make corners rewrote every Verilog file with specify delays from another corner.
      - blocks the landing
      - Specify delays come from tt_025C_1v80 only; make corners writes only Liberty.
-     - Not built yet (brief:view:verilog).
+     - ``ubchain char`` writes Verilog only when tt_025C_1v80 is in the run, and a forced run reads
+       the committed tt Liberty (tests/test_char_views.py). ``make corners`` is not built yet
+       (brief:corner rows).
    * - 8
      - The margin report named the corner nearer the rail as worst, with ties undefined.
      - wrong result

@@ -260,6 +260,68 @@ Every comparison bench drives 5 fF on each output from a 100 ps ramp and holds t
 at the states named in its deck under benches/. TAP and FILL_1 draw 0 pA from VPWR at every
 corner. The missed rows stand in signoff/pending with their reasons.
 
+Characterisation
+----------------
+
+``ubchain char DIR --corner tt_025C --corner ss_125C`` characterises every logic cell on the
+netlist that ``signoff extract`` writes (build/extracted/NAME.spice), with the kit's combined
+models at the corner. One ngspice session runs each cell at each corner. It loads the models
+once and steps the input ramp and the load with ``alter`` between transients, never with
+``reset``. Sessions run in a pool of at most ``nproc`` workers, each in DIR/char/CORNER/NAME/
+with one thread, and each prints its model-load time, its transient count and its time a
+transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Method
+   * - Thresholds
+     - delay at 50% of the supply on input and output; slew from 20% to 80%, unscaled
+   * - Input
+     - a straight full-swing ramp whose 20% to 80% time is the table's slew
+   * - Tables
+     - slews 0.01, 0.02, 0.05, 0.1, 0.2, 0.5 and 1 ns by loads 0.0005 to 0.05 pF (doubled for
+       BUF_2); both output edges from one transient
+   * - Side states
+     - every state of the other inputs of the output's function under which the input
+       toggles the output; one timing group with ``when`` for each, and a default group that
+       holds the slowest state entry by entry
+   * - Pin capacitance
+     - charge over swing on the input, each edge, at slew 0.05 ns and the lightest load
+   * - Energy
+     - supply charge over the edge times the supply, less leakage and the load's CV²; two
+       outputs that switch together share it evenly
+   * - Leakage
+     - operating point in every input state, and their mean
+
+Each corner's Liberty is written to DIR/lib/ubchain__CORNER.lib and copied to lib/ by ``make``.
+The Verilog models (cells/NAME/NAME.v) are always written from tt_025C_1v80: their specify
+delays are the default tables' entries at slew 0.1 ns and load 0.005 pF (0.01 pF for BUF_2). A
+run without tt_025C writes no Verilog.
+
+.. list-table:: Characterisation in ``make views`` on 2026-12-19, 8 workers
+   :header-rows: 1
+
+   * - Corner
+     - Transients
+     - Session time (s)
+     - Model load (s a session)
+     - Time a transient (s)
+     - Projected on 2 workers (s)
+   * - tt_025C_1v80
+     - 1078
+     - 214
+     - 9.1
+     - 0.140
+     - 109
+   * - ss_125C_1v60
+     - 1078
+     - 206
+     - 8.5
+     - 0.136
+     - 104
+
 Views and checks
 ----------------
 
@@ -279,3 +341,9 @@ Views and checks
      - written from the GDS by ``ubchain build``; committed as cells/NAME/NAME.lef and
        lef/ubchain_site.lef
      - lef, rebuilt
+   * - Liberty
+     - ``ubchain char`` on the extracted netlists; committed as lib/ubchain__CORNER.lib
+     - liberty, arcs, rebuilt
+   * - Verilog
+     - ``ubchain char`` from the tt_025C_1v80 Liberty; committed as cells/NAME/NAME.v
+     - logic, liberty, rebuilt

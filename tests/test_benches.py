@@ -1,53 +1,15 @@
-import os
 import re
-import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
+from spice import extracted, kit_library, measured, run_deck
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
-EXTRACTED = ROOT / "build" / "extracted"
 VDD = 1.8
 LOADS = {"5f": 5e-15, "15f": 15e-15}
-
-
-def kit_library():
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        pytest.fail("PDK_ROOT is not set, so the kit models cannot be found")
-    path = Path(pdk) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        pytest.fail(f"kit models {path} are missing")
-    return path
-
-
-def extracted(cell):
-    path = EXTRACTED / f"{cell}.spice"
-    if not path.is_file():
-        pytest.fail(f"build/extracted/{cell}.spice is missing; make extract writes it")
-    return path
-
-
-def run_deck(path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=path.parent, capture_output=True,
-                            text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    output = result.stdout + result.stderr
-    if result.returncode or "Error" in output:
-        pytest.fail(f"{path.name}: ngspice failed with exit status {result.returncode}\n"
-                    f"{output[-3000:]}")
-    values = re.findall(r"^(\w+) = (\S+)\s*$", output, re.MULTILINE)
-    return {name: float(value) for name, value in values}
-
-
-def measured(values, name, deck):
-    if name not in values:
-        pytest.fail(f"{deck}: ngspice printed no {name}")
-    return values[name]
 
 
 def runnable(bench, cells, folder, name=None):

@@ -23,6 +23,12 @@ def check_command(args):
     return check.check(args.folder, magic=args.magic, klayout=args.klayout, netgen=args.netgen)
 
 
+def char_command(args):
+    from ubchain.char import run
+    mode = "never" if args.no_verilog else "always" if args.verilog else "auto"
+    run.characterise(args.folder, args.corner, args.cells, jobs=args.jobs, verilog_mode=mode, netlists=args.netlists)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="ubchain")
     commands = top.add_subparsers(dest="command", required=True)
@@ -52,6 +58,24 @@ def parser():
                               help="drc and abutment (KLayout's and Magic's decks)")
     check_parser.add_argument("--netgen", action="store_true", help="lvs (Magic extraction, netgen)")
     check_parser.set_defaults(run=check_command)
+
+    char_parser = commands.add_parser(
+        "char", help="characterise the logic cells into Liberty and Verilog",
+        description="Simulate the extracted netlists of the cells in ngspice and write DIR/lib/ubchain__CORNER.lib "
+                    "for each corner. Verilog (DIR/verilog/NAME.v) is written from the tt_025C_1v80 Liberty, "
+                    "by default only when that corner is characterised in the same run.")
+    char_parser.add_argument("folder", metavar="DIR", help="a folder written by ubchain build --all --out")
+    char_parser.add_argument("--corner", action="append", required=True,
+                             help="a corner of signoff/ubchain.limits.toml, by the start of its name")
+    char_parser.add_argument("--cells", nargs="+", metavar="NAME", help="these cells (default: the library)")
+    char_parser.add_argument("--jobs", type=int, help="ngspice sessions at a time (default: one a core)")
+    char_parser.add_argument("--netlists", metavar="FOLDER",
+                             help="the netlists of signoff extract (default: build/extracted)")
+    verilog = char_parser.add_mutually_exclusive_group()
+    verilog.add_argument("--no-verilog", action="store_true", help="write no Verilog")
+    verilog.add_argument("--verilog", action="store_true",
+                         help="write Verilog even without tt_025C_1v80, from lib/ubchain__tt_025C_1v80.lib")
+    char_parser.set_defaults(run=char_command)
     return top
 
 

@@ -3,7 +3,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ubchain import UbchainError
-from ubchain.layout import LAYERS, SUPPLIES, nm, um
+from ubchain.layout import LAYERS, um
 
 CLASSES = {"TAP": "CORE WELLTAP", "FILL_1": "CORE SPACER"}
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "P": "INOUT", "G": "INOUT"}

@@ -18,7 +18,6 @@ def generate(table):
     n_width, p_width = row_width(schematic, "n"), row_width(schematic, "p")
     cell = Cell("CARRYN_1", SITES, table)
     t = cell.template
-    overlap = cell.rule("li.5.-")
     size = cell.rule("licon.1")
 
     cell.frame()
