@@ -10,9 +10,9 @@ export OMP_NUM_THREADS = 1
 # runs a stage and prints its wall time
 stage = start=$$(date +%s); $(2) || exit 1; echo "stage $(1): $$(( $$(date +%s) - start )) s"
 
-.PHONY: all layout char views extract pytest signoff test pending clean
+.PHONY: all layout char views extract block pytest signoff test pending clean
 
-all: views extract signoff
+all: views extract block signoff
 
 layout:
 	@$(call stage,layout,$(UBCHAIN) build --all --out $(OUT))
@@ -29,6 +29,9 @@ extract: layout
 char: extract
 	@$(call stage,char,$(UBCHAIN) char $(OUT) --corner tt_025C --corner ss_125C)
 
+block: layout
+	@$(call stage,block,$(UBCHAIN) block inc16_arb8 --out $(OUT))
+
 pytest: layout extract
 	@$(call stage,pytest,$(PYTHON) -m pytest -q tests)
 
@@ -38,7 +41,7 @@ signoff:
 pending:
 	@echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending | sed 's/^/  /'
 
-test: layout extract char pytest
+test: layout extract char block pytest
 	@$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:

@@ -40,14 +40,14 @@ whose test is not built yet says so, and its part stands in signoff/pending.
      - The block was to be routed before the library had a buffer, a filler and a tie cell.
      - costly rework
      - FILL_1 is drawn with the first cells, TIEHL and BUF_2 with the other central cells.
-     - FILL_1, TIEHL and BUF_2 pass signoff's drc, abutment, lvs, pex, lef and original in
-       ``make test``. The block is not built yet (brief:block:inc16_arb8).
+     - FILL_1, TIEHL and BUF_2 pass signoff's drawn checks, and the block's flow uses them as
+       filler, tie cell and buffer; signoff's routed check passes in ``make test``.
    * - 5
      - make test ran pytest before the flow had written the netlists that the block tests read.
      - blocks CI
      - make test runs the flow before the own checks and pytest.
-     - Not built yet: there is no block flow. make test already builds and extracts before
-       pytest.
+     - ``make test`` runs layout, extraction, characterisation and the block's flow before
+       pytest; tests/test_block.py reads the mapped and routed netlists.
    * - 6
      - Stepping slew and load with alterparam and reset reparses the model library at every
        point, which breaks the CI budget on 2 cores.
@@ -84,7 +84,8 @@ whose test is not built yet says so, and its part stands in signoff/pending.
        uses every cell.
      - costly rework
      - dont_touch on every RTL instance; the block test counts cell types in 6_final.odb.
-     - Not built yet (brief:block:inc16_arb8).
+     - block/inc16_arb8/dont_touch.tcl; tests/test_block.py counts the cell types in
+       6_final.odb; signoff's routed check.
 
 Second review
 -------------

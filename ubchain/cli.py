@@ -29,6 +29,11 @@ def char_command(args):
     run.characterise(args.folder, args.corner, args.cells, jobs=args.jobs, verilog_mode=mode, netlists=args.netlists)
 
 
+def block_command(args):
+    from ubchain import block
+    block.block(args.name, args.out)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="ubchain")
     commands = top.add_subparsers(dest="command", required=True)
@@ -76,6 +81,10 @@ def parser():
     verilog.add_argument("--verilog", action="store_true",
                          help="write Verilog even without tt_025C_1v80, from lib/ubchain__tt_025C_1v80.lib")
     char_parser.set_defaults(run=char_command)
+    block_parser = commands.add_parser("block", help="place and route a block of ubchain cells")
+    block_parser.add_argument("name")
+    block_parser.add_argument("--out", default="build")
+    block_parser.set_defaults(run=block_command)
     return top
 
 

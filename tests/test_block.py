@@ -1,0 +1,116 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from ubchain import UbchainError, block
+from ubchain.build import CELLS
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "block" / "inc16_arb8"
+RESULTS = ROOT / "build" / "block" / "inc16_arb8"
+MODELS = sorted((ROOT / "cells").glob("*/*.v"))
+
+
+def netlist(name):
+    path = RESULTS / name
+    if not path.is_file():
+        pytest.fail(f"build/block/inc16_arb8/{name} is missing; make block writes it")
+    return path
+
+
+def run_testbench(design, folder):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH")
+    binary = folder / "testbench.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(DESIGN / "inc16_arb8_tb.v"),
+                               str(design), *map(str, MODELS)], capture_output=True, text=True)
+    if compiled.returncode:
+        pytest.fail(f"iverilog failed on {design.name}:\n{compiled.stderr[-2000:]}")
+    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=600)
+    return result.stdout + result.stderr
+
+
+# the testbench on every view of the block
+
+@pytest.mark.parametrize("design", ["rtl", "1_2_yosys.v", "6_final.v"])
+def test_testbench_passes(design, tmp_path):
+    path = DESIGN / "inc16_arb8.v" if design == "rtl" else netlist(design)
+    output = run_testbench(path, tmp_path)
+    assert "TESTBENCH PASS: 262656 vectors" in output, output[-2000:]
+
+
+def test_testbench_catches_a_wrong_carry(tmp_path):
+    # a prefix node that reads the wrong lower group must be caught
+    rtl = (DESIGN / "inc16_arb8.v").read_text()
+    wrong = rtl.replace(".GL(generate_level[level - 1][LOW])", ".GL(generate_level[level - 1][position])")
+    assert wrong != rtl
+    path = tmp_path / "wrong.v"
+    path.write_text(wrong)
+    output = run_testbench(path, tmp_path)
+    assert "TESTBENCH FAIL" in output, output[-2000:]
+
+
+# the routed block keeps every row cell
+
+def test_every_row_cell_is_placed(tmp_path):
+    if shutil.which("openroad") is None:
+        pytest.fail("openroad is not on PATH")
+    script = tmp_path / "count.tcl"
+    script.write_text(f"""read_db {netlist('6_final.odb')}
+foreach inst [[ord::get_db_block] getInsts] {{ puts "master [[$inst getMaster] getName]" }}
+exit
+""")
+    result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
+                            capture_output=True, text=True)
+    if result.returncode:
+        pytest.fail(f"openroad could not read 6_final.odb:\n{result.stderr[-2000:]}")
+    counts = {}
+    for line in result.stdout.splitlines():
+        if line.startswith("master "):
+            name = line.split()[1]
+            counts[name] = counts.get(name, 0) + 1
+    missing = [name for name in CELLS if not counts.get(name)]
+    assert not missing, f"6_final.odb does not use {missing}; it holds {counts}"
+    foreign = sorted(set(counts) - set(CELLS))
+    assert not foreign, f"6_final.odb holds cells that are not ubchain's: {foreign}"
+
+
+# the flow command's failures
+
+def test_unknown_block():
+    with pytest.raises(UbchainError, match="nokit_block"):
+        block.block("nokit_block", "build")
+
+
+def test_missing_flow_tool(monkeypatch):
+    monkeypatch.setenv("PATH", "")
+    with pytest.raises(UbchainError, match="make"):
+        block.check_tools()
+
+
+def test_missing_flow_home(monkeypatch):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(UbchainError, match="FLOW_HOME"):
+        block.flow_home()
+
+
+def test_failed_step_is_named(monkeypatch, tmp_path):
+    flow = tmp_path / "flow"
+    flow.mkdir()
+    (flow / "Makefile").write_text("synth:\n\t@echo synthesis broke; exit 1\n")
+    monkeypatch.setenv("FLOW_HOME", str(flow))
+    with pytest.raises(UbchainError, match="flow step synth of inc16_arb8 failed"):
+        block.run_flow("inc16_arb8", tmp_path / "out", tmp_path / "platform")
+
+
+def test_missing_netlist_is_named(monkeypatch, tmp_path):
+    flow = tmp_path / "flow"
+    flow.mkdir()
+    stages = "".join(f"{stage}:\n\t@true\n" for stage in block.STAGES)
+    (flow / "Makefile").write_text(stages)
+    monkeypatch.setenv("FLOW_HOME", str(flow))
+    with pytest.raises(UbchainError, match="wrote no 1_2_yosys.v"):
+        block.run_flow("inc16_arb8", tmp_path / "out", tmp_path / "platform")

@@ -1,0 +1,140 @@
+import os
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+from ubchain import ROOT, UbchainError
+from ubchain.build import CELLS
+
+BLOCKS = ["inc16_arb8"]
+STAGES = ["synth", "floorplan", "place", "cts", "route", "finish"]
+TOOLS = ["make", "yosys", "openroad", "klayout"]
+
+# files of the flow's platforms that it reads at run time, copied into build/ only; the
+# KLayout technology comes from sky130hd because sky130hs's maps no routing layer to GDS
+KIT_PLATFORM = "sky130hs"
+KIT_FILES = [("sky130hs", "fastroute.tcl"), ("sky130hs", "setRC.tcl"),
+             ("sky130hs", "rcx_patterns.rules"), ("sky130hs", "fill.json"),
+             ("sky130hd", "sky130hd.lyt"), ("sky130hd", "sky130hd.lyp")]
+KIT_TECH_LEF = "lef/sky130_fd_sc_hs.tlef"
+
+WELL_LAYERS = """LAYER nwell
+  TYPE MASTERSLICE ;
+END nwell
+
+LAYER pwell
+  TYPE MASTERSLICE ;
+END pwell
+
+"""
+
+
+def flow_home():
+    home = os.environ.get("FLOW_HOME")
+    if not home or not (Path(home) / "Makefile").is_file():
+        raise UbchainError("block: FLOW_HOME does not hold OpenROAD-flow-scripts")
+    return Path(home)
+
+
+def check_tools():
+    missing = [tool for tool in TOOLS if shutil.which(tool) is None]
+    if missing:
+        raise UbchainError(f"block: {', '.join(missing)} not on PATH")
+
+
+def technology_lef(kit, site):
+    """The kit's technology LEF with the well layers the cells' body pins use and ubchain's site."""
+    text = kit.read_text()
+    marker = "LAYER li1"
+    if marker not in text:
+        raise UbchainError(f"block: {kit} has no {marker}")
+    site_text = site.read_text()
+    start, end = site_text.index("SITE "), site_text.index("END LIBRARY")
+    text = text.replace(marker, WELL_LAYERS + marker, 1)
+    return text.replace(marker, site_text[start:end] + "\n" + marker, 1)
+
+
+def cell_lef(paths):
+    """Every cell's macro in one LEF."""
+    macros = []
+    for path in paths:
+        text = path.read_text()
+        start, end = text.find("MACRO "), text.find("END LIBRARY")
+        if start < 0 or end < 0:
+            raise UbchainError(f"block: {path} holds no macro")
+        macros.append(text[start:end].rstrip() + "\n")
+    return "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n" + "\n".join(macros) + "\nEND LIBRARY\n"
+
+
+def write_platform(out):
+    platform = out / "platform" / "ubchain"
+    kit = flow_home() / "platforms" / KIT_PLATFORM
+    for folder in ("lef", "lib", "gds"):
+        (platform / folder).mkdir(parents=True, exist_ok=True)
+
+    (platform / "lef" / "ubchain.tlef").write_text(
+        technology_lef(kit / KIT_TECH_LEF, ROOT / "lef" / "ubchain_site.lef"))
+    lefs = [ROOT / "cells" / name / f"{name}.lef" for name in CELLS]
+    (platform / "lef" / "ubchain_cells.lef").write_text(cell_lef(lefs))
+
+    for name in ("ubchain__tt_025C_1v80.lib", "ubchain__ss_125C_1v60.lib"):
+        source = ROOT / "lib" / name
+        if not source.is_file():
+            raise UbchainError(f"block: lib/{name} is missing; make views writes it")
+        shutil.copy(source, platform / "lib" / name)
+    for name in CELLS:
+        source = out / "gds" / f"{name}.gds"
+        if not source.is_file():
+            raise UbchainError(f"block: {source} is missing; ubchain build writes it")
+        shutil.copy(source, platform / "gds" / source.name)
+
+    for path in (ROOT / "block" / "platform").iterdir():
+        shutil.copy(path, platform / path.name)
+    for source_platform, name in KIT_FILES:
+        source = flow_home() / "platforms" / source_platform / name
+        if not source.is_file():
+            raise UbchainError(f"block: the flow's {source_platform} platform has no {name}")
+        shutil.copy(source, platform / name)
+    return platform
+
+
+def run_flow(name, out, platform):
+    work = out / "block" / name
+    work.mkdir(parents=True, exist_ok=True)
+    design = ROOT / "block" / name
+    settings = [
+        f"DESIGN_CONFIG={design / 'config.mk'}",
+        f"PLATFORM_DIR={platform.resolve()}",
+        f"BLOCK_DIR={design}",
+        f"WORK_HOME={work.resolve()}",
+        f"NUM_CORES={os.cpu_count() or 1}",
+    ]
+    log = work / "flow.log"
+    with log.open("w") as stream:
+        for stage in STAGES:
+            start = time.monotonic()
+            result = subprocess.run(["make", "-f", str(flow_home() / "Makefile"), *settings, stage],
+                                    cwd=work, stdout=stream, stderr=subprocess.STDOUT,
+                                    env={**os.environ, "TMPDIR": "/tmp"})
+            print(f"block: {name} {stage:<9} {time.monotonic() - start:6.1f} s"
+                  f"{'' if result.returncode == 0 else '  FAILED'}", flush=True)
+            if result.returncode:
+                raise UbchainError(f"block: flow step {stage} of {name} failed; see {log}")
+
+    # the mapped netlist is 1_2_yosys.v, the routed one 6_final.v
+    results = work / "results" / "ubchain" / name / "base"
+    for file in ("1_2_yosys.v", "6_final.v", "6_final.odb", "6_final.gds", "6_final.sdc"):
+        if not (results / file).is_file():
+            raise UbchainError(f"block: the flow wrote no {file} for {name}")
+        shutil.copy(results / file, work / file)
+    return work
+
+
+def block(name, out):
+    if name not in BLOCKS:
+        raise UbchainError(f"block: {name} is not a block of the library (blocks: {' '.join(BLOCKS)})")
+    check_tools()
+    out = Path(out)
+    platform = write_platform(out)
+    return run_flow(name, out, platform)

@@ -32,7 +32,9 @@ signoff's last line and exit status.
 |---|---|
 | signoff | the project's sign-off: DRC, abutment, LVS, extraction, LEF, Liberty and benches |
 | Python 3.11 with klayout (PyPI) | rule loader, layout generators, LEF writer, tests |
-| ngspice | benches and tests |
+| ngspice | characterisation, benches and tests |
+| OpenROAD-flow-scripts ($FLOW_HOME), Yosys, OpenROAD | the block's flow |
+| Icarus Verilog | the block's testbench |
 | Magic, Netgen, KLayout | called by signoff |
 | make, patch | the build, and signoff's planted faults |
 
@@ -49,6 +51,7 @@ prints each stage's time. Every package that the project names is served on this
 | cells/NAME/ | the cell's CDL (written by hand), its generator and its LEF |
 | lef/ | ubchain_site.lef |
 | benches/ | specification and project benches for signoff |
+| block/ | inc16_arb8 (RTL, testbench, SDC, flow settings) and the platform's Tcl |
 | signoff/ | ubchain.toml, ubchain.limits.toml (locked), pending |
 | tests/ | pytest files, cases/ (inputs written here), faults/ (planted bugs) |
 
