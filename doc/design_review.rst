@@ -104,16 +104,17 @@ neither energy nor the delays of the sum, grant and prefix outputs.
    * - 1
      - No row limits energy, so a cell widened for speed could use more energy than the kit's
        and still be released.
-     - Each carry, increment and priority cell gets a row in signoff/ubchain.toml: its supply
-       energy per cycle, over that of the comparable extracted kit cell at the same load and input
-       ramp, must stay below 1 at every corner.
-     - carry_energy (benches/carry_energy.sp, CARRYN_1 against maj3_1, 5 fF): met at all five
-       corners. The rows for INCB_1, PRIOB_1 and GPC_1 come with those cells
-       (brief:energy rows).
+     - Each carry, increment and priority cell has a row in signoff/ubchain.toml: its supply
+       energy a cycle, over that of the comparable extracted kit cell at the same 5 fF load and
+       100 ps ramp, must stay below 1 at every corner.
+     - carry_energy (CARRYN_1 against maj3_1) is met at every corner. inc_energy, prio_energy and
+       gpc_energy (INCB_1 against ha_1, PRIOB_1 against and2b_1, GPC_1 against a21o_1 and
+       and2_1) are missed and stand in signoff/pending.
    * - 2
      - The chain rows time only CI to CO and EN_IN to EN_OUT, so shrinking the sum or grant gate
        speeds the chain while S and GRANT get slower; GPC_1 has no delay row.
-     - Rows for CI to S, EN_IN to GRANT, REQ to EN_OUT and GPC_1's G and P, at a stated load,
-       against the equivalent extracted kit circuits at every corner.
-     - Not built yet: the cells are not drawn (brief:delay rows). The rule is stated with the
-       cells in doc/library.rst.
+     - Rows inc_sum, prio_grant, prio_request, gpc_generate and gpc_propagate time CI to S,
+       EN_IN to GRANT, REQ to EN_OUT, G and P at 5 fF against the extracted kit cells, and must
+       stay below 1 at every corner.
+     - All five are met at every corner in ``make test`` (worst 0.870, gpc_generate at
+       ff_n40C_1v95).

@@ -4,7 +4,7 @@ import subprocess
 import time
 from pathlib import Path
 
-from ubchain import ROOT, UbchainError
+from ubchain import ROOT, UbchainError, cores
 from ubchain.build import CELLS
 
 BLOCKS = ["inc16_arb8"]
@@ -108,7 +108,7 @@ def run_flow(name, out, platform):
         f"PLATFORM_DIR={platform.resolve()}",
         f"BLOCK_DIR={design}",
         f"WORK_HOME={work.resolve()}",
-        f"NUM_CORES={os.cpu_count() or 1}",
+        f"NUM_CORES={cores()}",
     ]
     log = work / "flow.log"
     with log.open("w") as stream:

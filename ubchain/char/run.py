@@ -7,7 +7,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from ubchain import ROOT, UbchainError
+from ubchain import ROOT, UbchainError, cores
 from ubchain.build import CELLS
 from ubchain.char import cells as cell_views
 from ubchain.char import liberty, session, tables, verilog
@@ -119,7 +119,7 @@ def characterise(folder, corner_texts, names=None, jobs=None, verilog_mode="auto
 
     # the longest sessions first, so that the pool ends together
     tasks.sort(key=lambda task: -len(task[0].plan()[0]) * (1 + len(task[0].inputs)))
-    workers = max(1, min(jobs or os.cpu_count() or 1, len(tasks) or 1))
+    workers = max(1, min(jobs or cores(), len(tasks) or 1))
     print(f"char: {len(tasks)} sessions on {workers} workers, {len(slews)} slews by {len(loads)} loads", file=stream)
     results = {corner["name"]: {} for corner in chosen_corners}
     begin = time.monotonic()
