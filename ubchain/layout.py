@@ -484,6 +484,20 @@ class Cell:
         spans = self.row(row0) + self.row(row1)
         self.box("li1", x - half, min(spans), x + half, max(spans), net=net)
 
+    def crossing(self, net, column, n=(), p=()):
+        """A net that joins n and p contacts across the band at column.
+
+        n and p list (x, width) of the net's contacts in each diffusion; each
+        channel runs from the column to the farthest contact on its side.
+        """
+        for kind, contacts in (("n", n), ("p", p)):
+            for x, width in contacts:
+                self.channel_contact(kind, x, width, net)
+            xs = [x for x, _ in contacts]
+            if xs and (min(xs) != column or max(xs) != column):
+                self.route(kind, min(xs + [column]), max(xs + [column]), net)
+        self.rise(column, "n", "p", net)
+
     def pad(self, column, net, x=None, to=None, cover=None, cover_row="low"):
         """Poly contact of the gate at column: a licon at the middle of the band
         under an upright li1 strip across the band.

@@ -40,20 +40,14 @@ def generate(table):
         cell.rail_contact("p", x, p_width, "VPWR")
 
     # inner node crosses the band at the left edge and feeds both fingers over met1
-    for kind, width in (("n", n_width), ("p", p_width)):
-        cell.channel_contact(kind, inner, width, "inner")
-        cell.route(kind, inner_column, inner, "inner")
-    cell.rise(inner_column, "n", "p", "inner")
+    cell.crossing("inner", inner_column, n=[(inner, n_width)], p=[(inner, p_width)])
     cell.bridge(left_finger, right_finger)
     cell.pad(left_finger, "inner", x=output)
     cell.bar(inner_column, output, t.track_y(4), "inner")
 
     # output runs along both channels to its own column at the right
     column = t.track_x(SITES - 1)
-    for kind, width in (("n", n_width), ("p", p_width)):
-        cell.channel_contact(kind, output, width, "X")
-        cell.route(kind, output, column, "X")
-    cell.rise(column, "n", "p", "X")
+    cell.crossing("X", column, n=[(output, n_width)], p=[(output, p_width)])
 
     cell.pad(a_gate, "A", cover=t.track_x(1))
     cell.npc_band()

@@ -50,11 +50,8 @@ def generate(table):
 
     # propagate_bar crosses in the first gap, where the P inverter's gate is contacted
     propagate_cross = track(2)
-    cell.channel_contact("n", nand_end, nand.n_width, "propagate_bar")
-    cell.route("n", propagate_cross, nand_end, "propagate_bar")
-    cell.channel_contact("p", nand_middle, nand.p_width, "propagate_bar")
-    cell.route("p", propagate_cross, nand_middle, "propagate_bar")
-    cell.rise(propagate_cross, "n", "p", "propagate_bar")
+    cell.crossing("propagate_bar", propagate_cross,
+                  n=[(nand_end, nand.n_width)], p=[(nand_middle, nand.p_width)])
     cell.pad(p_gate, "propagate_bar", x=propagate_cross)
 
     # generate_up joins its two contacts along the p channel
@@ -64,12 +61,8 @@ def generate(table):
 
     # generate_bar joins both n ends along the n channel and crosses in the last gap
     generate_cross = track(9)
-    cell.channel_contact("n", aoi_start, aoi.n_width, "generate_bar")
-    cell.channel_contact("n", aoi_end, aoi.n_width, "generate_bar")
-    cell.route("n", aoi_start, generate_cross, "generate_bar")
-    cell.channel_contact("p", aoi_end, aoi.p_width, "generate_bar")
-    cell.route("p", aoi_end, generate_cross, "generate_bar")
-    cell.rise(generate_cross, "n", "p", "generate_bar")
+    cell.crossing("generate_bar", generate_cross,
+                  n=[(aoi_start, aoi.n_width), (aoi_end, aoi.n_width)], p=[(aoi_end, aoi.p_width)])
     cell.pad(g_gate, "generate_bar", x=generate_cross)
 
     # inputs: PH bridges the nand and the aoi21 over the middle gap

@@ -51,11 +51,7 @@ def generate(table):
     # sum_bar crosses in the first gap, where the sum inverter's gate is contacted
     pad_half = cell.rule("licon.1") / 2 + cell.rule("licon.8")
     sum_cross = oai_carry_gate - 2 * pad_half - cell.rule("poly.2")
-    cell.channel_contact("n", oai_start, oai.n_width, "sum_bar")
-    cell.route("n", sum_cross, oai_start, "sum_bar")
-    cell.channel_contact("p", oai_cross, oai.p_width, "sum_bar")
-    cell.route("p", sum_cross, oai_cross, "sum_bar")
-    cell.rise(sum_cross, "n", "p", "sum_bar")
+    cell.crossing("sum_bar", sum_cross, n=[(oai_start, oai.n_width)], p=[(oai_cross, oai.p_width)])
     cell.pad(sum_gate, "sum_bar", x=sum_cross)
 
     # sum_down along the n channel
@@ -65,11 +61,7 @@ def generate(table):
 
     # carry_bar crosses in the second gap and reaches both of its gates on the high track
     carry_cross = oai_end + 2 * half + spacing
-    cell.channel_contact("n", nand_start, carry.n_width, "carry_bar")
-    cell.route("n", carry_cross, nand_start, "carry_bar")
-    cell.channel_contact("p", nand_cross, carry.p_width, "carry_bar")
-    cell.route("p", carry_cross, nand_cross, "carry_bar")
-    cell.rise(carry_cross, "n", "p", "carry_bar")
+    cell.crossing("carry_bar", carry_cross, n=[(nand_start, carry.n_width)], p=[(nand_cross, carry.p_width)])
     cell.pad(oai_carry_gate, "carry_bar")
     cell.pad(inverter_gate, "carry_bar")
     cell.bar(oai_carry_gate, inverter_gate, high, "carry_bar")
@@ -89,10 +81,7 @@ def generate(table):
 
     # CO crosses right of the carry inverter's pad
     column = inverter_gate + 2 * half + spacing
-    for kind, width in (("n", carry.n_width), ("p", carry.p_width)):
-        cell.channel_contact(kind, carry_node, width, "CO")
-        cell.route(kind, carry_node, column, "CO")
-    cell.rise(column, "n", "p", "CO")
+    cell.crossing("CO", column, n=[(carry_node, carry.n_width)], p=[(carry_node, carry.p_width)])
 
     cell.npc_band()
     cell.pins(schematic)

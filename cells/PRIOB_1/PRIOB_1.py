@@ -52,32 +52,24 @@ def generate(table):
     cell.rail_contact("p", grant_end, grant.p_width, "VPWR")
 
     # EN_OUT crosses at the left edge
-    for kind, width in (("n", enable.n_width), ("p", enable.p_width)):
-        cell.channel_contact(kind, out_node, width, "EN_OUT")
-        cell.route(kind, out_column, out_node, "EN_OUT")
-    cell.rise(out_column, "n", "p", "EN_OUT")
+    cell.crossing("EN_OUT", out_column, n=[(out_node, enable.n_width)], p=[(out_node, enable.p_width)])
 
     # enable_nand: n end to the crossing, then met1 on the high track to the inverter
     high, low = t.track_y(4), t.track_y(3)
-    cell.channel_contact("n", enable_end, enable.n_width, "enable_nand")
-    cell.route("n", enable_cross, enable_end, "enable_nand")
-    cell.channel_contact("p", enable_cross, enable.p_width, "enable_nand")
-    cell.rise(enable_cross, "n", "p", "enable_nand")
+    cell.crossing("enable_nand", enable_cross,
+                  n=[(enable_end, enable.n_width)], p=[(enable_cross, enable.p_width)])
     cell.pad(out_gate, "enable_nand")
     cell.bar(out_gate, enable_cross, high, "enable_nand")
 
     # grant_nand: n end to the crossing, then met1 to the grant inverter
-    cell.channel_contact("n", grant_end, grant.n_width, "grant_nand")
-    cell.route("n", grant_end, grant_cross, "grant_nand")
-    cell.channel_contact("p", grant_cross, grant.p_width, "grant_nand")
-    cell.rise(grant_cross, "n", "p", "grant_nand")
+    cell.crossing("grant_nand", grant_cross,
+                  n=[(grant_end, grant.n_width)], p=[(grant_cross, grant.p_width)])
     cell.pad(grant_gate, "grant_nand")
     cell.bar(grant_cross, grant_gate, high, "grant_nand")
 
     # request_bar: crosses over its own contacts, then met1 to the enable nand
-    for kind, width in (("n", grant.n_width), ("p", grant.p_width)):
-        cell.channel_contact(kind, request_node, width, "request_bar")
-    cell.rise(request_node, "n", "p", "request_bar")
+    cell.crossing("request_bar", request_node,
+                  n=[(request_node, grant.n_width)], p=[(request_node, grant.p_width)])
     cell.pad(request_gate, "request_bar")
     cell.bar(request_gate, request_node, low, "request_bar")
 
@@ -94,10 +86,7 @@ def generate(table):
 
     # GRANT crosses right of its inverter's pad
     column = t.track_x(SITES - 1)
-    for kind, width in (("n", last.n_width), ("p", last.p_width)):
-        cell.channel_contact(kind, grant_node, width, "GRANT")
-        cell.route(kind, grant_node, column, "GRANT")
-    cell.rise(column, "n", "p", "GRANT")
+    cell.crossing("GRANT", column, n=[(grant_node, last.n_width)], p=[(grant_node, last.p_width)])
 
     cell.npc_band()
     cell.pins(schematic)
