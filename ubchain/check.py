@@ -64,16 +64,19 @@ def toml_value(value):
     raise UbchainError(f"check: cannot write {value!r} to a configuration")
 
 
-def project_cells(names):
-    """The project's own [[cell]] entries for the given cells, so their values have one source."""
+def project_config():
+    """The project's configuration, whose schematics, tap and [[cell]] entries the check reuses."""
     try:
-        config = tomllib.loads(PROJECT_CONFIG.read_text())
+        return tomllib.loads(PROJECT_CONFIG.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise UbchainError(f"check: cannot read {PROJECT_CONFIG.relative_to(ROOT)}: {error}")
-    return [entry for entry in config.get("cell", []) if entry.get("name") in names]
 
 
 def write_config(folder, cells):
+    config = project_config()
+    library = config.get("library", {})
+    if "schematic" not in library or "tap" not in library:
+        raise UbchainError(f"check: {PROJECT_CONFIG.relative_to(ROOT)} gives no schematic or tap")
     lines = [
         "# ubchain check wrote this file, and writes it again on every run",
         f"include = {toml_value(LIMITS)}",
@@ -85,11 +88,11 @@ def write_config(folder, cells):
         "[library]",
         f"cells = {toml_value(cells)}",
         'layout = "$dir/gds/{cell}.gds"',
-        'schematic = "cells/{cell}/{cell}.cdl"',
+        f"schematic = {toml_value(library['schematic'])}",
         f'lef = ["$dir/lef/{{cell}}.lef", "$dir/site/{SITE_LEF}"]',
-        'tap = "TAP"',
+        f"tap = {toml_value(library['tap'])}",
     ]
-    for entry in project_cells(cells):
+    for entry in [entry for entry in config.get("cell", []) if entry.get("name") in cells]:
         lines += ["", "[[cell]]"]
         lines += [f"{key} = {toml_value(value)}" for key, value in entry.items()]
     path = folder / "check.toml"
