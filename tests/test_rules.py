@@ -72,6 +72,29 @@ def test_missing_values():
     ]
 
 
+def test_kit_spelling_of_no_value():
+    table = load("na_value.csv")
+    assert summary(table) == [
+        ("difftap.2a", None, {"P"}),
+        ("difftap.2b", None, set()),
+        ("poly.1a", 0.15, set()),
+    ]
+
+
+def test_rule_name_shapes():
+    table = load("rule_names.csv")
+    assert [rule.name for rule in table] == ["poly.X.1", "ct.irdrop.1", "m1.pd.2a", "row.height", "li.5.-",
+                                             "n/psd.10a"]
+    assert table.value("m1.pd.2a") == 700
+
+
+def test_flags_separated_by_commas():
+    table = load("comma_flags.csv")
+    assert table.rule("difftap.10").flags == frozenset({"DE", "NE", "P"})
+    assert table.rule("difftap.11").flags == frozenset({"CU", "IR"})
+    assert table.rule("m1.1").flags == frozenset({"P"})
+
+
 def test_compound_flags():
     table = load("compound_flags.csv")
     assert table.rule("ct.irdrop.1").flags == frozenset({"CU", "IR"})
@@ -107,6 +130,15 @@ def test_no_flags_table_keeps_last_rule():
     ("bad_duplicate.csv", 4, "bad_duplicate.csv:2"),
     ("bad_utf8.csv", 3, "0xff is not UTF-8"),
     ("bad_header.csv", 2, "header"),
+    ("bad_name_header_case.csv", 4, "'use' is not a rule name"),
+    ("bad_name_flag_letter.csv", 3, "'P' is not a rule name"),
+    ("bad_name_bom.csv", 3, "'\\ufeffct.4' is not a rule name"),
+    ("bad_name_section_tab.csv", 3, "'Section\\tnwell.2' is not a rule name"),
+    ("bad_value_underscore.csv", 3, "'0_140', which is not a plain decimal number"),
+    ("bad_value_full_width.csv", 3, "'\uff10.\uff11\uff14\uff10', which is not a plain decimal number"),
+    ("bad_value_negative.csv", 2, "'-0.140', which is not a plain decimal number"),
+    ("bad_value_exponent.csv", 2, "'1.4e-1', which is not a plain decimal number"),
+    ("bad_flags.csv", 2, "flag 'P;NE', which is not a word of letters"),
 ])
 def test_garbled_file(case, line, text):
     path = CASES / case
@@ -202,6 +234,13 @@ def test_kit_flags_stripped():
     assert not flags & {rule.name for rule in table}
     assert "Use" not in table
     assert set().union(*(rule.flags for rule in table)) <= flags
+
+
+@pytest.mark.parametrize("path", [KIT, ROOT / "rules" / "ubchain_template.csv"])
+def test_committed_tables_load(path):
+    table = rules.load(path)
+    assert len(table) > 10
+    assert all(rules.NAME.fullmatch(rule.name) for rule in table)
 
 
 def test_kit_leaves_out_non_numeric_rules():

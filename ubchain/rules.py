@@ -1,12 +1,18 @@
 import csv
 import io
-import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
 from ubchain import UbchainError
 
 HEADER = ["Name", "Description", "Flags", "Value"]
+
+# ASCII only: str.isdigit and \w would take full-width digits and other scripts
+NAME = re.compile(r"[A-Za-z0-9/-]+(\.[A-Za-z0-9/-]+)+")
+VALUE = re.compile(r"[0-9]+(\.[0-9]*)?|\.[0-9]+")
+FLAG = re.compile(r"[A-Za-z]+")
+NO_VALUE = {"", "N/A", "NA"}
 
 
 class RuleError(UbchainError):
@@ -76,10 +82,11 @@ def show(value):
 
 
 def normal_name(text):
-    name = "".join(text.split())
+    """The name without its enclosing parentheses and the kit's spaces after a slash, as in (n/ psd.11)."""
+    name = text.strip()
     if name.startswith("(") and name.endswith(")"):
-        name = name[1:-1]
-    return name
+        name = name[1:-1].strip()
+    return re.sub(r"/\s+", "/", name)
 
 
 def load(path):
@@ -145,20 +152,26 @@ def parse_row(path, line, fields):
         raise RuleError(f"{where}: expected {len(HEADER)} fields, found {len(fields)}")
 
     name, description, flags, text = (field.strip() for field in fields)
-    name = normal_name(name)
+    given, name = name, normal_name(name)
     if not name:
         raise RuleError(f"{where}: rule has no name")
-    return Rule(name, description, frozenset(flags.split()), parse_value(where, name, text),
-                path, line)
+    if not NAME.fullmatch(name):
+        raise RuleError(f"{where}: {given!r} is not a rule name (two or more parts joined by dots, "
+                        "each of letters, digits, '/' or '-')")
+    return Rule(name, description, parse_flags(where, name, flags), parse_value(where, name, text), path, line)
+
+
+def parse_flags(where, name, text):
+    flags = [flag for flag in re.split(r"[\s,]+", text) if flag]
+    strange = [flag for flag in flags if not FLAG.fullmatch(flag)]
+    if strange:
+        raise RuleError(f"{where}: rule {name} has flag {strange[0]!r}, which is not a word of letters")
+    return frozenset(flags)
 
 
 def parse_value(where, name, text):
-    if text == "" or text.upper() == "N/A":
+    if text.upper() in NO_VALUE:
         return None
-    try:
-        value = float(text)
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value):
-        raise RuleError(f"{where}: rule {name} has value {text!r}, which is not a number")
-    return value
+    if not VALUE.fullmatch(text):
+        raise RuleError(f"{where}: rule {name} has value {text!r}, which is not a plain decimal number")
+    return float(text)
