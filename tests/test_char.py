@@ -69,8 +69,6 @@ def reference(tmp_path_factory):
         f".meas tran rise_slew trig v(y) val={0.2 * VDD} rise=1 targ v(y) val={0.8 * VDD} rise=1",
         f".meas tran rise_charge_vpwr integ i(vvpwr) from={fall_at} to={end}",
         f".meas tran rise_charge_vpb integ i(vvpb) from={fall_at} to={end}",
-        f".meas tran standing_vpwr find i(vvpwr) at={end - 1e-12}",
-        f".meas tran standing_vpb find i(vvpb) at={end - 1e-12}",
         ".control",
         "op",
         "let leakage = -(i(vvpwr) + i(vvpb)) * " + str(VDD),
@@ -89,7 +87,7 @@ def reference(tmp_path_factory):
     values = {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", output)
               if re.fullmatch(r"[-+.\deE]+", value)}
     wanted = ["fall_delay", "rise_delay", "fall_slew", "rise_slew", "rise_charge_vpwr", "rise_charge_vpb",
-              "standing_vpwr", "standing_vpb", "leakage"]
+              "leakage"]
     if missing := [name for name in wanted if name not in values]:
         pytest.fail(f"the reference deck printed no {', '.join(missing)}")
     return values | {"window": end - fall_at}
@@ -139,21 +137,20 @@ def test_delay_and_slew_against_a_plain_transient(characterised, reference):
     _, cell = characterised
     for kind, name in (("cell_rise", "rise_delay"), ("cell_fall", "fall_delay"),
                        ("rise_transition", "rise_slew"), ("fall_transition", "fall_slew")):
-        assert entry(cell, kind) == pytest.approx(reference[name], rel=0.02), kind
+        assert entry(cell, kind) == pytest.approx(reference[name], rel=0.02, abs=0), kind
 
     # the edges differ by more than the tolerance, so a swapped pair would show
     assert abs(reference["rise_delay"] / reference["fall_delay"] - 1) > 0.1
-    assert entry(cell, "cell_rise") != pytest.approx(reference["fall_delay"], rel=0.02)
+    assert entry(cell, "cell_rise") != pytest.approx(reference["fall_delay"], rel=0.02, abs=0)
 
 
 def test_rise_energy_against_supply_charge(characterised, reference):
     _, cell = characterised
-    # as A falls, Y rises and the supplies charge the load as well
+    # as A falls, Y rises and the supplies charge the load as well; the operating point has A low, the final state
     drawn = -VDD * (reference["rise_charge_vpwr"] + reference["rise_charge_vpb"])
-    standing = -VDD * (reference["standing_vpwr"] + reference["standing_vpb"])
-    internal = drawn - standing * reference["window"] - LOAD * VDD ** 2
+    internal = drawn - reference["leakage"] * reference["window"] - LOAD * VDD ** 2
     assert internal > 0
-    assert entry(cell, "rise_power") == pytest.approx(internal, rel=0.05)
+    assert entry(cell, "rise_power") == pytest.approx(internal, rel=0.05, abs=0)
 
 
 def test_leakage_against_operating_point(characterised, reference):
@@ -161,5 +158,118 @@ def test_leakage_against_operating_point(characterised, reference):
     states = {group.attributes["when"]: float(group.attributes["value"]) * 1e-9 for group in cell.all("leakage_power")}
     assert set(states) == {"!A", "A"}
     # the operating point of the reference deck has A low
-    assert states["!A"] == pytest.approx(reference["leakage"], rel=0.05)
-    assert float(cell.attributes["cell_leakage_power"]) * 1e-9 == pytest.approx(sum(states.values()) / 2, rel=1e-3)
+    assert states["!A"] == pytest.approx(reference["leakage"], rel=0.05, abs=0)
+    mean = sum(states.values()) / 2
+    assert float(cell.attributes["cell_leakage_power"]) * 1e-9 == pytest.approx(mean, rel=1e-3, abs=0)
+
+
+# PRIOB_1: stack nodes that charge for tens of nanoseconds, and one that never settles
+
+PRIORITY_SLEW, PRIORITY_LOAD = 0.1e-9, 0.005e-12
+PRIORITY_NETLIST = ROOT / "build" / "extracted" / "PRIOB_1.spice"
+
+
+@pytest.fixture(scope="module")
+def priority(tmp_path_factory):
+    """PRIOB_1 at tt_025C_1v80 on one grid point, with its Liberty cell and the session's energy windows."""
+    if not PRIORITY_NETLIST.is_file():
+        pytest.fail("build/extracted/PRIOB_1.spice is missing; make extract writes it")
+    kit_models()
+    folder = tmp_path_factory.mktemp("priority")
+    build(["PRIOB_1"], folder)
+    results = run.characterise(folder, ["tt_025C"], ["PRIOB_1"], jobs=1, verilog_mode="never",
+                               netlists=PRIORITY_NETLIST.parent, slews=[PRIORITY_SLEW], loads=[PRIORITY_LOAD],
+                               stream=io.StringIO())
+    library = liberty.read(folder / "lib" / "ubchain__tt_025C_1v80.lib")
+    cell = next(group for group in library.all("cell") if group.name == "PRIOB_1")
+    return cell, results["tt_025C_1v80"]["PRIOB_1"]["windows"]["each"]
+
+
+def plain_deck(folder, name, stimulus, control):
+    """A deck of PRIOB_1 with a 5 fF load on each output, and a second copy held with both inputs at stimulus[2]."""
+    request, enable, final = stimulus
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join([
+        f"* {name}: plain transient of PRIOB_1 for test_char",
+        f'.lib "{kit_models() / "sky130.lib.spice"}" tt',
+        ".temp 25",
+        f'.include "{PRIORITY_NETLIST}"',
+        f"vvpwr vpwr 0 {VDD}",
+        f"vvpb vpb 0 {VDD}",
+        "vvgnd vgnd 0 0",
+        "vvnb vnb 0 0",
+        f"vreq req 0 {request}",
+        f"ven en_in 0 {enable}",
+        "xdut req en_in grant en_out vpwr vgnd vpb vnb PRIOB_1",
+        f"cgrant grant 0 {PRIORITY_LOAD}",
+        f"cenable en_out 0 {PRIORITY_LOAD}",
+        f"vfinal_pwr final_pwr 0 {VDD}",
+        f"vfinal_pb final_pb 0 {VDD}",
+        f"vfinal_req final_req 0 {final[0]}",
+        f"vfinal_en final_en 0 {final[1]}",
+        "xfinal final_req final_en final_grant final_en_out final_pwr vgnd final_pb vnb PRIOB_1",
+        ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.8e-09",
+        ".control",
+        "op",
+        f"let static = -(i(vfinal_pwr) + i(vfinal_pb)) * {VDD}",
+        "print static",
+        *control,
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                          env={**os.environ, "OMP_NUM_THREADS": "1"})
+    output = done.stdout + done.stderr
+    if done.returncode or re.search(r"(?m)^\s*Error|failed", output):
+        pytest.fail(f"{name} failed with status {done.returncode}\n{output[-3000:]}")
+    return {key: float(value) for key, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", output)
+            if re.fullmatch(r"[-+.\deE]+", value)}
+
+
+def power_entry(cell, output, related, kind):
+    group = next(timing for timing in next(pin for pin in cell.all("pin") if pin.name == output).all("internal_power")
+                 if timing.attributes["related_pin"].strip('"') == related and "when" not in timing.attributes)
+    values, = (table.numbers("values") for table in group.all(kind))
+    return values[0] * 1e-12
+
+
+def test_grant_energy_against_a_long_window(priority, tmp_path):
+    cell, _ = priority
+    # EN_IN rises with REQ high: GRANT rises, and enable_stack charges through MN2 for tens of nanoseconds
+    ramp, start, long_window, old_window = PRIORITY_SLEW / 0.6, 1e-9, 200e-9, 2e-9
+    values = plain_deck(tmp_path, "grant_rise", (VDD, f"pwl(0 0 {start} 0 {start + ramp} {VDD})", (VDD, VDD)), [
+        f"tran 0.1n {start + long_window + 1e-9} 0 1n",
+        f"let draw = -(i(vvpwr) + i(vvpb)) * {VDD}",
+        f"meas tran long integ draw from={start} to={start + long_window}",
+        f"meas tran short integ draw from={start} to={start + old_window}",
+        f"meas tran standing find draw at={start + old_window}",
+    ])
+    charged = PRIORITY_LOAD * VDD ** 2
+    settled = values["long"] - values["static"] * long_window - charged
+    # the first window: 2 ns, less the supply power at its end as if it were leakage
+    cut_short = values["short"] - values["standing"] * old_window - charged
+    assert cut_short < 0.9 * settled, "the long window sees no tail, so this test cannot tell the windows apart"
+    assert power_entry(cell, "GRANT", "EN_IN", "rise_power") == pytest.approx(settled, rel=0.05, abs=0)
+
+
+def test_window_closes_while_a_node_still_drifts(priority, tmp_path):
+    _, windows = priority
+    # REQ low, EN_IN falls: EN_OUT falls, and grant_stack is left between MN5 and MN6, both off
+    window, = [window for window in windows if window["arc"] == "EN_IN to EN_OUT with REQ=0"
+               and window["edge"] == "EN_IN falls"]
+    assert window["steps"] < 10, window
+    closed = window["seconds"]
+
+    ramp, start, later = PRIORITY_SLEW / 0.6, 1e-9, 2e-6
+    values = plain_deck(tmp_path, "stack_drift", (0, f"pwl(0 {VDD} {start} {VDD} {start + ramp} 0)", (0, 0)), [
+        "let resting = v(xfinal.grant_stack)",
+        "print resting",
+        f"tran 1n {start + closed + later + 1e-9} 0 10n",
+        f"meas tran closing find v(xdut.grant_stack) at={start + closed}",
+        f"meas tran drifted find v(xdut.grant_stack) at={start + closed + later}",
+    ])
+    # still far from where it rests, and moving by millivolts a microsecond
+    assert abs(values["closing"] - values["resting"]) > 0.3
+    assert abs(values["closing"] - values["drifted"]) > 2e-3

@@ -1,9 +1,12 @@
+import importlib.util
+import io
+import os
 import re
 from pathlib import Path
 
 import pytest
 
-from ubchain import ROOT, UbchainError
+from ubchain import ROOT, UbchainError, build
 from ubchain.char import cells, liberty, run, session, tables, verilog
 from ubchain.functions import FUNCTIONS, Expression
 
@@ -20,15 +23,21 @@ def view(name, area=4.7952):
 
 def captured_deck():
     """The deck whose session gave tests/cases/char/inv_1.out: one slew, two loads."""
-    deck = session.Deck(view("INV_1"), CORNERS["tt_025C_1v80"], "INV_1.spice", "sky130.lib.spice",
-                        [0.05e-9], [0.002e-12, 0.01e-12])
+    spec = importlib.util.spec_from_file_location("capture", CASES / "capture.py")
+    capture = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(capture)
+    deck = capture.deck()
     deck.text("capture")
     return deck
 
 
+def named(deck, key):
+    return next(measure.name for measure in deck.measures if measure.key == key)
+
+
 def parsed(name, status=0):
     deck = captured_deck()
-    return deck, session.parse((CASES / name).read_text(), status, deck.measures, WHERE)
+    return deck, *session.parse((CASES / name).read_text(), status, deck, WHERE)
 
 
 # corners
@@ -78,32 +87,42 @@ def test_default_table_is_the_slowest_state():
 # the session's output
 
 def test_parser_reads_every_measure():
-    deck, values = parsed("inv_1.out")
-    assert len(values) == len(deck.measures) == 26
-    found = tables.results(deck, values, WHERE)
+    deck, values, grids = parsed("inv_1.out")
+    assert len(values) == len(deck.measures) == 14
+    assert sorted(grids) == [0, 1]
+    assert all(len(rows) == round(deck.transients[number].times[2] / session.STEP) + 1
+               for number, rows in grids.items())
+    found = tables.results(deck, values, WHERE, grids)
     state, = found["states"]
-    assert state["tables"]["cell_fall"][0] == [pytest.approx(31.7842e-12), pytest.approx(57.878e-12)]
-    assert state["tables"]["cell_rise"][0][1] == pytest.approx(81.5179e-12)
-    assert found["capacitance"]["A"]["rise"] == pytest.approx(4.84824e-15 / 1.8)
+    assert state["tables"]["cell_fall"][0] == pytest.approx([31.7608e-12, 57.872e-12], abs=0)
+    assert state["tables"]["cell_rise"][0][1] == pytest.approx(81.3841e-12, abs=0)
+    assert found["capacitance"]["A"]["rise"] == pytest.approx(4.84271e-15 / 1.8, abs=0)
+    windows = found["windows"]
+    assert (windows["count"], windows["extended"], windows["longest"]) == (4, 0, 0)
+    assert [window["edge"] for window in windows["each"]] == ["A rises", "A falls"] * 2
 
 
 def test_parser_names_a_missing_measure():
+    deck = captured_deck()
+    slew = named(deck, ("slew", 0, 0, "Y"))
     with pytest.raises(UbchainError) as error:
         parsed("inv_1_missing.out")
-    assert str(error.value) == (f"{WHERE}, A to Y, slew 0.05 ns, load 0.002 pF: the slew of Y rise (m14) is missing; "
-                                "ngspice never printed it")
+    assert str(error.value) == (f"{WHERE}, A to Y, slew 0.05 ns, load 0.002 pF: the slew of Y fall ({slew}) "
+                                "is missing; ngspice never printed it")
 
 
 def test_parser_names_a_garbled_number():
+    delay = named(captured_deck(), ("delay", 1, 1, "Y"))
     with pytest.raises(UbchainError) as error:
         parsed("inv_1_garbled.out")
-    assert str(error.value) == (f"{WHERE}, A to Y, slew 0.05 ns, load 0.01 pF: the delay of Y fall (m18) is "
-                                "'5.7878E-1Note: 1', which is not a number")
+    assert str(error.value) == (f"{WHERE}, A to Y, slew 0.05 ns, load 0.01 pF: the delay of Y rise ({delay}) is "
+                                "'8.1384Note: 1', which is not a number")
 
 
 def test_parser_names_a_failed_measure():
+    slew = named(captured_deck(), ("slew", 1, 1, "Y"))
     with pytest.raises(UbchainError, match=re.escape(
-            f"{WHERE}, A to Y, slew 0.05 ns, load 0.01 pF: the slew of Y fall (m19) failed in ngspice")):
+            f"{WHERE}, A to Y, slew 0.05 ns, load 0.01 pF: the slew of Y rise ({slew}) failed in ngspice")):
         parsed("inv_1_failed.out")
 
 
@@ -113,18 +132,111 @@ def test_parser_names_a_failed_run():
     assert str(error.value).startswith(f"{WHERE}, A to Y, slew 0.05 ns, load 0.01 pF: ngspice failed in transient 1 "
                                        "(doAnalyses: TRAN:  Timestep too small")
     deck = captured_deck()
+    delay = named(deck, ("delay", 1, 0, "Y"))
     text = (CASES / "inv_1.out").read_text().split("TRAN 1")[0]
     with pytest.raises(UbchainError, match=re.escape(
-            "load 0.01 pF: the supply energy as A rises (m16) is missing; ngspice stopped with status 139")):
-        session.parse(text, 139, deck.measures, WHERE)
+            f"load 0.01 pF: the delay of Y fall ({delay}) is missing; ngspice stopped with status 139")):
+        session.parse(text, 139, deck, WHERE)
 
 
-def test_unsettled_output_is_an_error():
+def test_parser_names_a_cut_table():
+    with pytest.raises(UbchainError) as error:
+        parsed("inv_1_table_cut.out", status=139)
+    assert str(error.value) == (f"{WHERE}, A to Y, slew 0.05 ns, load 0.01 pF: the table of supply power and outputs "
+                                "is missing; ngspice stopped with status 139")
+
+
+def test_parser_names_a_garbled_table_row():
+    with pytest.raises(UbchainError, match=re.escape(
+            f"{WHERE}, A to Y, slew 0.05 ns, load 0.002 pF: row 5 of the table is garbled: '5 1.000000e-08 5.268#")):
+        parsed("inv_1_table_garbled.out")
+
+
+def test_parser_refuses_other_columns():
     deck = captured_deck()
-    text = (CASES / "inv_1.out").read_text().replace("MEASURE m25 1.8", "MEASURE m25 1.2")
-    values = session.parse(text, 0, deck.measures, WHERE)
-    with pytest.raises(UbchainError, match="load 0.01 pF: Y did not settle"):
-        tables.results(deck, values, WHERE)
+    text = (CASES / "inv_1.out").read_text().replace("Index   time            isup            drawn",
+                                                      "Index   time            isup            spent", 1)
+    with pytest.raises(UbchainError, match="load 0.002 pF: the table's columns are"):
+        session.parse(text, 0, deck, WHERE)
+
+
+# energy window
+
+def grid_rows(powers, outputs, step=session.STEP):
+    """Rows of time, power, running integral and one output, as a transient's table gives them."""
+    rows, total = [], 0.0
+    for at, (power, volts) in enumerate(zip(powers, outputs)):
+        total += power * step
+        rows.append([at * step, power, total, volts])
+    return rows
+
+
+STATIC = 2e-9
+VDD = 1.8
+# the bound in power at STATIC: 1 nA and 2% of the static current, times VDD
+BOUND = (tables.SETTLED_CURRENT + tables.SETTLED_SHARE * STATIC / VDD) * VDD
+
+
+@pytest.mark.parametrize("excess, ends", [(0.999 * BOUND, 1), (1.001 * BOUND, 2), (-0.999 * BOUND, 1),
+                                          (-1.001 * BOUND, 2)])
+def test_window_ends_within_the_current_bound(excess, ends):
+    rows = grid_rows([1e-6, STATIC + excess, STATIC, STATIC], [1.8] * 4)
+    assert tables.window_end(rows, 1, 3, STATIC, [1], VDD) == ends
+
+
+@pytest.mark.parametrize("share, ends", [(0.981, 1), (0.979, 2)])
+def test_window_waits_for_a_high_output(share, ends):
+    rows = grid_rows([STATIC] * 4, [1.8, share * 1.8, 1.8, 1.8])
+    assert tables.window_end(rows, 1, 3, STATIC, [1], VDD) == ends
+
+
+@pytest.mark.parametrize("share, ends", [(0.019, 1), (0.021, None)])
+def test_window_waits_for_a_low_output(share, ends):
+    rows = grid_rows([STATIC] * 3, [0.0, share * 1.8, share * 1.8])
+    assert tables.window_end(rows, 1, 2, STATIC, [0], VDD) == ends
+
+
+def test_window_that_never_settles():
+    rows = grid_rows([STATIC + 2 * BOUND] * 4, [1.8] * 4)
+    assert tables.window_end(rows, 0, 3, STATIC, [1], VDD) is None
+    # the last row allowed is judged, and none after it
+    rows[3][1] = STATIC
+    assert tables.window_end(rows, 0, 3, STATIC, [1], VDD) == 3
+    assert tables.window_end(rows, 0, 2, STATIC, [1], VDD) is None
+
+
+def test_hot_static_current_widens_the_bound():
+    hot = 500e-9
+    share = tables.SETTLED_SHARE * hot
+    rows = grid_rows([1e-6, hot + 0.9 * share, hot], [1.8] * 3)
+    assert tables.window_end(rows, 1, 2, hot, [1], VDD) == 1
+
+
+def test_unsettled_window_is_an_error():
+    deck, values, grids = parsed("inv_1.out")
+    # Y never reaches the rail after A falls in transient 1
+    for row in grids[1][len(grids[1]) // 2:]:
+        row[3] = 1.2
+    with pytest.raises(UbchainError, match=re.escape(
+            "load 0.01 pF: the supply current or an output did not settle within 100 steps of 2 ns after A falls")):
+        tables.results(deck, values, WHERE, grids)
+
+
+def test_energy_subtracts_the_static_power_of_the_final_state():
+    deck, values, grids = parsed("inv_1.out")
+    found = tables.results(deck, values, WHERE, grids)
+    state, = found["states"]
+    transient = deck.transients[1]
+    rows = grids[1]
+    opening = round(transient.times[1] / session.STEP)
+    end = opening + transient.base
+    leakage = {entry["when"]: entry["value"] for entry in found["leakage"]}
+    load = deck.loads[1]
+    # as A falls, Y rises: the load's charge comes from the supply, and A low is the final state
+    expected = (rows[end][2] - rows[opening][2] - leakage["!A"] * (rows[end][0] - rows[opening][0])
+                - load * 1.8 ** 2)
+    assert state["tables"]["rise_power"][0][1] == pytest.approx(expected, rel=1e-9, abs=0)
+    assert leakage["!A"] != pytest.approx(leakage["A"], rel=0.5, abs=0)
 
 
 # Liberty and Verilog
@@ -162,6 +274,50 @@ def test_liberty_is_read_back_and_repeats(tmp_path):
     assert timing.all("cell_rise")[0].numbers("values")[3 * 7 + 3] == pytest.approx(0.043)
     liberty.write(path, CORNERS["tt_025C_1v80"], views, {"INV_1": fake_result(1)}, run.SLEWS, run.LOADS)
     assert path.read_text() == text
+
+
+# the cells of a build folder
+
+def test_cells_that_the_folder_holds():
+    held = ["CARRYN_1", "PRIOB_1", "TAP", "FILL_1"]
+    assert run.chosen(None, held, "other") == held
+    assert run.chosen(["PRIOB_1"], held, "other") == ["PRIOB_1", "TAP", "FILL_1"]
+    assert run.chosen(["PRIOB_1"], ["PRIOB_1"], "other") == ["PRIOB_1"]
+    with pytest.raises(UbchainError, match="other lacks GPC_1, INV_1; ubchain build GPC_1 INV_1 --out other"):
+        run.chosen(["GPC_1", "INV_1", "PRIOB_1"], held, "other")
+    with pytest.raises(UbchainError, match="other holds no library cell"):
+        run.chosen(None, [], "other")
+    with pytest.raises(UbchainError, match="nokit_cell is not a library cell"):
+        run.chosen(["nokit_cell"], held, "other")
+
+
+def test_committed_liberty_only_from_every_cell(tmp_path):
+    with pytest.raises(UbchainError, match="lacks INV_1, INCB_1, GPC_1, TIEHL, BUF_2; make views writes it"):
+        run.refuse_partial_views(ROOT, ["CARRYN_1", "PRIOB_1", "TAP", "FILL_1"])
+    run.refuse_partial_views(ROOT, list(build.CELLS))
+    run.refuse_partial_views(tmp_path, ["PRIOB_1"])
+
+
+def test_fresh_netlists_are_not_extracted_again(tmp_path, monkeypatch):
+    for folder in ("gds", "extracted"):
+        (tmp_path / folder).mkdir()
+    layout, netlist = tmp_path / "gds" / "INV_1.gds", tmp_path / "extracted" / "INV_1.spice"
+    layout.write_text("layout")
+    netlist.write_text("netlist")
+    os.utime(layout, (1000, 1000))
+    os.utime(netlist, (2000, 2000))
+    monkeypatch.setattr(run.shutil, "which", lambda tool: None)
+    assert run.netlist_folder(tmp_path, ["INV_1"], ["INV_1"], None, io.StringIO()) == tmp_path / "extracted"
+    assert run.netlist_folder(tmp_path, ["INV_1"], ["INV_1"], "given", io.StringIO()) == Path("given")
+
+    # a layout newer than its netlist is extracted again, which here needs the missing signoff
+    os.utime(layout, (3000, 3000))
+    with pytest.raises(UbchainError, match="signoff command is not on PATH"):
+        run.netlist_folder(tmp_path, ["INV_1"], ["INV_1"], None, io.StringIO())
+    netlist.unlink()
+    os.utime(layout, (1000, 1000))
+    with pytest.raises(UbchainError, match="signoff command is not on PATH"):
+        run.netlist_folder(tmp_path, ["INV_1"], ["INV_1"], None, io.StringIO())
 
 
 def test_no_verilog_without_the_typical_corner(tmp_path):

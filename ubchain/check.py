@@ -72,13 +72,13 @@ def project_config():
         raise UbchainError(f"check: cannot read {PROJECT_CONFIG.relative_to(ROOT)}: {error}")
 
 
-def write_config(folder, cells):
+def write_config(folder, cells, writer="ubchain check"):
     config = project_config()
     library = config.get("library", {})
     if "schematic" not in library or "tap" not in library:
         raise UbchainError(f"check: {PROJECT_CONFIG.relative_to(ROOT)} gives no schematic or tap")
     lines = [
-        "# ubchain check wrote this file, and writes it again on every run",
+        f"# {writer} wrote this file, and writes it again on every run",
         f"include = {toml_value(LIMITS)}",
         f"name = {toml_value(NAME)}",
         "",

@@ -69,13 +69,15 @@ def parser():
         description="Simulate the extracted netlists of the cells in ngspice and write DIR/lib/ubchain__CORNER.lib "
                     "for each corner. Verilog (DIR/verilog/NAME.v) is written from the tt_025C_1v80 Liberty, "
                     "by default only when that corner is characterised in the same run.")
-    char_parser.add_argument("folder", metavar="DIR", help="a folder written by ubchain build --all --out")
+    char_parser.add_argument("folder", metavar="DIR", help="a folder written by ubchain build --out")
     char_parser.add_argument("--corner", action="append", required=True,
                              help="a corner of signoff/ubchain.limits.toml, by the start of its name")
-    char_parser.add_argument("--cells", nargs="+", metavar="NAME", help="these cells (default: the library)")
+    char_parser.add_argument("--cells", nargs="+", metavar="NAME",
+                             help="these cells of DIR (default: every library cell that DIR holds)")
     char_parser.add_argument("--jobs", type=int, help="ngspice sessions at a time (default: one a core)")
     char_parser.add_argument("--netlists", metavar="FOLDER",
-                             help="the netlists of signoff extract (default: build/extracted)")
+                             help="the netlists of signoff extract (default: DIR/extracted, where missing or "
+                                  "stale netlists are extracted first)")
     verilog = char_parser.add_mutually_exclusive_group()
     verilog.add_argument("--no-verilog", action="store_true", help="write no Verilog")
     verilog.add_argument("--verilog", action="store_true",

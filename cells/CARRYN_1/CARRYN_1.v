@@ -15,8 +15,8 @@ module CARRYN_1 (A, B, CI, CON, VPWR, VGND, VPB, VNB);
 
     // delays of the when-less tables at slew 0.1 ns and load 0.005 pF (index 3 of each axis)
     specify
-        (A => CON) = (0.14436, 0.09533);
-        (B => CON) = (0.14928, 0.09106);
-        (CI => CON) = (0.13107, 0.08797);
+        (A => CON) = (0.14442, 0.09534);
+        (B => CON) = (0.15044, 0.09106);
+        (CI => CON) = (0.13114, 0.08797);
     endspecify
 endmodule

@@ -16,9 +16,9 @@ module INCB_1 (A, CI, S, CO, VPWR, VGND, VPB, VNB);
 
     // delays of the when-less tables at slew 0.1 ns and load 0.005 pF (index 3 of each axis)
     specify
-        (A => S) = (0.23649, 0.25204);
-        (CI => S) = (0.21481, 0.26134);
-        (A => CO) = (0.12048, 0.14640);
-        (CI => CO) = (0.11724, 0.13035);
+        (A => S) = (0.23658, 0.25212);
+        (CI => S) = (0.21488, 0.26315);
+        (A => CO) = (0.12049, 0.14648);
+        (CI => CO) = (0.11724, 0.13041);
     endspecify
 endmodule

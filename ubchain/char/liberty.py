@@ -44,13 +44,15 @@ class Writer:
         self.close()
 
 
-def write(path, corner, cells, results, slews, loads):
+def write(path, corner, cells, results, slews, loads, lacking=()):
     """One library for one corner. results holds {cell: figures} for every cell with logic; slews and loads
-    (seconds, farads) index the templates."""
+    (seconds, farads) index the templates; lacking names the library cells left out."""
     vdd = corner["vdd"]
     slews, loads = [value * 1e9 for value in slews], [value * 1e12 for value in loads]
     out = Writer()
     out.lines.append(HEADER)
+    if lacking:
+        out.lines.append(f"/* not the whole library: it lacks {', '.join(lacking)} */")
     out.open("library", f'"ubchain__{corner["name"]}"')
     out.add('technology ("cmos");')
     for key, value in (("delay_model", "table_lookup"), ("time_unit", '"1ns"'), ("voltage_unit", '"1V"'),

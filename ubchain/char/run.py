@@ -1,12 +1,14 @@
 import json
 import multiprocessing
+import shutil
 import signal
+import subprocess
 import sys
 import time
 import tomllib
 from pathlib import Path
 
-from ubchain import ROOT, UbchainError, cores
+from ubchain import ROOT, UbchainError, check, cores
 from ubchain.build import CELLS
 from ubchain.char import cells as cell_views
 from ubchain.char import liberty, session, tables, verilog
@@ -36,13 +38,59 @@ def corners(wanted, limits=LIMITS):
     return found
 
 
-def chosen(names):
-    names = list(dict.fromkeys(names or CELLS))
+def chosen(names, held, folder):
+    """The cells asked for (default: every library cell that the folder holds), with the cells that have no logic
+    wherever the folder holds them, in library order."""
+    if not held:
+        raise UbchainError(f"char: {folder} holds no library cell (no gds/NAME.gds for NAME in {' '.join(CELLS)})")
+    names = list(dict.fromkeys(names or held))
     unknown = [name for name in names if name not in CELLS]
     if unknown:
         raise UbchainError(f"char: {', '.join(unknown)} is not a library cell (cells: {' '.join(CELLS)})")
-    names += [name for name in NO_LOGIC if name not in names]
+    absent = [name for name in names if name not in held]
+    if absent:
+        raise UbchainError(f"char: {folder} lacks {', '.join(absent)}; "
+                           f"ubchain build {' '.join(absent)} --out {folder} writes it")
+    names += [name for name in NO_LOGIC if name in held and name not in names]
     return sorted(names, key=CELLS.index)
+
+
+def refuse_partial_views(folder, names):
+    """lib/ holds the committed Liberty, which only a build of every cell may write."""
+    if (Path(folder) / "lib").resolve() == (ROOT / "lib").resolve() and set(names) != set(CELLS):
+        lacking = [name for name in CELLS if name not in names]
+        raise UbchainError(f"char: {ROOT / 'lib'} holds the committed Liberty, and this run lacks "
+                           f"{', '.join(lacking)}; make views writes it from a build of every cell")
+
+
+def netlist_folder(folder, logic, held, netlists, stream):
+    """The folder of the extracted netlists. Without one given, it is DIR/extracted, where signoff extract first
+    writes each netlist that is missing or older than its layout."""
+    if netlists:
+        return Path(netlists)
+    target = folder / "extracted"
+    stale = []
+    for name in logic:
+        netlist, layout = target / f"{name}.spice", folder / "gds" / f"{name}.gds"
+        if not netlist.is_file() or netlist.stat().st_mtime < layout.stat().st_mtime:
+            stale.append(name)
+    if not stale:
+        return target
+    if shutil.which("signoff") is None:
+        raise UbchainError("char: the signoff command is not on PATH, so the netlists cannot be extracted")
+    config = check.write_config(folder, held, writer="ubchain char")
+    command = ["signoff", "extract", check.from_root(config), *stale, "--to", str(target.resolve()),
+               "--out", str((folder / "extract").resolve())]
+    print(f"char: {' '.join(command)}", file=stream, flush=True)
+    done = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    lines = [line for line in done.stdout.splitlines() if line.strip()]
+    if done.returncode:
+        raise UbchainError(f"char: signoff extract stopped with status {done.returncode}: "
+                           f"{lines[-1] if lines else 'no output'}")
+    missing = [name for name in stale if not (target / f"{name}.spice").is_file()]
+    if missing:
+        raise UbchainError(f"char: signoff extract wrote no netlist of {', '.join(missing)} into {target}")
+    return target
 
 
 def verilog_source(corner_names, folder, mode, repository=ROOT / "lib"):
@@ -78,8 +126,8 @@ def job(task):
     path.write_text(deck.text(f"written by ubchain char: {cell.name} at {corner['name']}"))
     text, status, seconds = session.run(path)
     (folder / "session.log").write_text(text)
-    values = session.parse(text, status, deck.measures, where)
-    found = tables.results(deck, values, where)
+    values, grids = session.parse(text, status, deck, where)
+    found = tables.results(deck, values, where, grids)
     loading = session.load_time(text)
     count = len(deck.transients)
     found["session"] = {"transients": count, "seconds": round(seconds, 2), "load_seconds": loading,
@@ -100,11 +148,17 @@ def characterise(folder, corner_texts, names=None, jobs=None, verilog_mode="auto
                  slews=SLEWS, loads=LOADS, limits=LIMITS, repository=ROOT / "lib", stream=sys.stdout):
     folder = Path(folder)
     chosen_corners = corners(corner_texts, limits)
-    names = chosen(names)
-    netlists = Path(netlists) if netlists else ROOT / "build" / "extracted"
+    if not folder.is_dir():
+        raise UbchainError(f"char: {folder} is not a folder")
+    held, _ = check.survey(folder)
+    names = chosen(names, held, folder)
+    lacking = [name for name in CELLS if name not in held]
+    print(f"char: {folder} lacks {', '.join(lacking) if lacking else 'no library cell'}", file=stream)
+    refuse_partial_views(folder, names)
     source = verilog_source([corner["name"] for corner in chosen_corners], folder, verilog_mode, repository)
     views = [cell_views.load(name, folder) for name in names]
     logic = [cell for cell in views if cell.logic]
+    netlists = netlist_folder(folder, [cell.name for cell in logic], held, netlists, stream)
 
     tasks = [(cell, corner, folder / "char" / corner["name"] / cell.name, netlists / f"{cell.name}.spice", slews, loads)
              for corner in chosen_corners for cell in logic]
@@ -125,17 +179,19 @@ def characterise(folder, corner_texts, names=None, jobs=None, verilog_mode="auto
     with multiprocessing.get_context("fork").Pool(workers, initializer=worker_start) as pool:
         for name, corner_name, found in pool.imap_unordered(job, tasks):
             results[corner_name][name] = found
-            figures = found["session"]
+            figures, windows = found["session"], found["windows"]
             print(f"char: {name:<9} {corner_name:<13} {figures['transients']:>4} transients {figures['seconds']:6.1f} s"
-                  f"  (models {figures['load_seconds']:.1f} s, {figures['per_transient']:.3f} s a transient)",
-                  file=stream, flush=True)
+                  f"  (models {figures['load_seconds']:.1f} s, {figures['per_transient']:.3f} s a transient;"
+                  f" {windows['extended']} of {windows['count']} energy windows extended, at most"
+                  f" {windows['longest']} steps)", file=stream, flush=True)
     wall = time.monotonic() - begin
 
     written = []
     for corner in chosen_corners:
         found = {cell.name: results[corner["name"]][cell.name] for cell in logic}
         path = folder / "lib" / f"ubchain__{corner['name']}.lib"
-        liberty.write(path, corner, views, found, slews, loads)
+        liberty.write(path, corner, views, found, slews, loads,
+                      lacking=[name for name in CELLS if name not in names])
         written.append(path)
         sessions = [figures["session"] for figures in found.values()]
         count = sum(figures["transients"] for figures in sessions)

@@ -11,7 +11,10 @@ from ubchain import UbchainError
 
 OPTIONS = ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.8e-09"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-LEAD = 0.05e-9
+
+# energy window: the grid on which it is judged, and how often it may grow by one step
+STEP = 2e-9
+EXTENSIONS = 100
 FATAL = re.compile(r"timestep too small|simulation\(s\) aborted|singular matrix|gmin stepping failed|"
                    r"source stepping failed|no such command|unable to open|could not find|"
                    r"^\s*error on line|^\s*fatal|too (few|many) parameters|unknown subckt", re.I)
@@ -32,10 +35,16 @@ class Measure:
 
 @dataclasses.dataclass
 class Transient:
+    """One transient: the input rises at times[0] and falls at times[1]; times[2] ends it. Each window is
+    base steps of STEP long and may grow by up to EXTENSIONS steps."""
+
     vector: int
     slew: int
     load: int
     times: tuple
+    base: int
+    arc: str = ""
+    point: str = ""
 
 
 class Deck:
@@ -67,7 +76,8 @@ class Deck:
         ramp = slew / 0.6
         # the weakest single-drive pull-up is about 13 kohm at ss_125C_1v60, so 60 kohm leaves room for colder corners
         settle = 1.2e-9 + 2 * ramp + 60e3 * load / self.cell.drive
-        return ramp, settle, min(ramp / 2, settle / 40)
+        # the step is free in the long flat windows; the edges are held by the ramp's breakpoints and trtol
+        return ramp, settle, STEP
 
     def text(self, title):
         cell, vdd = self.cell, self.corner["vdd"]
@@ -87,6 +97,9 @@ class Deck:
             OPTIONS,
             ".control",
             "rusage netloadtime",
+            # one table a transient, with no page breaks
+            "set width=1000",
+            "set nobreak",
         ]
         powered = [f"i(v{self.node(port)})" for port in ("VPWR", "VPB") if port in cell.ports]
         draw = f"-({' + '.join(powered)}) * {vdd}"
@@ -123,27 +136,27 @@ class Deck:
     def transient(self, number, vector, slew_at, load_at, draw, capacitance):
         vdd, half = self.corner["vdd"], self.corner["vdd"] / 2
         slew, load = self.slews[slew_at], self.loads[load_at]
-        ramp, settle, step = self.timing(slew, load)
-        start, fall = LEAD, LEAD + ramp + settle
-        end = fall + ramp + settle
-        self.transients.append(Transient(number, slew_at, load_at, (start, fall, end)))
+        ramp, settle, longest = self.timing(slew, load)
+        base = math.ceil((ramp + settle) / STEP - 1e-9)
+        window = (base + EXTENSIONS) * STEP
+        start = STEP
+        fall = start + window
+        end = fall + window
         arc, point = vector.describe(), f"slew {slew * 1e9:.4g} ns, load {load * 1e12:.4g} pF"
+        self.transients.append(Transient(number, slew_at, load_at, (start, fall, end), base, arc, point))
+        here = len(self.transients) - 1
         inward = self.node(vector.input)
-        self.lines.append(f'echo "TRAN {len(self.transients) - 1}"')
+        self.lines.append(f'echo "TRAN {here}"')
         ramps = [(0, 0), (start, 0), (start + ramp, vdd), (fall, vdd), (fall + ramp, 0)]
         self.lines.append(self.pwl(vector.input, ramps))
         self.lines += [f"alter cload_{self.node(port)} = {load:.6g}" for port in self.cell.outputs]
-        self.lines.append(f"tran {step / 4:.4g} {end:.6g} 0 {step:.4g}")
+        self.lines.append(f"tran {STEP:.6g} {end:.6g} 0 {longest:.4g}")
         self.lines.append(f"let isup = {draw}")
-        here = len(self.transients) - 1
-        for window, (begin, until) in enumerate(((start, fall), (fall, end))):
+        self.lines.append("let drawn = integ(isup)")
+        for window, begin in enumerate((start, fall)):
             edge = ("rise", "fall")[window]
-            self.measure(f"meas tran {{name}} integ isup from={begin:.6g} to={until:.6g}", ("energy", here, window),
-                         f"supply energy as {vector.input} {edge}s", arc, point)
-            self.measure(f"meas tran {{name}} find isup at={until - 1e-12:.6g}", ("standing", here, window),
-                         f"standing power after {vector.input} {edge}s", arc, point)
             if capacitance:
-                self.measure(f"meas tran {{name}} integ i(v{inward}) from={begin:.6g} to={until:.6g}",
+                self.measure(f"meas tran {{name}} integ i(v{inward}) from={begin:.6g} to={begin + ramp + settle:.6g}",
                              ("charge", here, window), f"charge into {vector.input} as it {edge}s", arc, point)
             for output in vector.toggled:
                 rising = vector.rising[output] != bool(window)
@@ -158,8 +171,14 @@ class Deck:
                 self.measure(f"meas tran {{name}} trig v({target}) val={first:.6g}{after} {way}=1 "
                              f"targ v({target}) val={second:.6g}{after} {way}=1", ("slew", here, window, output),
                              f"slew of {output} {way}", arc, point)
-                self.measure(f"meas tran {{name}} find v({target}) at={until - 1e-12:.6g}",
-                             ("settled", here, window, output), f"level of {output} after its {way}", arc, point)
+
+        # supply power, its running integral and the outputs on the STEP grid, for the energy windows
+        columns = " ".join(self.columns())
+        self.lines += [f"linearize {columns}", f'echo "TABLE {here}"', f"print {columns}",
+                       f'echo "END TABLE {here}"', "destroy all"]
+
+    def columns(self):
+        return ["time", "isup", "drawn"] + [f"v({self.node(port)})" for port in self.cell.outputs]
 
 
 def models():
@@ -189,20 +208,32 @@ def run(deck_path):
     return done.stdout, done.returncode, time.monotonic() - begin
 
 
-def parse(text, status, measures, where):
-    """{name: value} of every measure, or an error that names the cell, corner, arc and point of the first bad one."""
-    values, said, transient = {}, {}, -1
+def parse(text, status, deck, where):
+    """({measure name: value}, {transient: rows of the STEP grid}), or an error that names the cell, corner, arc
+    and point of the first bad figure."""
+    values, said, grids, transient, table = {}, {}, {}, -1, None
     for line in text.splitlines():
         marker = re.match(r"\s*TRAN (\d+)\s*$", line)
         found = re.match(r"\s*MEASURE (\S+)(?: (.*))?$", line)
+        opened = re.match(r"\s*TABLE (\d+)\s*$", line)
+        closed = re.match(r"\s*END TABLE (\d+)\s*$", line)
         if marker:
-            transient = int(marker[1])
+            transient, table = int(marker[1]), None
         elif found:
             values[found[1]] = (found[2] or "").strip()
+        elif opened:
+            table = grids.setdefault(int(opened[1]), {"rows": [], "header": None, "closed": False})
+        elif closed and table is not None and int(closed[1]) == transient:
+            table["closed"], table = True, None
         elif FATAL.search(line):
             said.setdefault(transient, line.strip())
+        elif table is not None:
+            if line.strip().startswith("Index"):
+                table["header"] = line.split()[1:]
+            elif re.match(r"\d+\t", line):
+                table["rows"].append(line.split())
 
-    for measure in measures:
+    for measure in deck.measures:
         place = f"{where}, {measure.arc}, {measure.point}"
         if measure.transient in said:
             during = f"in transient {measure.transient}" if measure.transient >= 0 else "before the first transient"
@@ -216,9 +247,39 @@ def parse(text, status, measures, where):
         if not NUMBER.fullmatch(raw) or not math.isfinite(float(raw)):
             raise UbchainError(f"{place}: the {measure.what} ({measure.name}) is {raw!r}, which is not a number")
         values[measure.name] = float(raw)
+
+    rows = {}
+    for number, transient in enumerate(deck.transients):
+        place = f"{where}, {transient.arc}, {transient.point}"
+        if number in said:
+            raise UbchainError(f"{place}: ngspice failed in transient {number} ({said[number]})")
+        rows[number] = grid_rows(grids.get(number), deck, transient, status, place)
     if status:
         raise UbchainError(f"{where}: ngspice stopped with status {status} after its last measure")
-    return {measure.name: values[measure.name] for measure in measures}
+    return {measure.name: values[measure.name] for measure in deck.measures}, rows
+
+
+def grid_rows(table, deck, transient, status, place):
+    """The printed STEP grid of one transient as rows of floats, checked against the columns and times asked for."""
+    if table is None or not table["closed"]:
+        reason = f"ngspice stopped with status {status}" if status else "ngspice never printed it whole"
+        raise UbchainError(f"{place}: the table of supply power and outputs is missing; {reason}")
+    columns = deck.columns()
+    if table["header"] != columns:
+        raise UbchainError(f"{place}: the table's columns are {table['header']}, not {columns}")
+    count = round(transient.times[2] / STEP) + 1
+    rows = []
+    for at, words in enumerate(table["rows"]):
+        numbers = words[1:]
+        if words[0] != str(at) or len(numbers) != len(columns) or not all(NUMBER.fullmatch(word) for word in numbers):
+            raise UbchainError(f"{place}: row {at} of the table is garbled: {' '.join(words)!r}")
+        row = [float(word) for word in numbers]
+        if not all(map(math.isfinite, row)) or abs(row[0] - at * STEP) > 1e-3 * STEP:
+            raise UbchainError(f"{place}: row {at} of the table is garbled: {' '.join(words)!r}")
+        rows.append(row)
+    if len(rows) != count:
+        raise UbchainError(f"{place}: the table has {len(rows)} rows, not {count}")
+    return rows
 
 
 def load_time(text):

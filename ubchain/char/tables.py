@@ -1,7 +1,14 @@
 from ubchain import UbchainError
+from ubchain.char.session import EXTENSIONS, STEP
 
 TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER = ("rise_power", "fall_power")
+
+# a window closes once the supply current is this near the final state's static current, and every
+# output is within SETTLED_SWING of the rail that state gives it
+SETTLED_CURRENT = 1e-9
+SETTLED_SHARE = 0.02
+SETTLED_SWING = 0.02
 
 
 def grid(slews, loads):
@@ -19,14 +26,28 @@ def mean(tables):
             for row in range(len(tables[0]))]
 
 
-def results(deck, values, where):
-    """The cell's figures in SI units from the parsed measures of its session."""
+def window_end(rows, first, last, static, levels, vdd):
+    """The first row from first to last (inclusive) at which the supply current is within its bound of the static
+    current and every output within SETTLED_SWING of its level; rows hold time, power, its integral and the
+    outputs. None if no row settles."""
+    bound = SETTLED_CURRENT + SETTLED_SHARE * abs(static) / vdd
+    for at in range(first, last + 1):
+        power, outputs = rows[at][1], rows[at][3:]
+        if abs(power - static) / vdd > bound:
+            continue
+        if all(abs(volts - vdd * level) <= SETTLED_SWING * vdd for volts, level in zip(outputs, levels)):
+            return at
+    return None
+
+
+def results(deck, values, where, grids):
+    """The cell's figures in SI units from the parsed measures and grids of its session."""
     cell, vdd = deck.cell, deck.corner["vdd"]
     slews, loads = deck.slews, deck.loads
     found = {measure.key: (measure, values[measure.name]) for measure in deck.measures}
 
     # leakage and logic levels, from the operating points
-    leakage = []
+    leakage, static = [], {}
     for number, levels in enumerate(deck.input_states()):
         wanted = cell.output_levels(levels)
         for output in cell.outputs:
@@ -36,28 +57,39 @@ def results(deck, values, where):
                                    f"and the function says {wanted[output]}")
         when = "&".join(port if level else f"!{port}" for port, level in levels.items())
         leakage.append({"when": when, "value": found["leakage", number][1]})
+        static[tuple(levels.items())] = found["leakage", number][1]
 
     # tables of each vector, by output
-    measured = {}
+    measured, windows = {}, []
     charges = {port: {"rise": [], "fall": []} for port in cell.inputs}
     for number, transient in enumerate(deck.transients):
         vector = deck.vectors[transient.vector]
-        start, fall, end = transient.times
+        rows = grids[number]
         row, column, load = transient.slew, transient.load, loads[transient.load]
-        for window, (begin, until) in enumerate(((start, fall), (fall, end))):
+        for window, begin in enumerate(transient.times[:2]):
             edge = ("rise", "fall")[window]
             if ("charge", number, window) in found:
                 charges[vector.input][edge].append(abs(found["charge", number, window][1]) / vdd)
+
+            # the window ends on the static current of the state the edge leaves behind
+            final = {port: vector.levels.get(port, int(port == vector.input and not window)) for port in cell.inputs}
+            levels = [cell.output_levels(final)[output] for output in cell.outputs]
+            opening = round(begin / STEP)
+            at = window_end(rows, opening + transient.base, opening + transient.base + EXTENSIONS,
+                            static[tuple(final.items())], levels, vdd)
+            if at is None:
+                raise UbchainError(f"{where}, {transient.arc}, {transient.point}: the supply current or an output "
+                                   f"did not settle within {EXTENSIONS} steps of {STEP * 1e9:g} ns after "
+                                   f"{vector.input} {edge}s")
+            until = rows[at][0]
+            windows.append({"arc": transient.arc, "point": transient.point, "edge": f"{vector.input} {edge}s",
+                            "steps": at - opening - transient.base, "seconds": until - begin})
+            energy = rows[at][2] - rows[opening][2]
             rising = [output for output in vector.toggled if vector.rising[output] != bool(window)]
-            energy, standing = found["energy", number, window][1], found["standing", number, window][1]
-            # outputs that switch together share what is left once leakage and the loads they charge are taken out
-            internal = energy - standing * (until - begin) - len(rising) * load * vdd ** 2
+            # outputs that switch together share what is left once static power and the loads they charge are taken out
+            internal = energy - static[tuple(final.items())] * (until - begin) - len(rising) * load * vdd ** 2
             for output in vector.toggled:
                 up = output in rising
-                measure, level = found["settled", number, window, output]
-                if abs(level - (vdd if up else 0.0)) > 0.02 * vdd:
-                    raise UbchainError(f"{where}, {measure.arc}, {measure.point}: {output} did not settle "
-                                       f"({level:.3g} V at {until * 1e9:.4g} ns); lengthen the transient")
                 tables = measured.setdefault((transient.vector, output), {
                     name: grid(slews, loads) for name in TIMING + POWER})
                 way = "rise" if up else "fall"
@@ -71,8 +103,11 @@ def results(deck, values, where):
     for port, edges in charges.items():
         if edges["rise"] and edges["fall"]:
             capacitance[port] = {edge: sum(farads) / len(farads) for edge, farads in edges.items()}
+    steps = [window["steps"] for window in windows]
     return {"cell": cell.name, "slews": slews, "loads": loads, "leakage": leakage,
-            "capacitance": capacitance, "states": states}
+            "capacitance": capacitance, "states": states,
+            "windows": {"count": len(steps), "extended": sum(1 for count in steps if count),
+                        "longest": max(steps, default=0), "each": windows}}
 
 
 def arcs(result):
