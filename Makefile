@@ -32,7 +32,9 @@ char: extract
 block: layout
 	@$(call stage,block,$(UBCHAIN) block inc16_arb8 --out $(OUT))
 
+# a fresh machine may lack pytest, which the test extras bring
 pytest: layout extract
+	@$(PYTHON) -c "import pytest" 2> /dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check -e ".[test]"
 	@$(call stage,pytest,$(PYTHON) -m pytest -q tests)
 
 signoff:

@@ -118,3 +118,64 @@ neither energy nor the delays of the sum, grant and prefix outputs.
        stay below 1 at every corner.
      - All five are met at every corner in ``make test`` (worst 0.870, gpc_generate at
        ff_n40C_1v95).
+
+Repairs after the first landing
+-------------------------------
+
+The first landing was run as a new user would run it and loaded with rule tables that were not
+written here. Four parts failed, and each was repaired at its cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - ``ubchain char build/`` after ``ubchain build CARRYN_1 PRIOB_1 --out build/`` stopped on
+       the first library cell that build/ lacked, and read its netlists from build/extracted
+       whatever folder it was given.
+     - wrong result
+     - ``ubchain char DIR`` characterises the cells that DIR holds, names the ones it lacks in
+       one line, extracts with ``signoff extract`` each netlist that DIR/extracted lacks or that
+       is older than its layout, and marks a Liberty file of part of the library in its second
+       line. It refuses to write lib/ from part of the library.
+     - tests/test_user_commands.py runs the README's five commands in order in a copy of the
+       project; tests/test_char_views.py covers the cell choice, the guard on lib/ and the
+       netlist freshness.
+   * - 2
+     - ``ubchain block inc16_arb8`` stopped on a GDS that the build folder lacked, and
+       ``python3 -m ubchain`` had no entry point.
+     - wrong result
+     - The block command builds the cells that its folder lacks before the flow;
+       ubchain/__main__.py runs the command line.
+     - tests/test_block.py (a folder with one cell), tests/test_user_commands.py (every command
+       through ``python3 -m ubchain``).
+   * - 3
+     - The loader refused the kit's NA, loaded a flags table with a lower-case header, flag
+       letters, a mid-file byte-order mark and "Section" with a tab as rules, took 0_120,
+       full-width digits, signs and exponents as numbers, and kept commas in flag names.
+     - wrong result
+     - NA loads as no value. A name must be two or more dot-joined parts of ASCII letters,
+       digits, '/' or '-', with whitespace allowed only after a slash as the kit writes it. A
+       value must be a plain unsigned decimal. Flags split on spaces and commas and must be
+       words of letters. Every refusal names the file and line.
+     - tests/test_rules.py with a case in tests/cases/rules/ for each class, and both committed
+       tables loaded.
+   * - 4
+     - The energy window closed 2 ns after the edge and took the supply power there as leakage,
+       while stack nodes still charged at 23 to 62 nW; EN_IN to GRANT rise energy of PRIOB_1
+       read about 12% low.
+     - wrong result
+     - Static power comes from the operating point of the edge's final input state. The window
+       ends at the first point of a 2 ns grid, after the ramp and the settling estimate, at
+       which the supply current is within 1 nA and 2% of that static current and every output
+       is within 2% of its rail, extended at most 100 times; a window that does not close is an
+       error. Internal nodes are not waited for.
+     - tests/test_char.py compares EN_IN to GRANT rise energy with a plain deck integrated over
+       200 ns (within 5%, where the old window reads 12% low), and shows that the window of
+       EN_IN falling with REQ low closes while grant_stack still drifts; tests/test_char_views.py
+       tests the bound and the rails just inside and just past each limit.

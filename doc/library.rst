@@ -263,11 +263,11 @@ corner. The missed rows stand in signoff/pending with their reasons.
 Characterisation
 ----------------
 
-``ubchain char DIR --corner tt_025C --corner ss_125C`` characterises every logic cell on the
-netlist that ``signoff extract`` writes (build/extracted/NAME.spice), with the kit's combined
-models at the corner. One ngspice session runs each cell at each corner. It loads the models
-once and steps the input ramp and the load with ``alter`` between transients, never with
-``reset``. Sessions run in a pool of at most ``nproc`` workers, each in DIR/char/CORNER/NAME/
+``ubchain char DIR --corner tt_025C --corner ss_125C`` characterises every cell that DIR holds on
+the netlist that ``signoff extract`` writes (DIR/extracted/NAME.spice, extracted first where it is
+missing or older than the layout), with the kit's combined models at the corner. One ngspice
+session runs each cell at each corner. It loads the models once and steps the input ramp and the
+load with ``alter`` between transients, never with ``reset``. Sessions run in a pool of at most ``nproc`` workers, each in DIR/char/CORNER/NAME/
 with one thread, and each prints its model-load time, its transient count and its time a
 transient.
 
@@ -282,7 +282,8 @@ transient.
      - a straight full-swing ramp whose 20% to 80% time is the table's slew
    * - Tables
      - slews 0.01, 0.02, 0.05, 0.1, 0.2, 0.5 and 1 ns by loads 0.0005 to 0.05 pF (doubled for
-       BUF_2); both output edges from one transient
+       BUF_2); both output edges from one transient, the second edge after the longest energy
+       window of the first
    * - Side states
      - every state of the other inputs of the output's function under which the input
        toggles the output; one timing group with ``when`` for each, and a default group that
@@ -290,8 +291,15 @@ transient.
    * - Pin capacitance
      - charge over swing on the input, each edge, at slew 0.05 ns and the lightest load
    * - Energy
-     - supply charge over the edge times the supply, less leakage and the load's CV²; two
+     - supply charge over the window times the supply, less the static power of the edge's
+       final input state (from its operating point) over the window and the load's CV²; two
        outputs that switch together share it evenly
+   * - Energy window
+     - ends at the first point of a 2 ns grid, after the ramp and the settling estimate, at
+       which the supply current is within 1 nA plus 2% of the final state's static current and
+       every output is within 2% of its rail; it may grow by 100 steps, and a window that does
+       not close is an error. Internal nodes are not waited for: grant_stack in PRIOB_1, left
+       between two off devices, drifts for microseconds.
    * - Leakage
      - operating point in every input state, and their mean
 

@@ -114,3 +114,19 @@ def test_missing_netlist_is_named(monkeypatch, tmp_path):
     monkeypatch.setenv("FLOW_HOME", str(flow))
     with pytest.raises(UbchainError, match="wrote no 1_2_yosys.v"):
         block.run_flow("inc16_arb8", tmp_path / "out", tmp_path / "platform")
+
+
+def test_lacking_cells_are_built_first(monkeypatch, tmp_path, capsys):
+    out = tmp_path / "out"
+    (out / "gds").mkdir(parents=True)
+    (out / "gds" / "CARRYN_1.gds").write_bytes(b"kept as it is")
+    seen = {}
+    monkeypatch.setattr(block, "check_tools", lambda: None)
+    monkeypatch.setattr(block, "write_platform", lambda folder: seen.setdefault("gds", sorted(
+        path.stem for path in (folder / "gds").glob("*.gds"))))
+    monkeypatch.setattr(block, "run_flow", lambda name, folder, platform: folder)
+    block.block("inc16_arb8", out)
+    assert seen["gds"] == sorted(CELLS)
+    assert (out / "gds" / "CARRYN_1.gds").read_bytes() == b"kept as it is"
+    lacking = ", ".join(name for name in CELLS if name != "CARRYN_1")
+    assert f"block: {out} lacks {lacking}, so they are built first" in capsys.readouterr().out

@@ -1,42 +1,18 @@
 import re
-import shutil
-import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
 import pytest
+from project import copy_project, last_line, ubchain
 
 from ubchain import build, check, cli
 
-ROOT = Path(__file__).resolve().parent.parent
 BUILT = ("CARRYN_1", "PRIOB_1")
-SIGNOFF_MINUTES = 10
 
 
 @pytest.fixture(scope="module")
 def project(tmp_path_factory):
-    listing = subprocess.run(["git", "ls-files", "-co", "--exclude-standard", "-z"], cwd=ROOT,
-                             capture_output=True, check=True).stdout.decode()
-    copy = tmp_path_factory.mktemp("check") / "project"
-    for name in filter(None, listing.split("\0")):
-        source = ROOT / name
-        if source.is_file() or source.is_symlink():
-            (copy / name).parent.mkdir(parents=True, exist_ok=True)
-            shutil.copy2(source, copy / name, follow_symlinks=False)
-    return copy
-
-
-def ubchain(project, *arguments):
-    result = subprocess.run([sys.executable, "-m", "ubchain.cli", *map(str, arguments)],
-                            cwd=project, capture_output=True, text=True,
-                            timeout=SIGNOFF_MINUTES * 60)
-    return result.returncode, result.stdout, result.stderr
-
-
-def last_line(text):
-    lines = [line for line in text.splitlines() if line.strip()]
-    return lines[-1] if lines else ""
+    return copy_project(tmp_path_factory.mktemp("check") / "project")
 
 
 # errors

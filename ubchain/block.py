@@ -5,7 +5,7 @@ import time
 from pathlib import Path
 
 from ubchain import ROOT, UbchainError, cores
-from ubchain.build import CELLS
+from ubchain.build import CELLS, build
 
 BLOCKS = ["inc16_arb8"]
 STAGES = ["synth", "floorplan", "place", "cts", "route", "finish"]
@@ -136,5 +136,9 @@ def block(name, out):
         raise UbchainError(f"block: {name} is not a block of the library (blocks: {' '.join(BLOCKS)})")
     check_tools()
     out = Path(out)
+    missing = [name for name in CELLS if not (out / "gds" / f"{name}.gds").is_file()]
+    if missing:
+        print(f"block: {out} lacks {', '.join(missing)}, so they are built first", flush=True)
+        build(missing, out)
     platform = write_platform(out)
     return run_flow(name, out, platform)

@@ -1,0 +1,5 @@
+import sys
+
+from ubchain.cli import main
+
+sys.exit(main())

@@ -15,16 +15,26 @@ On a fresh machine, from the repository's root:
     make          # the whole library, from source to signoff run
     make test     # the tests and signoff run (what CI runs, through .ci/run)
 
+`make test` installs the package's test extras (pytest) with pip when pytest is missing.
+
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/ubchain.toml` is signed off.
 `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which CI prints.
 
-Cells can also be built and judged in a folder of their own:
+Cells can also be built, judged and characterised in a folder of their own. After
+`pip install -e .`, these run in this order on a fresh clone:
 
-    ubchain build CARRYN_1 PRIOB_1 --out DIR      # TAP and FILL_1 are always built too
-    ubchain check DIR --magic --klayout --netgen  # signoff's drc, abutment and lvs on DIR's cells
+    ubchain rules load rules/sky130_cells.csv --list         # the kit rules that the generators read
+    ubchain build CARRYN_1 PRIOB_1 --out build/              # TAP and FILL_1 are always built too
+    ubchain check build/ --magic --klayout --netgen          # signoff's drc, abutment and lvs on build/'s cells
+    ubchain char build/ --corner tt_025C --corner ss_125C    # Liberty and Verilog of build/'s cells
+    ubchain block inc16_arb8                                 # builds the cells the block lacks, then the flow
 
-`ubchain check` names every library cell that DIR lacks, writes DIR/check.toml and ends with
-signoff's last line and exit status.
+`ubchain check` and `ubchain char` name every library cell that the folder lacks. `check` writes
+DIR/check.toml and ends with signoff's last line and exit status. `char` extracts with `signoff
+extract` each netlist that DIR/extracted lacks or that is older than its layout, and writes
+DIR/lib/ and DIR/verilog/; a Liberty file of part of the library says so in its second line, and
+the committed views in lib/ and cells/ are only written by `make` from a build of every cell.
+`python3 -m ubchain` is the same command as `ubchain`.
 
 ## Tools
 
