@@ -1,8 +1,8 @@
 PYTHON ?= python3
 OUT ?= build
 CONFIG = signoff/ubchain.toml
-CELLS = INV_1 CARRYN_1 INCB_1 PRIOB_1 GPC_1 TIEHL BUF_2 TAP FILL_1
-KIT_CELLS = sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__ha_1 sky130_fd_sc_hd__and2_1 sky130_fd_sc_hd__and2b_1 sky130_fd_sc_hd__a21o_1
+CELLS = INV_1 CARRYN_1 INCB_1 PRIOB_1 GPC_1 CARRYN_2 INV_4 TIEHL BUF_2 TAP FILL_1
+KIT_CELLS = sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__maj3_2 sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__ha_1 sky130_fd_sc_hd__and2_1 sky130_fd_sc_hd__and2b_1 sky130_fd_sc_hd__a21o_1
 # the checkout's own package, whatever copy is installed
 UBCHAIN = $(PYTHON) -m ubchain.cli
 export OMP_NUM_THREADS = 1

@@ -172,9 +172,9 @@ written here. Four parts failed, and each was repaired at its cause.
      - wrong result
      - Static power comes from the operating point of the edge's final input state. The window
        ends at the first point of a 2 ns grid, after the ramp and the settling estimate, at
-       which the supply current is within 1 nA and 2% of that static current and every output
-       is within 2% of its rail, extended at most 100 times; a window that does not close is an
-       error. Internal nodes are not waited for.
+       which the supply current is within 1 nA for each unit of drive plus 2% of that static
+       current and every output is within 2% of its rail, extended at most 100 times; a window
+       that does not close is an error. Internal nodes are not waited for.
      - tests/test_char.py compares EN_IN to GRANT rise energy with a plain deck integrated over
        200 ns (within 5%, where the old window reads 12% low), and shows that the window of
        EN_IN falling with REQ low closes while grant_stack still drifts; tests/test_char_views.py

@@ -101,10 +101,17 @@ Cells
      - filler with its wells labelled
      - 1
      - no device
-   * - CARRYN_2, INV_4
-     - as CARRYN_1 and INV_1 at twice and four times the drive
-     -
-     - not drawn yet
+   * - CARRYN_2
+     - CON = !(A&B | A&CI | B&CI)
+     - 12
+     - two CARRYN_1 mirror stages in parallel on one island (n 0.69, p 1.12), each half with its
+       own share node so that both CI gates sit next to CON; CI joins on the met1 track below
+       the n channel
+   * - INV_4
+     - Y = !A
+     - 5
+     - four fingers of INV_1's devices (n 0.69, p 1.12) with every contact on a pin track, one
+       poly bridge over the four gates
 
 Every logic cell has the supply ports VPWR, VGND, VPB and VNB. Signal pins are li1 shapes, each
 with an access point where a li1 pin track crosses a free met1 track. Device sizes and the reason
@@ -120,7 +127,7 @@ Results
 -------
 
 Figures from ``make test`` (``signoff run signoff/ubchain.toml``, report in
-build/signoff/ubchain/report.json), run on 2026-12-19 on an 8-core machine.
+build/signoff/ubchain/report.json), run on 2026-12-20 on 6 cores of an 8-core machine.
 
 .. list-table::
    :header-rows: 1
@@ -155,6 +162,16 @@ build/signoff/ubchain/report.json), run on 2026-12-19 on an 8-core machine.
      - 19.1808
      -
      - 6.53
+   * - CARRYN_2
+     - 12
+     - 19.1808
+     -
+     - 8.28
+   * - INV_4
+     - 5
+     - 7.992
+     -
+     - 2.66
    * - TIEHL
      - 3
      - 4.7952
@@ -255,9 +272,48 @@ build/signoff/ubchain/report.json), run on 2026-12-19 on an 8-core machine.
    * - gpc_energy
      - GPC_1 against a21o_1 and and2_1, energy a PH cycle
      - 1.031 (missed)
+   * - carry2_delay
+     - CARRYN_2 CI to CON against maj3_2 C to X, 20 fF
+     - 0.585
+   * - carry2_energy
+     - CARRYN_2 against maj3_2, energy a CI cycle, 20 fF
+     - 0.872
+   * - inv4_delay
+     - INV_4 against inv_4, 20 fF
+     - 0.750
+   * - inv4_energy
+     - INV_4 against inv_4, energy an A cycle, 20 fF
+     - 1.109 (missed at ff_125C_1v95 only)
 
-Every comparison bench drives 5 fF on each output from a 100 ps ramp and holds the other inputs
-at the states named in its deck under benches/. TAP and FILL_1 draw 0 pA from VPWR at every
+Every comparison bench drives 5 fF on each output (20 fF for CARRYN_2 and INV_4) from a 100 ps
+ramp and holds the other inputs at the states named in its deck under benches/. INV_4 leaks through
+its standard-threshold pfets where the kit's inv_4 uses hvt ones, which decides inv4_energy at
+ff_125C_1v95.
+
+.. list-table:: The second drives against the kit's high-speed cells
+   :header-rows: 1
+
+   * - Cell
+     - Area (um²)
+     - Kit cell
+     - Kit area (um²)
+     - Ratio
+   * - CARRYN_2
+     - 19.1808
+     - sky130_fd_sc_hs__maj3_2
+     - 15.984
+     - 1.20
+   * - INV_4
+     - 7.992
+     - sky130_fd_sc_hs__inv_4
+     - 7.992
+     - 1.00
+
+CARRYN_2 holds twenty devices in one stage where maj3_2 holds two stages. Its two CI stubs, which
+keep CI off the band's met1 tracks that A and B use, need li.3 from the channel contacts on both
+sides and add about one site. At tt_025C_1v80, CI to
+CON of CARRYN_2 at 20 fF and INV_4 at 20 fF lie within 10% of CARRYN_1 at 10 fF and INV_1 at
+5 fF (tests/test_drive.py). TAP and FILL_1 draw 0 pA from VPWR at every
 corner. The missed rows stand in signoff/pending with their reasons.
 
 Characterisation
@@ -296,9 +352,10 @@ transient.
        outputs that switch together share it evenly
    * - Energy window
      - ends at the first point of a 2 ns grid, after the ramp and the settling estimate, at
-       which the supply current is within 1 nA plus 2% of the final state's static current and
-       every output is within 2% of its rail; it may grow by 100 steps, and a window that does
-       not close is an error. Internal nodes are not waited for: grant_stack in PRIOB_1, left
+       which the supply current is within 1 nA for each unit of drive plus 2% of the final
+       state's static current and every output is within 2% of its rail; it may grow by 100
+       steps, and a window that does not close is an error. The bound grows with the drive
+       because a cell's stack nodes, and their slow tails, grow with its fingers. Internal nodes are not waited for: grant_stack in PRIOB_1, left
        between two off devices, drifts for microseconds.
    * - Leakage
      - operating point in every input state, and their mean
@@ -308,7 +365,7 @@ The Verilog models (cells/NAME/NAME.v) are always written from tt_025C_1v80: the
 delays are the default tables' entries at slew 0.1 ns and load 0.005 pF (0.01 pF for BUF_2). A
 run without tt_025C writes no Verilog.
 
-.. list-table:: Characterisation in ``make views`` on 2026-12-19, 8 workers
+.. list-table:: Characterisation in ``make test`` on 2026-12-20, 6 workers
    :header-rows: 1
 
    * - Corner
@@ -318,17 +375,17 @@ run without tt_025C writes no Verilog.
      - Time a transient (s)
      - Projected on 2 workers (s)
    * - tt_025C_1v80
-     - 1078
-     - 214
-     - 9.1
-     - 0.140
+     - 1421
+     - 210
+     - 9.8
+     - 0.086
      - 109
    * - ss_125C_1v60
-     - 1078
-     - 206
-     - 8.5
-     - 0.136
-     - 104
+     - 1421
+     - 212
+     - 9.3
+     - 0.090
+     - 107
 
 Block inc16_arb8
 ----------------

@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -55,10 +56,21 @@ def test_testbench_catches_a_wrong_carry(tmp_path):
 
 # the routed block keeps every row cell
 
-def test_every_row_cell_is_placed(tmp_path):
+def pending_cells():
+    """Row cells that signoff/pending lists as not yet placed in the routed block."""
+    rows = (ROOT / "signoff" / "pending").read_text().splitlines()
+    return {match[1] for line in rows if (match := re.match(r"ubchain:routed:uses/(\S+)\s", line))}
+
+
+PENDING = pending_cells()
+
+
+@pytest.fixture(scope="module")
+def placed(tmp_path_factory):
+    """{master: count} of the instances in 6_final.odb."""
     if shutil.which("openroad") is None:
         pytest.fail("openroad is not on PATH")
-    script = tmp_path / "count.tcl"
+    script = tmp_path_factory.mktemp("count") / "count.tcl"
     script.write_text(f"""read_db {netlist('6_final.odb')}
 foreach inst [[ord::get_db_block] getInsts] {{ puts "master [[$inst getMaster] getName]" }}
 exit
@@ -72,9 +84,21 @@ exit
         if line.startswith("master "):
             name = line.split()[1]
             counts[name] = counts.get(name, 0) + 1
-    missing = [name for name in CELLS if not counts.get(name)]
-    assert not missing, f"6_final.odb does not use {missing}; it holds {counts}"
-    foreign = sorted(set(counts) - set(CELLS))
+    if not counts:
+        pytest.fail("openroad listed no instance of 6_final.odb")
+    return counts
+
+
+# a cell that the block does not use yet stays listed in signoff/pending, and its case is expected to fail
+@pytest.mark.parametrize("name", [
+    pytest.param(name, marks=pytest.mark.xfail(strict=True, reason="listed in signoff/pending"))
+    if name in PENDING else name for name in CELLS])
+def test_row_cell_is_placed(name, placed):
+    assert placed.get(name), f"6_final.odb does not use {name}; it holds {placed}"
+
+
+def test_only_library_cells_are_placed(placed):
+    foreign = sorted(set(placed) - set(CELLS))
     assert not foreign, f"6_final.odb holds cells that are not ubchain's: {foreign}"
 
 

@@ -205,6 +205,13 @@ def test_window_that_never_settles():
     assert tables.window_end(rows, 0, 2, STATIC, [1], VDD) is None
 
 
+@pytest.mark.parametrize("drive, excess, ends", [(2, 1.999, 1), (2, 2.001, 2), (4, 3.999, 1), (4, 4.001, 2)])
+def test_bound_grows_with_the_drive(drive, excess, ends):
+    # the static current is zero here, so the bound is SETTLED_CURRENT times the drive
+    rows = grid_rows([1e-6, excess * tables.SETTLED_CURRENT * VDD, 0.0], [1.8] * 3)
+    assert tables.window_end(rows, 1, 2, 0.0, [1], VDD, drive) == ends
+
+
 def test_hot_static_current_widens_the_bound():
     hot = 500e-9
     share = tables.SETTLED_SHARE * hot
@@ -292,8 +299,10 @@ def test_cells_that_the_folder_holds():
 
 
 def test_committed_liberty_only_from_every_cell(tmp_path):
-    with pytest.raises(UbchainError, match="lacks INV_1, INCB_1, GPC_1, TIEHL, BUF_2; make views writes it"):
-        run.refuse_partial_views(ROOT, ["CARRYN_1", "PRIOB_1", "TAP", "FILL_1"])
+    held = ["CARRYN_1", "PRIOB_1", "TAP", "FILL_1"]
+    lacking = ", ".join(name for name in build.CELLS if name not in held)
+    with pytest.raises(UbchainError, match=f"lacks {lacking}; make views writes it"):
+        run.refuse_partial_views(ROOT, held)
     run.refuse_partial_views(ROOT, list(build.CELLS))
     run.refuse_partial_views(tmp_path, ["PRIOB_1"])
 

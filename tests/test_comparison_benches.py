@@ -20,12 +20,26 @@ CELLS = {
     "gpc_generate.sp": "GPC_1",
     "gpc_propagate.sp": "GPC_1",
     "gpc_energy.sp": "GPC_1",
+    "carry2_delay.sp": "CARRYN_2",
+    "carry2_energy.sp": "CARRYN_2",
+    "inv4_delay.sp": "INV_4",
+    "inv4_energy.sp": "INV_4",
 }
 DELAY_BENCHES = ["inc_sum.sp", "prio_grant.sp", "prio_request.sp", "gpc_generate.sp",
-                 "gpc_propagate.sp"]
+                 "gpc_propagate.sp", "carry2_delay.sp", "inv4_delay.sp"]
 
 # outputs that toggle in one input cycle, the cell's and the kit's
-TOGGLING = {"inc_energy.sp": (2, 2), "prio_energy.sp": (1, 1), "gpc_energy.sp": (2, 2)}
+TOGGLING = {"inc_energy.sp": (2, 2), "prio_energy.sp": (1, 1), "gpc_energy.sp": (2, 2),
+            "carry2_energy.sp": (1, 1), "inv4_energy.sp": (1, 1)}
+
+# the strong cells' benches run at four times the load, and are stepped there too: at 5 fF the
+# Miller charge through a large driver's gate-drain overlap adds about 4% to the slope
+LOAD_SCALE = {"carry2_energy.sp": 4, "inv4_energy.sp": 4}
+
+
+def bench_loads(bench):
+    scale = LOAD_SCALE.get(bench, 1)
+    return {name: (f"{value * scale * 1e15:g}f", value * scale) for name, value in LOADS.items()}
 
 
 def runnable(bench, folder, name=None, load=None):
@@ -223,7 +237,8 @@ def energy_runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("energy")
 
     def run(bench, load):
-        deck = runnable(bench, folder, f"{bench.removesuffix('.sp')}_{load}.sp", load)
+        text = bench_loads(bench)[load][0]
+        deck = runnable(bench, folder, f"{bench.removesuffix('.sp')}_{text}.sp", text)
         return deck.name, run_deck(deck)
 
     with ThreadPoolExecutor(len(TOGGLING) * len(LOADS)) as pool:
@@ -241,9 +256,11 @@ def test_energy_follows_load(bench, energy_runs):
         assert ratio == pytest.approx(ours / kit, rel=1e-5), f"{deck}: ratio is not ours / kit"
         results[load] = ours, kit
 
-    step = (LOADS["15f"] - LOADS["5f"]) * VDD**2 * 1e15
+    loads = bench_loads(bench)
+    step = (loads["15f"][1] - loads["5f"][1]) * VDD**2 * 1e15
     for index, name in enumerate(("energy_fj", "kit_energy_fj")):
         expected = step * TOGGLING[bench][index]
         rise = results["15f"][index] - results["5f"][index]
         assert rise == pytest.approx(expected, rel=0.03), \
-            f"{bench}: {name} rises by {rise:.2f} fJ from 5f to 15f, expected {expected:.2f} fJ"
+            f"{bench}: {name} rises by {rise:.2f} fJ from {loads['5f'][0]} to {loads['15f'][0]}, " \
+            f"expected {expected:.2f} fJ"

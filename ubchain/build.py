@@ -7,7 +7,7 @@ from ubchain.layout import Template, load_rules
 from ubchain.lef import write_lef, write_site
 
 # library order; TAP and FILL_1 are built with every request
-CELLS = ["INV_1", "CARRYN_1", "INCB_1", "PRIOB_1", "GPC_1", "TIEHL", "BUF_2", "TAP", "FILL_1"]
+CELLS = ["INV_1", "CARRYN_1", "INCB_1", "PRIOB_1", "GPC_1", "CARRYN_2", "INV_4", "TIEHL", "BUF_2", "TAP", "FILL_1"]
 ALWAYS = ["TAP", "FILL_1"]
 
 

@@ -9,6 +9,8 @@ FUNCTIONS = {
     "INCB_1": {"S": "A^CI", "CO": "A&CI"},
     "PRIOB_1": {"GRANT": "REQ&EN_IN", "EN_OUT": "EN_IN&!REQ"},
     "GPC_1": {"G": "GH|(PH&GL)", "P": "PH&PL"},
+    "CARRYN_2": {"CON": "!((A&B)|(A&CI)|(B&CI))"},
+    "INV_4": {"Y": "!A"},
     "TIEHL": {"HI": "1", "LO": "0"},
     "BUF_2": {"X": "A"},
 }

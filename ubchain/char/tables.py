@@ -5,7 +5,8 @@ TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER = ("rise_power", "fall_power")
 
 # a window closes once the supply current is this near the final state's static current, and every
-# output is within SETTLED_SWING of the rail that state gives it
+# output is within SETTLED_SWING of the rail that state gives it; the current is per unit of drive,
+# since a cell's stack nodes and their slow tails grow with its fingers
 SETTLED_CURRENT = 1e-9
 SETTLED_SHARE = 0.02
 SETTLED_SWING = 0.02
@@ -26,11 +27,11 @@ def mean(tables):
             for row in range(len(tables[0]))]
 
 
-def window_end(rows, first, last, static, levels, vdd):
+def window_end(rows, first, last, static, levels, vdd, drive=1):
     """The first row from first to last (inclusive) at which the supply current is within its bound of the static
     current and every output within SETTLED_SWING of its level; rows hold time, power, its integral and the
     outputs. None if no row settles."""
-    bound = SETTLED_CURRENT + SETTLED_SHARE * abs(static) / vdd
+    bound = SETTLED_CURRENT * drive + SETTLED_SHARE * abs(static) / vdd
     for at in range(first, last + 1):
         power, outputs = rows[at][1], rows[at][3:]
         if abs(power - static) / vdd > bound:
@@ -76,7 +77,7 @@ def results(deck, values, where, grids):
             levels = [cell.output_levels(final)[output] for output in cell.outputs]
             opening = round(begin / STEP)
             at = window_end(rows, opening + transient.base, opening + transient.base + EXTENSIONS,
-                            static[tuple(final.items())], levels, vdd)
+                            static[tuple(final.items())], levels, vdd, cell.drive)
             if at is None:
                 raise UbchainError(f"{where}, {transient.arc}, {transient.point}: the supply current or an output "
                                    f"did not settle within {EXTENSIONS} steps of {STEP * 1e9:g} ns after "
