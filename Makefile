@@ -10,7 +10,11 @@ export OMP_NUM_THREADS = 1
 # runs a stage and prints its wall time
 stage = start=$$(date +%s); $(2) || exit 1; echo "stage $(1): $$(( $$(date +%s) - start )) s"
 
-.PHONY: all layout char views extract block pytest signoff test pending clean
+# the same function on the kit's own platforms; make test runs the two ABC runs
+COMPARE_RUNS = sky130hs-abc sky130hd-abc sky130hs-adders sky130hd-adders
+TEST_COMPARE_RUNS = sky130hs-abc sky130hd-abc
+
+.PHONY: all layout char views extract block compare compare-abc pytest signoff test pending clean
 
 all: views extract block signoff
 
@@ -32,6 +36,12 @@ char: extract
 block: layout
 	@$(call stage,block,$(UBCHAIN) block inc16_arb8 --out $(OUT))
 
+compare: block
+	@$(call stage,compare,$(UBCHAIN) compare --runs $(COMPARE_RUNS) --out $(OUT))
+
+compare-abc: block
+	@$(call stage,compare,$(UBCHAIN) compare --runs $(TEST_COMPARE_RUNS) --out $(OUT))
+
 # a fresh machine may lack pytest, which the test extras bring
 pytest: layout extract
 	@$(PYTHON) -c "import pytest" 2> /dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check -e ".[test]"
@@ -43,7 +53,7 @@ signoff:
 pending:
 	@echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending | sed 's/^/  /'
 
-test: layout extract char block pytest
+test: layout extract char block compare-abc pytest
 	@$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:

@@ -179,3 +179,163 @@ written here. Four parts failed, and each was repaired at its cause.
        200 ns (within 5%, where the old window reads 12% low), and shows that the window of
        EN_IN falling with REQ low closes while grant_stack still drifts; tests/test_char_views.py
        tests the bound and the rails just inside and just past each limit.
+
+Block structure for speed
+-------------------------
+
+inc16_arb8 is restructured for speed with every row cell. The structure below was written before
+the RTL and given to one reviewer together with the specification and the locked limits; the
+reviewer ran no tool. The findings follow it.
+
+**Incrementer.** Only bit 0 sees three operands. S[0] = A[0] ^ INC ^ CI takes two INCB_1. The
+carry into bit 1 is the majority of A[0], INC and CI, which CARRYN_2 gives inverted in one stage
+(c1_bar). INV_4 turns c1_bar into the carry c1 that starts the look-ahead, and INV_1 gives the
+same carry to bit 1's own sum cell. Above bit 0 every carry is an AND of A bits and c1:
+c[i] = c1 & A[1] & ... & A[i-1], with no generate term.
+
+Bits 1 to 15 fall into groups of 4, 4, 4 and 3. Each group's A bits are ANDed in parallel with
+the forming of c1: P1 = A[1..4], P2 = A[5..8] and P3 = A[9..12], each as a NOR2 of two NAND2,
+which are CARRYN_1 cells with CI tied low (NAND2) or high (NOR2) by TIEHL. The group carries are
+looked ahead with GPC_1 cells whose GH input is tied low, so that G = PH & GL and P = PH & PL are
+two ANDs sharing PH. GL is tied low where G is not used.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Carry
+     - Formed as
+     - Cell
+   * - c5
+     - c1 & P1
+     - GPC_1 (P)
+   * - P23
+     - P3 & P2
+     - GPC_1 (P)
+   * - c9, c13
+     - c5 & P2, c5 & P23
+     - one GPC_1 (P and G)
+
+Inside a group the carry ripples through the CO outputs of the sum cells: the INCB_1 of bit i
+takes A[i] and c[i], gives S[i] = A[i] ^ c[i], and its CO = A[i] & c[i] is c[i+1]. Bit 15's CO
+is the carry out, which BUF_2 drives to the COUT port.
+
+**Arbiter.** Eight PRIOB_1 ripple the enable from EN upwards; GRANT[i] = REQ[i] & en[i].
+
+**Figures before drawing.** OpenSTA at tt_025C_1v80 on the structural netlist, with the
+project's SDC and no wiring, gives 1.016 ns for the worst path (A[2] to S[12]: two CARRYN_1,
+GPC_1 P twice, three INCB_1 CO, INCB_1 S) and 0.77 ns for the arbiter (REQ[0] to GRANT[7]); at
+ss_125C_1v60 the worst path is 1.475 ns. The block has 42 logic cells (17 INCB_1, 9 CARRYN_1,
+8 PRIOB_1, 3 GPC_1 and one each of CARRYN_2, INV_4, INV_1, BUF_2 and TIEHL), 642.6 um². The
+testbench passes on this netlist.
+
+**Trades measured before drawing.** With the same method:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Structure
+     - Worst path (ns)
+     - Area (um²)
+   * - this one
+     - 1.016
+     - 642.6
+   * - as this one, with the carries of the two upper groups looked ahead bit by bit (GPC_1 pairs
+       sharing the group carry) in place of the ripple
+     - 0.961
+     - 783.2
+   * - the fastest of all partitions of bits 1 to 15 into two to five groups, skip or look-ahead,
+       under 600 um² (groups 4, 4, 7)
+     - 1.313
+     - 585.0
+   * - arbiter alone, ripple
+     - 0.769
+     - 158.2
+   * - arbiter alone, enables of requests 2, 4 and 6 looked ahead (three NOR2, three GPC_1)
+     - 0.589
+     - 254.1
+
+Findings
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Done
+   * - 1
+     - REQ[0] to GRANT[7] (0.77 ns) alone misses the delay target of 0.744 ns.
+     - blocks the release
+     - Look ahead the enables.
+     - Not taken now. The look-ahead was measured (0.589 ns for 96 um² more, table above), but
+       the incrementer sets the worst path 0.3 ns higher, so it would buy area cost and no speed.
+       It is the arbiter's structure once the incrementer falls under about 0.75 ns.
+   * - 2
+     - The reason first given for keeping the ripple did not follow from the arcs quoted.
+     - costly rework
+     - Name the look-ahead's worst path.
+     - The first look-ahead's worst path is REQ[1] through a NOR2, GPC_1 G and P and three
+       PRIOB_1 EN_OUT to GRANT[7]; the text now quotes the measured variants only.
+   * - 3
+     - The incrementer's floor was claimed for the cells, while 0.2 to 0.3 ns of it is the
+       group ripple, a choice; the worst path starts at A[2], not at c1.
+     - blocks the release
+     - Look ahead inside the upper groups, and show the area cost.
+     - Measured: 0.961 ns for 783.2 um² (table above). The ripple is kept for area. The
+       wording now says the group ANDs are formed in parallel with c1.
+   * - 4
+     - 642.6 um² misses 1.15 x 521.1 = 599.3 um², and 425 um² of forced cells does not explain
+       it.
+     - blocks the release
+     - Cut 43 um² or give a measured reason.
+     - Measured over every partition into two to five groups: the fastest structure under
+       600 um² takes 1.313 ns. The speed is kept; the miss stands in signoff/pending.
+   * - 5
+     - INV_4 drives one GPC_1 pin and BUF_2 only the COUT port, not nodes of high fan-out.
+     - costly rework
+     - Put them on nodes that fan out.
+     - No logic node of this structure fans out beyond two pins. INV_4 and INV_1 split c1's two
+       loads, and BUF_2 drives COUT, which has slack. The roles are kept and stated so; high
+       fan-out nodes come with the look-ahead variants above.
+   * - 6
+     - Repair steps may add, split or remove cells in spite of dont_touch on instances.
+     - costly rework
+     - dont_touch on nets, or check the order of steps.
+     - The routed block holds exactly the 42 cells of the RTL, and one TIEHL, counted in
+       6_final.odb by tests/test_block.py.
+   * - 7
+     - No figure at ss_n40C_1v60, and the arbiter, EN, COUT and S[0] paths are not given.
+     - minor
+     - Time every endpoint at both slow corners.
+     - ``ubchain compare`` reports the routed block at ss_125C_1v60. ss_n40C_1v60 has no Liberty
+       yet (brief:corner:ss_n40C_1v60); it comes with the other corners.
+   * - 8
+     - GL of the two GPC_1 whose G is unused was not stated.
+     - minor
+     - Tie it.
+     - GL is tied low in both; the text says so.
+   * - 9
+     - P2, a NOR2 rising through two pfets, drives a PH pin.
+     - minor
+     - Put P3 on PH and P2 on PL.
+     - Done.
+   * - 10
+     - The default timing arcs are the slowest side state, which may make the figures
+       pessimistic.
+     - minor
+     - Report the arcs that OpenSTA uses.
+     - Not done; the routed figures use the same Liberty for every run of ubchain's cells.
+   * - 11
+     - The kit figure was cited without its command and run.
+     - minor
+     - Cite the command and quote ratios.
+     - doc/block.rst gives the table with the run that made it.
+   * - 12
+     - One TIEHL sets every NAND2 and NOR2, and TIEHL has a state with both outputs floating.
+     - wrong result if it happens
+     - Split the ties, check TIEHL at power-up.
+     - Outside this structure. signoff's logic check finds TIEHL's HI and LO at their rails in
+       ngspice at tt_025C_1v80 and ss_125C_1v60; a power-up ramp was not simulated.

@@ -390,23 +390,10 @@ run without tt_025C writes no Verilog.
 Block inc16_arb8
 ----------------
 
-inc16_arb8 proves that the cells abut and route. It holds a 16-bit incrementer (S = A + INC + CI,
-with COUT) and an 8-way fixed-priority arbiter (GRANT is one-hot on the lowest-numbered asserted
-request while EN is high), written as structural Verilog in block/inc16_arb8/inc16_arb8.v.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Part
-     - Cells
-   * - Bit 0, where A[0], INC and CI meet
-     - two INCB_1 for the sum, CARRYN_1 and INV_1 for the carry into bit 1, BUF_2 for its fan-out
-   * - Carries into bits 2 to 15
-     - a Sklansky prefix tree of 28 GPC_1; TIEHL ties the generate inputs of the upper bits low
-   * - Sum bits 1 to 15
-     - INCB_1 on A[i] and the carry; bit 15's CO is COUT
-   * - Arbiter
-     - 8 PRIOB_1, EN_OUT of each feeding EN_IN of the next
+inc16_arb8 proves that the cells abut and route: a 16-bit incrementer and an 8-way fixed-priority
+arbiter of ubchain cells, with a group look-ahead for the incrementer's carries. Its structure,
+its results and its comparison with the same function on the kit's own platforms are in
+doc/block.rst.
 
 ``ubchain block inc16_arb8`` writes an OpenROAD-flow-scripts platform into build/platform/ubchain/
 and runs the flow from $FLOW_HOME on it. The platform's technology LEF is a copy, made at run time,
@@ -415,31 +402,12 @@ ubchain's LEF, the tt_025C_1v80 Liberty and the GDS; TAP is the tap cell (14 um 
 filler, TIEHL the tie cell and BUF_2 the buffer. The Tcl of the platform is in block/platform/. A
 floorplan hook connects the supplies and sets dont_touch on every instance, so that the repair
 steps neither resize nor remove a cell of the RTL. The block has no register, so its SDC times
-inputs to outputs against a virtual clock of 3 ns with 0.3 ns input and output delays.
+inputs to outputs against a virtual clock of 3 ns with 0.3 ns input and output delays, and the
+flow adds no port buffers.
 
-The testbench (block/inc16_arb8/inc16_arb8_tb.v) compares the block with a behavioural model
-over every A with INC and CI and every request pattern with EN (262,656 vectors), on the RTL, the
-mapped netlist and the routed netlist, with the cells' Verilog models.
-
-.. list-table:: Results of ``make test`` on 2026-12-19, 8 cores
-   :header-rows: 1
-
-   * - Figure
-     - Value
-   * - Logic cells
-     - 57 (28 GPC_1, 17 INCB_1, 8 PRIOB_1, and one each of CARRYN_1, INV_1, BUF_2 and TIEHL)
-   * - Taps and fillers
-     - 24 TAP, 783 FILL_1
-   * - Cell area
-     - 1031 um² in a core of 2282.5 um² (45%), die 51.8 by 51.8 um
-   * - Worst path (OpenSTA on 6_final.v with the routed SPEF)
-     - INC to S[13]: 1.409 ns at tt_025C_1v80, 2.032 ns at ss_125C_1v60
-   * - Flow time
-     - 66 s from synthesis to the final GDS
-
-signoff's routed check reads build/block/inc16_arb8/6_final.odb and 6_final.gds and passes: the
-block uses every row cell as drawn, and its GDS is clean in KLayout's and Magic's DRC and matches
-in LVS.
+signoff's routed check reads build/block/inc16_arb8/6_final.odb and 6_final.gds: the block must
+use every row cell as drawn, and its GDS must be clean in KLayout's and Magic's DRC and match in
+LVS.
 
 Views and checks
 ----------------

@@ -36,19 +36,31 @@ def run_testbench(design, folder):
 
 # the testbench on every view of the block
 
-@pytest.mark.parametrize("design", ["rtl", "1_2_yosys.v", "6_final.v"])
+@pytest.mark.parametrize("design", ["model", "rtl", "1_2_yosys.v", "6_final.v"])
 def test_testbench_passes(design, tmp_path):
-    path = DESIGN / "inc16_arb8.v" if design == "rtl" else netlist(design)
+    sources = {"model": DESIGN / "inc16_arb8_model.v", "rtl": DESIGN / "inc16_arb8.v"}
+    path = sources.get(design) or netlist(design)
     output = run_testbench(path, tmp_path)
     assert "TESTBENCH PASS: 262656 vectors" in output, output[-2000:]
 
 
 def test_testbench_catches_a_wrong_carry(tmp_path):
-    # a prefix node that reads the wrong lower group must be caught
+    # a look-ahead that reads the wrong group must be caught
     rtl = (DESIGN / "inc16_arb8.v").read_text()
-    wrong = rtl.replace(".GL(generate_level[level - 1][LOW])", ".GL(generate_level[level - 1][position])")
+    wrong = rtl.replace(".PL(group_propagate[1]),\n", ".PL(group_propagate[2]),\n")
     assert wrong != rtl
     path = tmp_path / "wrong.v"
+    path.write_text(wrong)
+    output = run_testbench(path, tmp_path)
+    assert "TESTBENCH FAIL" in output, output[-2000:]
+
+
+def test_testbench_catches_a_wrong_model(tmp_path):
+    # a model that grants more than the lowest request must be caught
+    model = (DESIGN / "inc16_arb8_model.v").read_text()
+    wrong = model.replace("(REQ & (~REQ + 8'd1))", "(REQ & ~(REQ >> 1))")
+    assert wrong != model
+    path = tmp_path / "wrong_model.v"
     path.write_text(wrong)
     output = run_testbench(path, tmp_path)
     assert "TESTBENCH FAIL" in output, output[-2000:]
@@ -126,7 +138,7 @@ def test_failed_step_is_named(monkeypatch, tmp_path):
     flow.mkdir()
     (flow / "Makefile").write_text("synth:\n\t@echo synthesis broke; exit 1\n")
     monkeypatch.setenv("FLOW_HOME", str(flow))
-    with pytest.raises(UbchainError, match="flow step synth of inc16_arb8 failed"):
+    with pytest.raises(UbchainError, match="block: inc16_arb8: flow step synth failed"):
         block.run_flow("inc16_arb8", tmp_path / "out", tmp_path / "platform")
 
 

@@ -99,6 +99,21 @@ def write_platform(out):
     return platform
 
 
+def run_stages(label, work, settings):
+    """The flow's stages from synthesis to the final GDS in work, each timed; its output goes to work/flow.log."""
+    log = work / "flow.log"
+    with log.open("w") as stream:
+        for stage in STAGES:
+            start = time.monotonic()
+            result = subprocess.run(["make", "-f", str(flow_home() / "Makefile"), *settings, stage],
+                                    cwd=work, stdout=stream, stderr=subprocess.STDOUT,
+                                    env={**os.environ, "TMPDIR": "/tmp"})
+            print(f"{label} {stage:<9} {time.monotonic() - start:6.1f} s"
+                  f"{'' if result.returncode == 0 else '  FAILED'}", flush=True)
+            if result.returncode:
+                raise UbchainError(f"{label}: flow step {stage} failed; see {log}")
+
+
 def run_flow(name, out, platform):
     work = out / "block" / name
     work.mkdir(parents=True, exist_ok=True)
@@ -110,21 +125,11 @@ def run_flow(name, out, platform):
         f"WORK_HOME={work.resolve()}",
         f"NUM_CORES={cores()}",
     ]
-    log = work / "flow.log"
-    with log.open("w") as stream:
-        for stage in STAGES:
-            start = time.monotonic()
-            result = subprocess.run(["make", "-f", str(flow_home() / "Makefile"), *settings, stage],
-                                    cwd=work, stdout=stream, stderr=subprocess.STDOUT,
-                                    env={**os.environ, "TMPDIR": "/tmp"})
-            print(f"block: {name} {stage:<9} {time.monotonic() - start:6.1f} s"
-                  f"{'' if result.returncode == 0 else '  FAILED'}", flush=True)
-            if result.returncode:
-                raise UbchainError(f"block: flow step {stage} of {name} failed; see {log}")
+    run_stages(f"block: {name}", work, settings)
 
-    # the mapped netlist is 1_2_yosys.v, the routed one 6_final.v
+    # the mapped netlist is 1_2_yosys.v, the routed one 6_final.v with its parasitics in 6_final.spef
     results = work / "results" / "ubchain" / name / "base"
-    for file in ("1_2_yosys.v", "6_final.v", "6_final.odb", "6_final.gds", "6_final.sdc"):
+    for file in ("1_2_yosys.v", "6_final.v", "6_final.odb", "6_final.gds", "6_final.sdc", "6_final.spef"):
         if not (results / file).is_file():
             raise UbchainError(f"block: the flow wrote no {file} for {name}")
         shutil.copy(results / file, work / file)

@@ -34,6 +34,11 @@ def block_command(args):
     block.block(args.name, args.out)
 
 
+def compare_command(args):
+    from ubchain import compare
+    return compare.compare(args.runs, args.out)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="ubchain")
     commands = top.add_subparsers(dest="command", required=True)
@@ -87,6 +92,16 @@ def parser():
     block_parser.add_argument("name")
     block_parser.add_argument("--out", default="build")
     block_parser.set_defaults(run=block_command)
+
+    compare_parser = commands.add_parser(
+        "compare", help="the block beside the same function on the kit's own platforms",
+        description="Run the behavioural model of inc16_arb8 through the flow on the kit's platforms and print "
+                    "one table with ubchain's routed block (which ubchain block writes first).")
+    compare_parser.add_argument("--runs", nargs="+", default=["sky130hs-abc", "sky130hd-abc", "sky130hs-adders",
+                                                             "sky130hd-adders"], metavar="RUN",
+                                help="sky130hs-abc, sky130hd-abc, sky130hs-adders or sky130hd-adders")
+    compare_parser.add_argument("--out", default="build")
+    compare_parser.set_defaults(run=compare_command)
     return top
 
 

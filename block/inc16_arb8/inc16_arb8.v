@@ -11,7 +11,7 @@ module inc16_arb8 (
     output wire [7:0]  GRANT
 );
 
-    localparam LEVELS = 4;
+    localparam GROUPS = 3;
 
     // constants
     wire zero;
@@ -20,57 +20,54 @@ module inc16_arb8 (
 
     // bit 0: three operands meet
     wire operand_sum;
-    wire operand_carry;
     wire carry_one_bar;
-    wire carry_one;
-    wire carry_one_buffered;
-    (* keep *) INCB_1 operands (.A(INC), .CI(CI), .S(operand_sum), .CO(operand_carry));
+    wire carry_lookahead;
+    wire [16:1] carry;
+    (* keep *) INCB_1 operands (.A(INC), .CI(CI), .S(operand_sum), .CO());
     (* keep *) INCB_1 sum_zero (.A(A[0]), .CI(operand_sum), .S(S[0]), .CO());
-    (* keep *) CARRYN_1 carry_zero (.A(A[0]), .B(INC), .CI(CI), .CON(carry_one_bar));
-    (* keep *) INV_1 carry_polarity (.A(carry_one_bar), .Y(carry_one));
-    (* keep *) BUF_2 carry_fanout (.A(carry_one), .X(carry_one_buffered));
+    (* keep *) CARRYN_2 carry_zero (.A(A[0]), .B(INC), .CI(CI), .CON(carry_one_bar));
+    (* keep *) INV_4 lookahead_drive (.A(carry_one_bar), .Y(carry_lookahead));
+    (* keep *) INV_1 sum_drive (.A(carry_one_bar), .Y(carry[1]));
 
-    // prefix tree (Sklansky) over positions 0..14: position 0 generates the carry into
-    // bit 1, and every higher position only propagates (generate 0, propagate A[j])
-    wire [14:0] generate_level [0:LEVELS];
-    wire [14:0] propagate_level [0:LEVELS];
-    assign generate_level[0] = {{14{zero}}, carry_one_buffered};
-    assign propagate_level[0] = {A[14:1], zero};
-
-    genvar level, position;
+    // group propagates A[1..4], A[5..8], A[9..12]: a NOR2 of two NAND2, which are CARRYN_1
+    // with CI tied low (NAND2) or high (NOR2)
+    wire [GROUPS - 1:0] group_propagate;
+    wire [2 * GROUPS - 1:0] pair_bar;
+    genvar group, pair;
     generate
-        for (level = 1; level <= LEVELS; level = level + 1) begin : tree
-            for (position = 0; position < 15; position = position + 1) begin : node
-                if ((position % (1 << level)) >= (1 << (level - 1))) begin : combine
-                    localparam integer LOW = ((position >> (level - 1)) << (level - 1)) - 1;
-                    (* keep *) GPC_1 prefix (
-                        .GH(generate_level[level - 1][position]),
-                        .PH(propagate_level[level - 1][position]),
-                        .GL(generate_level[level - 1][LOW]),
-                        .PL(propagate_level[level - 1][LOW]),
-                        .G(generate_level[level][position]),
-                        .P(propagate_level[level][position]));
-                end else begin : pass
-                    assign generate_level[level][position] = generate_level[level - 1][position];
-                    assign propagate_level[level][position] = propagate_level[level - 1][position];
-                end
+        for (group = 0; group < GROUPS; group = group + 1) begin : propagate
+            for (pair = 0; pair < 2; pair = pair + 1) begin : pairs
+                (* keep *) CARRYN_1 nand2 (.A(A[4 * group + 2 * pair + 1]), .B(A[4 * group + 2 * pair + 2]),
+                                           .CI(zero), .CON(pair_bar[2 * group + pair]));
             end
+            (* keep *) CARRYN_1 nor2 (.A(pair_bar[2 * group]), .B(pair_bar[2 * group + 1]), .CI(one),
+                                      .CON(group_propagate[group]));
         end
     endgenerate
 
-    // sum bits 1..15; the last bit's carry is the carry out
-    wire [15:1] carry;
-    assign carry = generate_level[LEVELS][14:0];
+    // group carries: GPC_1 with GH tied low gives two ANDs, P = PH & PL and G = PH & GL; the
+    // second group's propagate goes to PL pins only, because its NOR2 rises through two pfets
+    wire propagate_upper;
+    (* keep *) GPC_1 carry_five (.GH(zero), .PH(carry_lookahead), .GL(zero), .PL(group_propagate[0]),
+                                 .G(), .P(carry[5]));
+    (* keep *) GPC_1 propagate_pair (.GH(zero), .PH(group_propagate[2]), .GL(zero), .PL(group_propagate[1]),
+                                     .G(), .P(propagate_upper));
+    (* keep *) GPC_1 carry_upper (.GH(zero), .PH(carry[5]), .GL(propagate_upper), .PL(group_propagate[1]),
+                                  .G(carry[13]), .P(carry[9]));
+
+    // sum bits 1..15; inside a group the carry ripples through CO, and bit 15's CO is the carry out
     genvar bit_index;
     generate
         for (bit_index = 1; bit_index < 16; bit_index = bit_index + 1) begin : sum
-            if (bit_index == 15) begin : last
-                (* keep *) INCB_1 increment (.A(A[15]), .CI(carry[15]), .S(S[15]), .CO(COUT));
-            end else begin : middle
+            if (bit_index % 4 == 0) begin : group_end
                 (* keep *) INCB_1 increment (.A(A[bit_index]), .CI(carry[bit_index]), .S(S[bit_index]), .CO());
+            end else begin : ripple
+                (* keep *) INCB_1 increment (.A(A[bit_index]), .CI(carry[bit_index]), .S(S[bit_index]),
+                                             .CO(carry[bit_index + 1]));
             end
         end
     endgenerate
+    (* keep *) BUF_2 carry_out (.A(carry[16]), .X(COUT));
 
     // arbiter: the enable ripples from request 0 upwards until a request is asserted
     wire [8:0] enable_chain;

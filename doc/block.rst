@@ -1,0 +1,153 @@
+Block inc16_arb8
+================
+
+inc16_arb8 is the library's proof: a 16-bit incrementer and an 8-way fixed-priority arbiter built
+from ubchain cells only, placed and routed by OpenROAD-flow-scripts on a platform of ubchain's
+views. The RTL (block/inc16_arb8/inc16_arb8.v) is structural, in generate loops, and uses every
+row cell. The same function, as a behavioural model (block/inc16_arb8/inc16_arb8_model.v), runs
+through the same flow on the kit's own platforms, so that the block can be judged against them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - A[15:0], INC, CI
+     - input
+     - operands
+   * - S[15:0], COUT
+     - output
+     - {COUT, S} = A + INC + CI
+   * - REQ[7:0], EN
+     - input
+     - requests and enable
+   * - GRANT[7:0]
+     - output
+     - one-hot on the lowest-numbered asserted request while EN is high, else zero
+
+Structure
+---------
+
+Only bit 0 sees three operands: two INCB_1 form S[0], and CARRYN_2 forms the inverted majority
+of A[0], INC and CI. Above bit 0 every carry is an AND of A bits and the carry into bit 1. The bits
+fall into groups of 4, 4, 4 and 3. The AND of each of the three lower groups' A bits is a NOR2 of
+two NAND2, which are CARRYN_1 cells with CI tied low or high; GPC_1 cells with GH tied low give
+two ANDs sharing PH, and look the carries into bits 5, 9 and 13 ahead. Inside a group the carry
+ripples through the CO outputs of the sum cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cells
+     - Role
+   * - 17 INCB_1
+     - S[i] = A[i] ^ c[i] and the ripple c[i+1] = A[i] & c[i]; two form S[0]
+   * - 9 CARRYN_1
+     - NAND2 and NOR2 of the group ANDs
+   * - 3 GPC_1
+     - look-ahead ANDs for the carries into bits 5, 9 and 13
+   * - CARRYN_2
+     - inverted carry into bit 1, driving INV_4 and INV_1
+   * - INV_4, INV_1
+     - the carry into bit 1, for the look-ahead and for bit 1's sum cell
+   * - BUF_2
+     - drives COUT from bit 15's CO
+   * - 8 PRIOB_1
+     - the arbiter, rippling the enable from EN upwards
+   * - TIEHL
+     - the ties of the NAND2, NOR2 and GPC_1 inputs
+
+The structure and its review are in doc/design_review.rst (Block structure for speed), with the
+measured trades that set it. A floorplan hook (block/inc16_arb8/dont_touch.tcl) sets dont_touch on
+every instance, so that the routed block holds exactly the RTL's 42 logic cells, counted in
+6_final.odb by tests/test_block.py. The testbench compares the block with the behavioural model
+over every A with INC and CI and every request pattern with EN (262,656 vectors), on the model,
+the RTL, the mapped netlist and the routed netlist.
+
+Against the kit
+---------------
+
+``make compare`` runs the behavioural model through $FLOW_HOME on sky130hs and sky130hd, each once
+with ABC mapping the adder (ADDER_MAP_FILE empty) and once with the flow's default adder map, and
+reports them beside ubchain's routed block. Every run uses the project's SDC, with the platform's
+own buf_2 as the driving cell, and no port buffers (DONT_BUFFER_PORTS = 1). The kit platforms'
+power grid refuses a core under about 28.8 um a side, so their die is fixed at 50 by 50 um with a
+40 by 40 um core; ubchain's block sets its die by a utilisation of 40%. Each run has its own work
+folder under build/compare/ and uses every core the process may run on.
+
+Every figure comes from the same OpenSTA script (block/inc16_arb8/report.tcl) on 6_final.v,
+6_final.sdc and 6_final.spef, with the tt_025C_1v80 Liberty of the run's cells. Logic cells are
+those with an output pin, so taps, fillers, decaps and diodes are left out. The worst path is the
+data arrival time less the 0.3 ns input delay. Power is report_power with every input at an
+activity of 0.1 a period of the 3 ns virtual clock.
+
+.. list-table:: ``make compare`` on 2026-12-20, 6 cores of an 8-core machine
+   :header-rows: 1
+
+   * - Run
+     - Logic cells
+     - Cell area (um²)
+     - Worst path (ns)
+     - Path
+     - Power (uW)
+   * - ubchain
+     - 42
+     - 642.6
+     - 1.069
+     - A[2] to S[12]
+     - 56.8
+   * - sky130hs, ABC
+     - 50
+     - 521.1
+     - 0.744
+     - CI to S[12]
+     - 56.3
+   * - sky130hd, ABC
+     - 51
+     - 390.4
+     - 0.955
+     - INC to S[15]
+     - 32.6
+   * - sky130hs, adder map
+     - 28
+     - 414.0
+     - 1.923
+     - CI to S[15]
+     - 57.4
+   * - sky130hd, adder map
+     - 28
+     - 505.5
+     - 2.841
+     - A[0] to S[15]
+     - 33.9
+
+At ss_125C_1v60 the routed block's worst path is 1.554 ns (A[2] to S[12]); the kit's platforms
+ship no library at that corner. ``make test`` runs the two ABC runs beside ubchain's block on every
+landing and prints the same table.
+
+Targets
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target, against sky130hs with ABC in the same run
+     - Bound
+     - Measured
+   * - worst path at tt_025C_1v80
+     - at most 1.0
+     - 1.437, missed
+   * - logic cell area
+     - at most 1.15
+     - 1.233, missed
+   * - power at the stated activity
+     - reported
+     - 1.009
+
+``ubchain compare`` fails when a missed target is not in signoff/pending, or when a met one still
+is. Both misses stand there with their measured reasons. The worst path is set by the cells:
+INCB_1's sum takes 0.25 ns, each CO ripple step 0.10 ns and each two-input AND, GPC_1 or a tied
+CARRYN_1, 0.09 to 0.15 ns. Looking ahead inside the upper groups reached 0.961 ns before wiring for
+783 um², and no structure under 599 um² was faster than 1.313 ns before wiring. Single-stage
+NAND2 and NOR2 prefix cells and a faster XOR, which the next release adds, would remove the limit.

@@ -1,0 +1,109 @@
+from pathlib import Path
+
+import pytest
+
+from ubchain import UbchainError, compare
+
+CASES = Path(__file__).resolve().parent / "cases" / "compare"
+
+
+def parsed(name, edit=None):
+    text = (CASES / name).read_text()
+    if edit:
+        text = edit(text)
+    return compare.parse_report(text, "compare: case")
+
+
+# the report
+
+def test_report_of_ubchain_cells():
+    figures = parsed("ubchain.txt")
+    assert (figures["cells"], figures["start"], figures["end"]) == (42, "A[2]", "S[12]")
+    assert figures["area"] == pytest.approx(642.5568, abs=1e-3)
+    # arrival 1.3677 ns less the 0.3 ns input delay
+    assert figures["delay"] == pytest.approx(1.0677, abs=1e-9)
+    assert figures["power"] == pytest.approx(56.77241, rel=1e-6)
+    assert figures["counts"]["INCB_1"] == 17 and figures["counts"]["CARRYN_2"] == 1
+
+
+def test_report_of_the_kit():
+    figures = parsed("sky130hs_abc.txt")
+    assert (figures["cells"], figures["start"], figures["end"]) == (50, "CI", "S[12]")
+    assert figures["delay"] == pytest.approx(0.7438, abs=1e-9)
+    assert figures["area"] == pytest.approx(521.0784, abs=1e-3)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("LOGIC_AREA", "AREA"), "0 lines of logic area"),
+    (lambda text: text.replace("LOGIC_AREA 642.5567880000001", "LOGIC_AREA 642,55"), "not a number"),
+    (lambda text: text.replace("LOGIC_CELL TIEHL\n", ""), "lists 41 logic cells but counts 42"),
+    (lambda text: text + "Startpoint: EN (input port clocked by virtual_clock)\n", "2 lines of startpoint"),
+    (lambda text: text.replace("input external delay", "external delay"), "0 lines of input external delay"),
+    (lambda text: text.replace("Total   ", "Sum     "), "0 lines of total power"),
+    (lambda text: "", "0 lines of logic cells"),
+])
+def test_garbled_report_fails(edit, message):
+    with pytest.raises(UbchainError, match=message):
+        parsed("ubchain.txt", edit)
+
+
+# the targets
+
+def row(run, delay, area):
+    return compare.Figures(run, 10, area, delay, "A[1]", "S[1]", 50.0, {"INCB_1": 10})
+
+
+@pytest.mark.parametrize("delay, met", [(0.7438 * 1.0001, False), (0.7438 * 0.9999, True), (0.7438, True)])
+def test_delay_target_just_past_and_just_inside(delay, met):
+    rows = [row("ubchain", delay, 500.0), row("sky130hs-abc", 0.7438, 521.1)]
+    lines, errors = compare.judge(rows, set())
+    assert ("delay" in " ".join(errors)) == (not met)
+    lines, errors = compare.judge(rows, {"brief:block:delay_ratio"})
+    assert ("delay" in " ".join(errors)) == met
+
+
+@pytest.mark.parametrize("area, met", [(521.1 * 1.1501, False), (521.1 * 1.1499, True)])
+def test_area_target_just_past_and_just_inside(area, met):
+    rows = [row("sky130hs-abc", 0.7438, 521.1), row("ubchain", 0.5, area)]
+    lines, errors = compare.judge(rows, set())
+    assert ("area" in " ".join(errors)) == (not met)
+    assert any(line.startswith("area ratio") and ("missed" in line) == (not met) for line in lines)
+
+
+def test_targets_need_both_runs():
+    with pytest.raises(UbchainError, match="need the runs"):
+        compare.judge([row("ubchain", 1.0, 600.0), row("sky130hd-abc", 0.9, 390.0)], set())
+
+
+def test_pending_rows_are_read_by_key():
+    text = "# a comment\n\nbrief:block:area_ratio   missed by 7%\nubchain:spec:x  reason\n"
+    assert compare.pending_rows(text) == {"brief:block:area_ratio", "ubchain:spec:x"}
+
+
+# the kit runs' inputs
+
+def test_kit_sdc_takes_the_platform_buffer():
+    text = compare.kit_sdc("sky130hd")
+    assert "-lib_cell sky130_fd_sc_hd__buf_2 -pin X" in text and "BUF_2" not in text
+
+
+def test_sdc_without_its_driver_fails(tmp_path, monkeypatch):
+    sdc = tmp_path / "inc16_arb8.sdc"
+    sdc.write_text("create_clock -name virtual_clock -period 3.0\n")
+    monkeypatch.setattr(compare, "SDC", sdc)
+    monkeypatch.setattr(compare, "ROOT", tmp_path)
+    with pytest.raises(UbchainError, match="no single driving cell"):
+        compare.kit_sdc("sky130hs")
+
+
+def test_adder_mapping_of_each_run(tmp_path):
+    assert "export ADDER_MAP_FILE :=" in compare.kit_config("sky130hs-abc", tmp_path)
+    assert "ADDER_MAP_FILE" not in compare.kit_config("sky130hs-adders", tmp_path)
+    for run in compare.RUNS:
+        text = compare.kit_config(run, tmp_path)
+        assert "export DONT_BUFFER_PORTS = 1" in text and f"export DIE_AREA = {compare.DIE_AREA}" in text
+
+
+def test_unknown_run():
+    with pytest.raises(UbchainError, match="nokit-abc is not a run"):
+        compare.compare(["nokit-abc"], "build")

@@ -6,7 +6,8 @@ paths of datapaths. Every view is rebuilt from source: the layout by klayout.db 
 read every dimension from the rule tables in rules/, the LEF from that layout, and the judgement
 by the machine's `signoff` command.
 
-The library is described in doc/library.rst, and the review of its plan in doc/design_review.rst.
+The library is described in doc/library.rst, its block inc16_arb8 beside the kit in
+doc/block.rst, and the reviews of its plan in doc/design_review.rst.
 
 ## Set-up
 
@@ -36,6 +37,13 @@ DIR/lib/ and DIR/verilog/; a Liberty file of part of the library says so in its 
 the committed views in lib/ and cells/ are only written by `make` from a build of every cell.
 `python3 -m ubchain` is the same command as `ubchain`.
 
+The block is judged against the same function on the kit's own platforms with
+
+    make compare    # inc16_arb8 beside sky130hs and sky130hd, with ABC and with the flow's adder map
+
+which prints one table of logic cells, cell area, worst path and power; `make test` runs the two
+ABC runs.
+
 ## Tools
 
 | Tool | Use |
@@ -56,12 +64,12 @@ prints each stage's time. Every package that the project names is served on this
 
 | Folder | Holds |
 |---|---|
-| ubchain/ | the package: command line, rule loader, drawing helpers, LEF writer |
+| ubchain/ | the package: command line, rule loader, drawing helpers, LEF writer, characteriser, block flow and comparison |
 | rules/ | sky130_cells.csv (kit rules), ubchain_template.csv (the row template) |
 | cells/NAME/ | the cell's CDL (written by hand), its generator and its LEF |
 | lef/ | ubchain_site.lef |
 | benches/ | specification and project benches for signoff |
-| block/ | inc16_arb8 (RTL, testbench, SDC, flow settings) and the platform's Tcl |
+| block/ | inc16_arb8 (RTL, behavioural model, testbench, SDC, flow settings, report script) and the platform's Tcl |
 | signoff/ | ubchain.toml, ubchain.limits.toml (locked), pending |
 | tests/ | pytest files, cases/ (inputs written here), faults/ (planted bugs) |
 
