@@ -14,7 +14,7 @@ stage = start=$$(date +%s); $(2) || exit 1; echo "stage $(1): $$(( $$(date +%s) 
 COMPARE_RUNS = sky130hs-abc sky130hd-abc sky130hs-adders sky130hd-adders
 TEST_COMPARE_RUNS = sky130hs-abc sky130hd-abc
 
-.PHONY: all layout char views extract block compare compare-abc pytest signoff test pending clean
+.PHONY: all layout char views extract block compare compare-abc pins pytest signoff test pending clean
 
 all: views extract block signoff
 
@@ -42,6 +42,10 @@ compare: block
 compare-abc: block
 	@$(call stage,compare,$(UBCHAIN) compare --runs $(TEST_COMPARE_RUNS) --out $(OUT))
 
+# the router's access to every signal pin, from the committed LEF the platform reads
+pins:
+	@$(call stage,pins,$(UBCHAIN) pins)
+
 # a fresh machine may lack pytest, which the test extras bring
 pytest: layout extract
 	@$(PYTHON) -c "import pytest" 2> /dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check -e ".[test]"
@@ -53,7 +57,7 @@ signoff:
 pending:
 	@echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending | sed 's/^/  /'
 
-test: layout extract char block compare-abc pytest
+test: layout extract char block compare-abc pins pytest
 	@$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:

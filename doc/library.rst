@@ -434,3 +434,48 @@ Views and checks
    * - Verilog
      - ``ubchain char`` from the tt_025C_1v80 Liberty; committed as cells/NAME/NAME.v
      - logic, liberty, rebuilt
+
+Pin access and antenna views
+----------------------------
+
+``ubchain pins`` reads every cell's committed LEF, which is what the router sees, and the
+platform's vias L1M1_PR and M1M2_PR from the high-speed technology LEF. An access point is a
+crossing of a li1 pin track (x = 0.24 + 0.48 k) and a free met1 track where L1M1_PR's li1 lies
+inside the pin and its met1 pad keeps m1.2 from every other met1 of the cell, and from which the
+route leaves: up through M1M2_PR at the same point with m1.2 kept, or along the track at the
+width of m1.1, with m1.2 kept, to a pin track where M1M2_PR fits or to a side of the cell. Every
+signal pin needs access points on two different met1 tracks. A cell that fails stands in
+signoff/pending as brief:pins:CELL, and the command fails on a failing cell that is not listed or
+on a listed cell that passes. ``make test`` runs it on every cell.
+
+.. list-table:: ``ubchain pins`` on the committed LEF, 2026-12-20
+   :header-rows: 1
+
+   * - Cell
+     - Pins with one track or none
+   * - INV_1, GPC_1, INV_4
+     - none: every signal pin passes
+   * - CARRYN_1
+     - B (1.295)
+   * - CARRYN_2
+     - A (1.665), B (1.295)
+   * - INCB_1
+     - A (1.295), CI (2.035)
+   * - PRIOB_1
+     - REQ (0.925), EN_IN (none)
+   * - TIEHL
+     - HI (2.035), LO (0.925)
+   * - BUF_2
+     - A (1.295)
+
+The common cause is the internal met1 on the band's two tracks: a bar over a pad takes its track,
+and a bar on the neighbouring track leaves 0.125 um beside an M1M2_PR pad, under m1.2. Each
+failing cell is to be redrawn.
+
+Every LEF carries ANTENNAGATEAREA on each input (the poly over diffusion of the gates that the
+pin's net drives) and ANTENNADIFFAREA on each output (the source and drain diffusion that the net
+touches), both found by connectivity from the drawn layout when ``ubchain build`` writes the LEF.
+The gate areas of INV_1 and CARRYN_1 equal W x L summed over their CDL (0.2715 um² for INV_1's
+A, 0.5430 for CARRYN_1's A and B), and the diffusion areas equal the sums of Magic's ad and as on
+the output net (0.5068 um² for INV_1's Y, 0.5973 for CARRYN_1's CON), in tests/test_antenna.py.
+``ubchain block`` runs check_antennas on the routed block: inc16_arb8 has no net or pin violation.

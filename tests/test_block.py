@@ -44,24 +44,16 @@ def test_testbench_passes(design, tmp_path):
     assert "TESTBENCH PASS: 262656 vectors" in output, output[-2000:]
 
 
-def test_testbench_catches_a_wrong_carry(tmp_path):
-    # a look-ahead that reads the wrong group must be caught
-    rtl = (DESIGN / "inc16_arb8.v").read_text()
-    wrong = rtl.replace(".PL(group_propagate[1]),\n", ".PL(group_propagate[2]),\n")
-    assert wrong != rtl
-    path = tmp_path / "wrong.v"
-    path.write_text(wrong)
-    output = run_testbench(path, tmp_path)
-    assert "TESTBENCH FAIL" in output, output[-2000:]
-
-
-def test_testbench_catches_a_wrong_model(tmp_path):
-    # a model that grants more than the lowest request must be caught
-    model = (DESIGN / "inc16_arb8_model.v").read_text()
-    wrong = model.replace("(REQ & (~REQ + 8'd1))", "(REQ & ~(REQ >> 1))")
-    assert wrong != model
-    path = tmp_path / "wrong_model.v"
-    path.write_text(wrong)
+# a look-ahead that reads the wrong group, and a model that grants more than the lowest request
+@pytest.mark.parametrize("source, right, wrong", [
+    ("inc16_arb8.v", ".GL(propagate_upper), .PL(group_propagate[1])", ".GL(propagate_upper), .PL(group_propagate[2])"),
+    ("inc16_arb8_model.v", "(REQ & (~REQ + 8'd1))", "(REQ & ~(REQ >> 1))"),
+])
+def test_testbench_catches_a_wrong_design(source, right, wrong, tmp_path):
+    text = (DESIGN / source).read_text()
+    assert text.count(right) == 1
+    path = tmp_path / f"wrong_{source}"
+    path.write_text(text.replace(right, wrong))
     output = run_testbench(path, tmp_path)
     assert "TESTBENCH FAIL" in output, output[-2000:]
 
@@ -161,8 +153,36 @@ def test_lacking_cells_are_built_first(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(block, "write_platform", lambda folder: seen.setdefault("gds", sorted(
         path.stem for path in (folder / "gds").glob("*.gds"))))
     monkeypatch.setattr(block, "run_flow", lambda name, folder, platform: folder)
+    monkeypatch.setattr(block, "antennas", lambda work: (0, 0))
     block.block("inc16_arb8", out)
     assert seen["gds"] == sorted(CELLS)
     assert (out / "gds" / "CARRYN_1.gds").read_bytes() == b"kept as it is"
     lacking = ", ".join(name for name in CELLS if name != "CARRYN_1")
     assert f"block: {out} lacks {lacking}, so they are built first" in capsys.readouterr().out
+
+
+# the routed block's antenna check
+
+REPORT = "[INFO ANT-0002] Found {nets} net violations.\n[INFO ANT-0001] Found {pins} pin violations.\n"
+
+
+def test_antenna_counts_are_read():
+    assert block.parse_antennas(REPORT.format(nets=2, pins=5), 0, "report") == (2, 5)
+    assert block.parse_antennas(REPORT.format(nets=0, pins=0), 0, "report") == (0, 0)
+
+
+@pytest.mark.parametrize("text, status", [
+    (REPORT.format(nets=0, pins=0), 1),
+    ("[INFO ANT-0002] Found 0 net violations.\n", 0),
+    (REPORT.format(nets="x", pins=0), 0),
+    (REPORT.format(nets=0, pins=0) * 2, 0),
+    ("", 0),
+])
+def test_unreadable_antenna_check_fails(text, status):
+    with pytest.raises(UbchainError, match="no single count"):
+        block.parse_antennas(text, status, "report")
+
+
+def test_antenna_row_in_pending():
+    assert block.pending_antenna("brief:block:antenna   3 net violations\n")
+    assert not block.pending_antenna("brief:block:antennas_left  other\nbrief:block:area_ratio  x\n")

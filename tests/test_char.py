@@ -26,6 +26,17 @@ def kit_models():
     return Path(pdk) / "sky130A" / "libs.tech" / "combined"
 
 
+def simulate(deck, label):
+    """{name: value} of every 'name = value' line that ngspice prints for the deck."""
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
+                          env={**os.environ, "OMP_NUM_THREADS": "1"})
+    output = done.stdout + done.stderr
+    if done.returncode or re.search(r"(?m)^\s*Error|failed", output):
+        pytest.fail(f"{label} failed with status {done.returncode}\n{output[-3000:]}")
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", output)
+            if re.fullmatch(r"[-+.\deE]+", value)}
+
+
 @pytest.fixture(scope="module")
 def characterised(tmp_path_factory):
     """INV_1 at tt_025C_1v80 on a two by two grid, read back from the Liberty written."""
@@ -79,13 +90,7 @@ def reference(tmp_path_factory):
         ".end",
         "",
     ]))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                          env={**os.environ, "OMP_NUM_THREADS": "1"})
-    output = done.stdout + done.stderr
-    if done.returncode or re.search(r"(?m)^\s*Error|failed", output):
-        pytest.fail(f"the reference deck failed with status {done.returncode}\n{output[-3000:]}")
-    values = {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", output)
-              if re.fullmatch(r"[-+.\deE]+", value)}
+    values = simulate(deck, "the reference deck")
     wanted = ["fall_delay", "rise_delay", "fall_slew", "rise_slew", "rise_charge_vpwr", "rise_charge_vpb",
               "leakage"]
     if missing := [name for name in wanted if name not in values]:
@@ -219,13 +224,7 @@ def plain_deck(folder, name, stimulus, control):
         ".end",
         "",
     ]))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                          env={**os.environ, "OMP_NUM_THREADS": "1"})
-    output = done.stdout + done.stderr
-    if done.returncode or re.search(r"(?m)^\s*Error|failed", output):
-        pytest.fail(f"{name} failed with status {done.returncode}\n{output[-3000:]}")
-    return {key: float(value) for key, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", output)
-            if re.fullmatch(r"[-+.\deE]+", value)}
+    return simulate(deck, name)
 
 
 def power_entry(cell, output, related, kind):

@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import time
@@ -136,6 +137,32 @@ def run_flow(name, out, platform):
     return work
 
 
+def antennas(work, stream=None):
+    """(net violations, pin violations) of check_antennas on the routed database, from the cells' LEF antenna
+    areas and the technology LEF's ratios."""
+    work = Path(work).resolve()
+    script = work / "antennas.tcl"
+    script.write_text(f"read_db {work / '6_final.odb'}\ncheck_antennas -verbose\nexit\n")
+    done = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], cwd=work,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (work / "antennas.txt").write_text(done.stdout)
+    return parse_antennas(done.stdout, done.returncode, work / "antennas.txt")
+
+
+def parse_antennas(text, status, where):
+    counts = {}
+    for kind in ("net", "pin"):
+        found = re.findall(rf"^\[INFO ANT-\d+\] Found (\d+) {kind} violations\.$", text, re.M)
+        if status or len(found) != 1:
+            raise UbchainError(f"block: check_antennas gave no single count of {kind} violations; see {where}")
+        counts[kind] = int(found[0])
+    return counts["net"], counts["pin"]
+
+
+def pending_antenna(text):
+    return any(line.split()[:1] == ["brief:block:antenna"] for line in text.splitlines())
+
+
 def block(name, out):
     if name not in BLOCKS:
         raise UbchainError(f"block: {name} is not a block of the library (blocks: {' '.join(BLOCKS)})")
@@ -146,4 +173,15 @@ def block(name, out):
         print(f"block: {out} lacks {', '.join(missing)}, so they are built first", flush=True)
         build(missing, out)
     platform = write_platform(out)
-    return run_flow(name, out, platform)
+    work = run_flow(name, out, platform)
+
+    # a violation must stand in signoff/pending, and a row with none must go
+    nets, pins = antennas(work)
+    print(f"block: {name} antennas: {nets} net violations, {pins} pin violations (check_antennas on 6_final.odb)")
+    listed = pending_antenna((ROOT / "signoff" / "pending").read_text())
+    if (nets or pins) and not listed:
+        raise UbchainError(f"block: {name} has antenna violations and brief:block:antenna is not in signoff/pending")
+    if not (nets or pins) and listed:
+        raise UbchainError(f"block: {name} has no antenna violation and brief:block:antenna is still in "
+                           "signoff/pending")
+    return work

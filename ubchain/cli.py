@@ -39,6 +39,14 @@ def compare_command(args):
     return compare.compare(args.runs, args.out)
 
 
+def pins_command(args):
+    from ubchain import access, block
+    from ubchain.build import CELLS
+    paths = args.lefs or [access.ROOT / "cells" / name / f"{name}.lef" for name in CELLS]
+    technology = args.technology or block.flow_home() / "platforms" / block.KIT_PLATFORM / block.KIT_TECH_LEF
+    return access.check(paths, technology)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="ubchain")
     commands = top.add_subparsers(dest="command", required=True)
@@ -102,6 +110,14 @@ def parser():
                                 help="sky130hs-abc, sky130hd-abc, sky130hs-adders or sky130hd-adders")
     compare_parser.add_argument("--out", default="build")
     compare_parser.set_defaults(run=compare_command)
+
+    pins_parser = commands.add_parser(
+        "pins", help="the router's access points on every signal pin",
+        description="Count, from each cell's LEF, the points where the platform's L1M1_PR lands on a signal pin "
+                    "and the route can leave; every signal pin needs points on two different met1 tracks.")
+    pins_parser.add_argument("lefs", nargs="*", metavar="LEF", help="cell LEF files (default: every library cell's)")
+    pins_parser.add_argument("--technology", help="the technology LEF with L1M1_PR and M1M2_PR (default: sky130hs)")
+    pins_parser.set_defaults(run=pins_command)
     return top
 
 

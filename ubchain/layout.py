@@ -121,6 +121,14 @@ def read_cdl(path, cell):
     return Schematic(cell, ports, devices)
 
 
+def shared_width(schematic, kind):
+    """The one width of every device of a kind, for cells whose rows are drawn at a single width."""
+    widths = {device.width for device in schematic.devices.values() if device.kind == kind}
+    if len(widths) != 1:
+        raise UbchainError(f"{schematic.name}: the {kind} devices must share one width, not {sorted(widths)}")
+    return widths.pop()
+
+
 class Template:
     def __init__(self, table):
         value = table.value

@@ -52,6 +52,38 @@ def labelled(layout, cell, shape_layer, label_layer, name):
     return picked
 
 
+def antenna_areas(layout, cell, ports):
+    """{port: (gate area, diffusion area)} in um² of the nets that the labelled signal ports sit on: the poly
+    over diffusion of each gate the net drives, and the source and drain diffusion the net touches."""
+    def layer(name):
+        return l2n.make_layer(layout.layer(*LAYERS[name]), name)
+
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    poly, diffusion, licon, li1, mcon, met1 = (layer(name) for name in ("poly", "diff", "licon1", "li1", "mcon",
+                                                                        "met1"))
+    channel = diffusion & poly
+    terminal = diffusion - poly
+    l2n.register(terminal, "terminal")
+    for part in (poly, terminal, licon, li1, mcon, met1):
+        l2n.connect(part)
+    for lower, upper in ((poly, licon), (terminal, licon), (licon, li1), (li1, mcon), (mcon, met1)):
+        l2n.connect(lower, upper)
+    l2n.extract_netlist()
+
+    found = {}
+    labels = cell.shapes(layout.layer(*LAYERS["li1.label"]))
+    for shape in labels.each():
+        if not shape.is_text() or shape.text.string not in ports:
+            continue
+        net = l2n.probe_net(li1, shape.text.trans.disp)
+        if net is None:
+            raise UbchainError(f"{cell.name}: the label {shape.text.string} lies on no li1")
+        gate = (l2n.shapes_of_net(net, poly, True) & channel).area()
+        touched = l2n.shapes_of_net(net, terminal, True).area()
+        found[shape.text.string] = (gate * layout.dbu ** 2, touched * layout.dbu ** 2)
+    return found
+
+
 def write_lef(gds_path, cdl_path, lef_path, site_name, height):
     layout = db.Layout()
     layout.read(str(gds_path))
@@ -65,6 +97,12 @@ def write_lef(gds_path, cdl_path, lef_path, site_name, height):
         raise UbchainError(f"{gds_path}: no prBndry outline")
     if abs(um(outline.height()) - height) > 1e-9:
         raise UbchainError(f"{gds_path}: outline is {um(outline.height())} high, not {height}")
+
+    signals = [port for port, letter in pin_info(cdl_path) if letter in "IO"]
+    antennas = antenna_areas(layout, cell, signals)
+    missing = [port for port in signals if port not in antennas]
+    if missing:
+        raise UbchainError(f"{gds_path}: no li1 label for {', '.join(missing)}")
 
     pin_shapes = {}
     pinned = {"li1": db.Region(), "met1": db.Region()}
@@ -102,6 +140,10 @@ def write_lef(gds_path, cdl_path, lef_path, site_name, height):
                   f"    USE {USES.get(port, 'SIGNAL')} ;"]
         if port in ("VPWR", "VGND"):
             lines.append("    SHAPE ABUTMENT ;")
+        if letter == "I":
+            lines.append(f"    ANTENNAGATEAREA {antennas[port][0]:.4f} ;")
+        if letter == "O":
+            lines.append(f"    ANTENNADIFFAREA {antennas[port][1]:.4f} ;")
         lines.append("    PORT")
         for layer, region in shapes:
             if region.is_empty():

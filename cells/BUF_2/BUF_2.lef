@@ -12,6 +12,7 @@ MACRO BUF_2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.2625 ;
     PORT
       LAYER li1 ;
         RECT 0.470 1.210 0.805 1.380 ;
@@ -21,6 +22,7 @@ MACRO BUF_2
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.5775 ;
     PORT
       LAYER li1 ;
         RECT 1.190 0.680 1.360 1.010 ;

@@ -1,22 +1,13 @@
 from pathlib import Path
 
-from ubchain import UbchainError
-from ubchain.layout import Cell, read_cdl
+from ubchain.layout import Cell, read_cdl, shared_width
 
 SITES = 5
 
 
-def widths(schematic):
-    n = {device.width for device in schematic.devices.values() if device.kind == "n"}
-    p = {device.width for device in schematic.devices.values() if device.kind == "p"}
-    if len(n) != 1 or len(p) != 1:
-        raise UbchainError("BUF_2: the devices of each kind must share one width")
-    return n.pop(), p.pop()
-
-
 def generate(table):
     schematic = read_cdl(Path(__file__).with_suffix(".cdl"), "BUF_2")
-    n_width, p_width = widths(schematic)
+    n_width, p_width = shared_width(schematic, "n"), shared_width(schematic, "p")
     cell = Cell("BUF_2", SITES, table)
     t = cell.template
     half = cell.rule("li.1.-") / 2

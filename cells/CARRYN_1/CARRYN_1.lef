@@ -12,6 +12,7 @@ MACRO CARRYN_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.5430 ;
     PORT
       LAYER li1 ;
         RECT 0.635 1.210 0.805 1.750 ;
@@ -22,6 +23,7 @@ MACRO CARRYN_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.5430 ;
     PORT
       LAYER li1 ;
         RECT 1.115 1.210 1.285 1.750 ;
@@ -30,6 +32,7 @@ MACRO CARRYN_1
   PIN CI
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.2715 ;
     PORT
       LAYER li1 ;
         RECT 2.555 1.210 2.725 1.750 ;
@@ -38,6 +41,7 @@ MACRO CARRYN_1
   PIN CON
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.5973 ;
     PORT
       LAYER li1 ;
         RECT 2.235 0.370 3.685 0.540 ;

@@ -1,21 +1,13 @@
 from pathlib import Path
 
-from ubchain import UbchainError
-from ubchain.layout import Cell, read_cdl
+from ubchain.layout import Cell, read_cdl, shared_width
 
 SITES = 8
 
 
-def row_width(schematic, kind):
-    widths = {device.width for device in schematic.devices.values() if device.kind == kind}
-    if len(widths) != 1:
-        raise UbchainError(f"CARRYN_1: the {kind} devices must share one width, not {sorted(widths)}")
-    return widths.pop()
-
-
 def generate(table):
     schematic = read_cdl(Path(__file__).with_suffix(".cdl"), "CARRYN_1")
-    n_width, p_width = row_width(schematic, "n"), row_width(schematic, "p")
+    n_width, p_width = shared_width(schematic, "n"), shared_width(schematic, "p")
     cell = Cell("CARRYN_1", SITES, table)
     t = cell.template
     size = cell.rule("licon.1")

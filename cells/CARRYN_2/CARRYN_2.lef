@@ -12,6 +12,7 @@ MACRO CARRYN_2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 1.0860 ;
     PORT
       LAYER li1 ;
         RECT 0.565 1.210 0.735 1.580 ;
@@ -23,6 +24,7 @@ MACRO CARRYN_2
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 1.0860 ;
     PORT
       LAYER li1 ;
         RECT 1.045 1.210 1.285 1.380 ;
@@ -34,6 +36,7 @@ MACRO CARRYN_2
   PIN CI
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.5430 ;
     PORT
       LAYER li1 ;
         RECT 1.595 0.470 1.765 1.750 ;
@@ -44,6 +47,7 @@ MACRO CARRYN_2
   PIN CON
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.5204 ;
     PORT
       LAYER li1 ;
         RECT 1.935 0.680 2.105 0.840 ;

@@ -12,6 +12,7 @@ MACRO GPC_1
   PIN GH
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.2400 ;
     PORT
       LAYER li1 ;
         RECT 3.995 1.210 4.165 1.750 ;
@@ -20,6 +21,7 @@ MACRO GPC_1
   PIN PH
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.4320 ;
     PORT
       LAYER li1 ;
         RECT 2.075 1.210 2.245 1.750 ;
@@ -28,6 +30,7 @@ MACRO GPC_1
   PIN GL
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.2400 ;
     PORT
       LAYER li1 ;
         RECT 3.515 1.210 3.685 1.750 ;
@@ -36,6 +39,7 @@ MACRO GPC_1
   PIN PL
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.1920 ;
     PORT
       LAYER li1 ;
         RECT 1.595 1.210 1.765 1.750 ;
@@ -44,6 +48,7 @@ MACRO GPC_1
   PIN G
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.4160 ;
     PORT
       LAYER li1 ;
         RECT 5.165 0.660 5.335 2.350 ;
@@ -53,6 +58,7 @@ MACRO GPC_1
   PIN P
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.4160 ;
     PORT
       LAYER li1 ;
         RECT 0.425 0.660 0.595 2.350 ;

@@ -12,6 +12,7 @@ MACRO INCB_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.3810 ;
     PORT
       LAYER li1 ;
         RECT 3.515 1.210 3.875 1.380 ;
@@ -23,6 +24,7 @@ MACRO INCB_1
   PIN CI
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.3810 ;
     PORT
       LAYER li1 ;
         RECT 2.285 1.210 2.455 1.950 ;
@@ -32,6 +34,7 @@ MACRO INCB_1
   PIN S
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.3614 ;
     PORT
       LAYER li1 ;
         RECT 0.175 0.570 0.345 2.470 ;
@@ -41,6 +44,7 @@ MACRO INCB_1
   PIN CO
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.5226 ;
     PORT
       LAYER li1 ;
         RECT 4.395 0.680 4.565 0.840 ;

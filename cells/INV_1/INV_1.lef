@@ -12,6 +12,7 @@ MACRO INV_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.2715 ;
     PORT
       LAYER li1 ;
         RECT 0.635 1.210 0.805 1.750 ;
@@ -20,6 +21,7 @@ MACRO INV_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.5068 ;
     PORT
       LAYER li1 ;
         RECT 0.845 0.330 1.285 1.000 ;

@@ -12,6 +12,7 @@ MACRO INV_4
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 1.0860 ;
     PORT
       LAYER li1 ;
         RECT 0.635 1.210 0.805 1.750 ;
@@ -20,6 +21,7 @@ MACRO INV_4
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.1946 ;
     PORT
       LAYER li1 ;
         RECT 0.635 0.680 0.805 0.840 ;

@@ -12,6 +12,7 @@ MACRO PRIOB_1
   PIN REQ
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.2520 ;
     PORT
       LAYER li1 ;
         RECT 3.515 0.840 3.685 1.210 ;
@@ -22,6 +23,7 @@ MACRO PRIOB_1
   PIN EN_IN
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.3810 ;
     PORT
       LAYER li1 ;
         RECT 2.075 1.210 2.245 1.750 ;
@@ -30,6 +32,7 @@ MACRO PRIOB_1
   PIN GRANT
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.2756 ;
     PORT
       LAYER li1 ;
         RECT 5.125 0.440 5.295 0.840 ;
@@ -42,6 +45,7 @@ MACRO PRIOB_1
   PIN EN_OUT
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.5226 ;
     PORT
       LAYER li1 ;
         RECT 0.295 0.680 0.465 0.840 ;

@@ -12,6 +12,7 @@ MACRO TIEHL
   PIN HI
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.1664 ;
     PORT
       LAYER li1 ;
         RECT 0.865 1.210 1.035 1.950 ;
@@ -22,6 +23,7 @@ MACRO TIEHL
   PIN LO
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.1092 ;
     PORT
       LAYER li1 ;
         RECT 0.655 0.440 0.825 0.840 ;

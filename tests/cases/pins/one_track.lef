@@ -1,0 +1,15 @@
+# a pin strip over the track at 0.925 only
+VERSION 5.8 ;
+MACRO CASE_ONE
+  CLASS CORE ;
+  SIZE 1.440 BY 3.330 ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.635 0.840 0.805 1.010 ;
+    END
+  END A
+END CASE_ONE
+END LIBRARY
