@@ -137,7 +137,7 @@ def run_flow(name, out, platform):
     return work
 
 
-def antennas(work, stream=None):
+def antennas(work):
     """(net violations, pin violations) of check_antennas on the routed database, from the cells' LEF antenna
     areas and the technology LEF's ratios."""
     work = Path(work).resolve()
@@ -168,7 +168,7 @@ def block(name, out):
         raise UbchainError(f"block: {name} is not a block of the library (blocks: {' '.join(BLOCKS)})")
     check_tools()
     out = Path(out)
-    missing = [name for name in CELLS if not (out / "gds" / f"{name}.gds").is_file()]
+    missing = [cell for cell in CELLS if not (out / "gds" / f"{cell}.gds").is_file()]
     if missing:
         print(f"block: {out} lacks {', '.join(missing)}, so they are built first", flush=True)
         build(missing, out)
