@@ -184,6 +184,10 @@ def characterise(folder, corner_texts, names=None, jobs=None, verilog_mode="auto
                   f"  (models {figures['load_seconds']:.1f} s, {figures['per_transient']:.3f} s a transient;"
                   f" {windows['extended']} of {windows['count']} energy windows extended, at most"
                   f" {windows['longest']} steps)", file=stream, flush=True)
+        # every job is done, so the workers leave on their own: terminate() can leave one of them
+        # blocked for good on the task queue's lock that another held when it was ended
+        pool.close()
+        pool.join()
     wall = time.monotonic() - begin
 
     written = []
