@@ -1,11 +1,10 @@
-import re
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from ubchain import UbchainError, block
+from ubchain import UbchainError, block, pending
 from ubchain.build import CELLS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -60,13 +59,8 @@ def test_testbench_catches_a_wrong_design(source, right, wrong, tmp_path):
 
 # the routed block keeps every row cell
 
-def pending_cells():
-    """Row cells that signoff/pending lists as not yet placed in the routed block."""
-    rows = (ROOT / "signoff" / "pending").read_text().splitlines()
-    return {match[1] for line in rows if (match := re.match(r"ubchain:routed:uses/(\S+)\s", line))}
-
-
-PENDING = pending_cells()
+# row cells that signoff/pending lists as not yet placed in the routed block
+PENDING = {key.split("/", 1)[1] for key in pending.keys() if key.startswith("ubchain:routed:uses/")}
 
 
 @pytest.fixture(scope="module")
@@ -182,7 +176,3 @@ def test_unreadable_antenna_check_fails(text, status):
     with pytest.raises(UbchainError, match="no single count"):
         block.parse_antennas(text, status, "report")
 
-
-def test_antenna_row_in_pending():
-    assert block.pending_antenna("brief:block:antenna   3 net violations\n")
-    assert not block.pending_antenna("brief:block:antennas_left  other\nbrief:block:area_ratio  x\n")

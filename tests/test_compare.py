@@ -75,11 +75,6 @@ def test_targets_need_both_runs():
         compare.judge([row("ubchain", 1.0, 600.0), row("sky130hd-abc", 0.9, 390.0)], set())
 
 
-def test_pending_rows_are_read_by_key():
-    text = "# a comment\n\nbrief:block:area_ratio   missed by 7%\nubchain:spec:x  reason\n"
-    assert compare.pending_rows(text) == {"brief:block:area_ratio", "ubchain:spec:x"}
-
-
 # the kit runs' inputs
 
 def test_kit_sdc_takes_the_platform_buffer():

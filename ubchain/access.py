@@ -6,11 +6,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ubchain import ROOT, UbchainError
+from ubchain import ROOT, UbchainError, pending
 from ubchain import rules as rule_tables
 
 RULE_FILES = [ROOT / "rules" / "sky130_cells.csv", ROOT / "rules" / "ubchain_template.csv"]
-PENDING = ROOT / "signoff" / "pending"
 VIAS = ("L1M1_PR", "M1M2_PR")
 # what a macro may hold besides pins and obstructions
 IGNORED = {"CLASS", "FOREIGN", "ORIGIN", "SYMMETRY", "SITE", "SHAPE", "ANTENNAGATEAREA", "ANTENNADIFFAREA"}
@@ -224,10 +223,6 @@ def judge_cell(macro, vias, grid):
     return found
 
 
-def pending_cells(text):
-    return {match[1] for line in text.splitlines() if (match := re.match(r"brief:pins:(\S+)\s", line))}
-
-
 def check(paths, technology, stream=sys.stdout, pending_text=None):
     """Judge every cell's LEF; a failing cell must stand in signoff/pending as brief:pins:CELL, a passing one must
     not. Returns the exit status."""
@@ -235,7 +230,7 @@ def check(paths, technology, stream=sys.stdout, pending_text=None):
         raise UbchainError("pins: name at least one LEF")
     grid = Grid(rule_tables.load_all(RULE_FILES))
     vias = read_vias(technology)
-    listed = pending_cells(PENDING.read_text() if pending_text is None else pending_text)
+    listed = pending.keys(pending_text)
     errors = []
     for path in paths:
         macro = read_lef(path)
@@ -246,11 +241,10 @@ def check(paths, technology, stream=sys.stdout, pending_text=None):
             text = ", ".join(f"({point.x:.2f}, {point.y:.3f})" for point in points) or "none"
             print(f"pins: {macro.name:<9} {pin:<7} {'pass' if passes else 'FAIL'}  {len(points)} points on "
                   f"{len(tracks)} tracks: {text}", file=stream)
-        if failing and macro.name not in listed:
-            errors.append(f"pins: {macro.name} fails ({', '.join(failing)}) and brief:pins:{macro.name} is not in "
-                          "signoff/pending")
-        if not failing and macro.name in listed:
-            errors.append(f"pins: {macro.name} passes and brief:pins:{macro.name} is still in signoff/pending")
+        what = f"pins: {macro.name}" + (f" ({', '.join(failing)})" if failing else "")
+        error = pending.disagreement(f"brief:pins:{macro.name}", bool(failing), listed, what)
+        if error:
+            errors.append(error)
     for error in errors:
         print(error, file=sys.stderr)
     return 1 if errors else 0

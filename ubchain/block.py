@@ -5,7 +5,7 @@ import subprocess
 import time
 from pathlib import Path
 
-from ubchain import ROOT, UbchainError, cores
+from ubchain import ROOT, UbchainError, cores, pending
 from ubchain.build import CELLS, build
 
 BLOCKS = ["inc16_arb8"]
@@ -159,10 +159,6 @@ def parse_antennas(text, status, where):
     return counts["net"], counts["pin"]
 
 
-def pending_antenna(text):
-    return any(line.split()[:1] == ["brief:block:antenna"] for line in text.splitlines())
-
-
 def block(name, out):
     if name not in BLOCKS:
         raise UbchainError(f"block: {name} is not a block of the library (blocks: {' '.join(BLOCKS)})")
@@ -178,10 +174,8 @@ def block(name, out):
     # a violation must stand in signoff/pending, and a row with none must go
     nets, pins = antennas(work)
     print(f"block: {name} antennas: {nets} net violations, {pins} pin violations (check_antennas on 6_final.odb)")
-    listed = pending_antenna((ROOT / "signoff" / "pending").read_text())
-    if (nets or pins) and not listed:
-        raise UbchainError(f"block: {name} has antenna violations and brief:block:antenna is not in signoff/pending")
-    if not (nets or pins) and listed:
-        raise UbchainError(f"block: {name} has no antenna violation and brief:block:antenna is still in "
-                           "signoff/pending")
+    error = pending.disagreement("brief:block:antenna", bool(nets or pins), pending.keys(),
+                                 f"block: {name}'s antenna check")
+    if error:
+        raise UbchainError(error)
     return work

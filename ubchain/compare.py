@@ -7,13 +7,12 @@ import sys
 import time
 from pathlib import Path
 
-from ubchain import ROOT, UbchainError, block, cores
+from ubchain import ROOT, UbchainError, block, cores, pending
 
 DESIGN = ROOT / "block" / "inc16_arb8"
 MODEL = DESIGN / "inc16_arb8_model.v"
 SDC = DESIGN / "inc16_arb8.sdc"
 REPORT = DESIGN / "report.tcl"
-PENDING = ROOT / "signoff" / "pending"
 TYPICAL = "tt_025C_1v80"
 SLOW = "ss_125C_1v60"
 ACTIVITY = 0.1
@@ -168,11 +167,7 @@ def table(rows):
     return lines
 
 
-def pending_rows(text):
-    return {line.split()[0] for line in text.splitlines() if line.strip() and not line.startswith("#")}
-
-
-def judge(rows, pending):
+def judge(rows, pending_keys):
     """(lines that state each target, errors): a missed target must stand in signoff/pending, a met one must not."""
     found = {row.run: row for row in rows}
     if OURS not in found or REFERENCE not in found:
@@ -181,14 +176,13 @@ def judge(rows, pending):
     for key, figure, bound in TARGETS:
         ratio = getattr(found[OURS], figure) / getattr(found[REFERENCE], figure)
         met = ratio <= bound
-        listed = key in pending
+        listed = key in pending_keys
         lines.append(f"{figure} ratio to {REFERENCE}: {ratio:.3f} (target at most {bound}): "
                      f"{'met' if met else 'missed'}{', listed in signoff/pending' if listed else ''}")
-        if not met and not listed:
-            errors.append(f"compare: the {figure} target is missed ({ratio:.3f} > {bound}) and {key} is not "
-                          "in signoff/pending")
-        if met and listed:
-            errors.append(f"compare: the {figure} target is met ({ratio:.3f}) and {key} is still in signoff/pending")
+        what = f"compare: the {figure} target ({ratio:.3f}, at most {bound})"
+        error = pending.disagreement(key, not met, pending_keys, what)
+        if error:
+            errors.append(error)
     return lines, errors
 
 
@@ -220,7 +214,7 @@ def compare(runs, out, stream=sys.stdout):
               f"power with every input at activity {ACTIVITY} a period of the virtual clock"]
     status = 0
     if REFERENCE in runs:
-        stated, errors = judge(rows, pending_rows(PENDING.read_text()))
+        stated, errors = judge(rows, pending.keys())
         lines += stated
         for error in errors:
             print(error, file=sys.stderr)
