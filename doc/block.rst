@@ -82,7 +82,7 @@ those with an output pin, so taps, fillers, decaps and diodes are left out. The 
 data arrival time less the 0.3 ns input delay. Power is report_power with every input at an
 activity of 0.1 a period of the 3 ns virtual clock.
 
-.. list-table:: ``make compare`` on 2026-12-20, 6 cores of an 8-core machine
+.. list-table:: ``make compare`` on 2026-12-20, 6 cores of an 8-core machine; the ubchain row from ``ubchain compare --runs sky130hs-abc sky130hd-abc`` after the cells' redraw, the same day, whose ABC rows were unchanged
    :header-rows: 1
 
    * - Run
@@ -93,10 +93,10 @@ activity of 0.1 a period of the 3 ns virtual clock.
      - Power (uW)
    * - ubchain
      - 42
-     - 642.6
-     - 1.069
-     - A[2] to S[12]
-     - 56.8
+     - 631.4
+     - 1.147
+     - A[3] to S[12]
+     - 53.7
    * - sky130hs, ABC
      - 50
      - 521.1
@@ -122,9 +122,28 @@ activity of 0.1 a period of the 3 ns virtual clock.
      - A[0] to S[15]
      - 33.9
 
-At ss_125C_1v60 the routed block's worst path is 1.554 ns (A[2] to S[12]); the kit's platforms
-ship no library at that corner. ``make test`` runs the two ABC runs beside ubchain's block on every
-landing and prints the same table.
+.. list-table:: ubchain's routed block at the other corners (OpenSTA, same netlist and SPEF)
+   :header-rows: 1
+
+   * - Corner
+     - Worst path (ns)
+     - Path
+   * - ss_125C_1v60
+     - 1.692
+     - A[3] to S[12]
+   * - ss_n40C_1v60
+     - 1.926
+     - A[3] to S[12]
+   * - ff_n40C_1v95
+     - 0.849
+     - A[3] to S[12]
+   * - ff_125C_1v95
+     - 0.860
+     - A[3] to S[12]
+
+The kit's platforms ship Liberty at full voltage for tt_025C_1v80 alone, so the runs are compared
+there. ``make test`` runs the two ABC runs beside ubchain's block on every landing and prints the
+same table.
 
 Targets
 -------
@@ -137,17 +156,19 @@ Targets
      - Measured
    * - worst path at tt_025C_1v80
      - at most 1.0
-     - 1.437, missed
+     - 1.542, missed
    * - logic cell area
      - at most 1.15
-     - 1.233, missed
+     - 1.212, missed
    * - power at the stated activity
      - reported
-     - 1.009
+     - 0.954
 
 ``ubchain compare`` fails when a missed target is not in signoff/pending, or when a met one still
 is. Both misses stand there with their measured reasons. The worst path is set by the cells:
-INCB_1's sum takes 0.25 ns, each CO ripple step 0.10 ns and each two-input AND, GPC_1 or a tied
-CARRYN_1, 0.09 to 0.15 ns. Looking ahead inside the upper groups reached 0.961 ns before wiring for
-783 um², and no structure under 599 um² was faster than 1.313 ns before wiring. Single-stage
-NAND2 and NOR2 prefix cells and a faster XOR, which the next release adds, would remove the limit.
+INCB_1's sum follows its own CO through a nor, and each CO ripple step and each two-input AND,
+GPC_1 or a tied CARRYN_1, takes 0.09 to 0.15 ns. INCB_1's earlier sum gate, an oai21 on carry_bar,
+gave 1.069 ns, but it missed inc_energy at every corner; the present one meets it and costs the
+block 0.08 ns. Looking ahead inside the upper groups reached 0.961 ns before wiring for 783 um², and
+no structure under 599 um² was faster than 1.313 ns before wiring. Single-stage NAND2 and NOR2
+prefix cells and a faster XOR, which the next release adds, would remove the limit.

@@ -35,19 +35,29 @@ Rules, Periphery Rules) or rules/ubchain_template.csv (the template below).
      - n from y = 0.33 upwards, at most 0.865 um wide; p from y = 3.00 downwards, at most
        1.155 um wide
    * - Gate band
-     - every poly contact has its licon at y = 1.385 to 1.555, under an upright li1 strip from
+     - a poly contact has its licon at y = 1.385 to 1.555, under an upright li1 strip from
        y = 1.21 to 1.75 that covers the met1 tracks at 1.295 and 1.665; npc spans the cell from
        y = 1.285 to 1.655
+   * - Low pad
+     - a poly contact with its licon on the low row (y = 1.21 to 1.38) under li1 of that row
+       alone, with its npc reaching down to y = 1.11; it needs every n diffusion of the cell at
+       most 0.69 um wide and stays 0.32 um from the cell's sides
    * - Channels
      - li1 rows on the met1 tracks at y = 0.925 (over the n diffusion) and y = 2.035 (over the
        p diffusion) join the contacts of a net along the row
+   * - Outer tracks
+     - met1 on the tracks at y = 0.555 and 2.775, over li1 that holds rail-side licons clear of
+       the rail and of the channel row
 
 The licon height keeps licon.9 (0.11 um) from the psdm above the implant edge, and the n
 diffusion limit keeps licon.14 and npc.4 from the band. A net that joins an n contact to a p
 contact crosses the band as an upright li1 strip at a cell edge, in the gap between two
-diffusion islands, or between two gates set 0.68 um apart. Where two gates of one input stand
-side by side, a poly bridge in the band joins them. The remaining long joins run on met1 along
-the band's two tracks, so a cell uses met1 only inside the band.
+diffusion islands, or at a rail contact, whose li1 stops short of the channel row. Where two gates
+of one input stand side by side, a poly bridge in the band joins them. Two gates of one input
+further apart join along the band's high row over the low pads of the gates between them, and a
+node that both channel rows must leave free joins on an outer met1 track. Internal met1 keeps off
+the band's two tracks, so that a full pad offers the router both of them; the one exception is
+INCB_1's both_low, which drops from the outer track onto its own pad.
 
 Logic cells have no taps. TAP ties the n-well to VPWR and the substrate to VGND, and its ntap and
 ptap sit in implant islands 0.48 by 1.095 um, so that the hole each island leaves in the other
@@ -70,12 +80,13 @@ Cells
    * - CARRYN_1
      - CON = !(A&B | A&CI | B&CI)
      - 8
-     - one mirror stage, CI next to CON, n 0.69, p 1.12
+     - one mirror stage, CI next to CON, n 0.69, p 1.12; A joins along the high row over B's low
+       pad, and the share nodes join on the outer met1 tracks
    * - INCB_1
      - S = A ^ CI, CO = A & CI
      - 10
-     - nand2 and inverter for CO (n 0.86, p 0.84 and 1.15), oai21 and inverter for S (minimum
-       size and 0.55 / 0.84)
+     - nand2 and inverter for CO (CI on top of the n stack), and S as the nor of CO and
+       nor(A, CI), so that with A high only the carry nodes and S switch
    * - PRIOB_1
      - GRANT = REQ & EN_IN, EN_OUT = EN_IN & !REQ
      - 12
@@ -83,8 +94,9 @@ Cells
        1.15); a minimum nand2 and inverter for GRANT
    * - GPC_1
      - G = GH | PH&GL, P = PH&PL
-     - 12
-     - aoi21 and inverter for G, nand2 and inverter for P
+     - 10
+     - aoi21 and inverter for G (GH's pull-up next to VPWR), minimum nand2 and an inverter of
+       0.64 um for P
    * - TIEHL
      - HI = 1, LO = 0
      - 3
@@ -92,7 +104,8 @@ Cells
    * - BUF_2
      - X = A
      - 5
-     - inverter driving two inverter fingers, n 0.69, p 1.06
+     - inverter driving two inverter fingers, n 0.69, p 1.06; A is contacted beyond the
+       diffusion, so the inner node crosses at a rail contact and needs no met1
    * - TAP
      - ties the wells; ports VPWR and VGND only
      - 1
@@ -103,10 +116,10 @@ Cells
      - no device
    * - CARRYN_2
      - CON = !(A&B | A&CI | B&CI)
-     - 12
-     - two CARRYN_1 mirror stages in parallel on one island (n 0.69, p 1.12), each half with its
-       own share node so that both CI gates sit next to CON; CI joins on the met1 track below
-       the n channel
+     - 11
+     - two CARRYN_1 mirror stages in parallel on one island (n 0.69, p 1.12) with one share node,
+       so the two CI gates stand together between the CON contacts under one bridge; A's halves
+       join on met1 on the p channel's track, B's on the n channel's
    * - INV_4
      - Y = !A
      - 5
@@ -126,7 +139,7 @@ signoff/ubchain.toml.
 Results
 -------
 
-Figures from ``make test`` (``signoff run signoff/ubchain.toml``, report in
+Figures from ``signoff run signoff/ubchain.toml -D out=build`` on a build by ``make views`` (report in
 build/signoff/ubchain/report.json), run on 2026-12-20 on 6 cores of an 8-core machine.
 
 .. list-table::
@@ -141,47 +154,47 @@ build/signoff/ubchain/report.json), run on 2026-12-20 on 6 cores of an 8-core ma
      - 3
      - 4.7952
      - 4.7952
-     - 1.69
+     - 1.50
    * - CARRYN_1
      - 8
      - 12.7872
      - 12.7872
-     - 4.50
+     - 4.70
    * - INCB_1
      - 10
+     - 15.9840
      - 15.984
-     - 15.984
-     - 6.71
+     - 6.81
    * - PRIOB_1
      - 12
      - 19.1808
      -
      - 7.23
    * - GPC_1
-     - 12
-     - 19.1808
+     - 10
+     - 15.9840
      -
-     - 6.53
+     - 6.40
    * - CARRYN_2
-     - 12
-     - 19.1808
+     - 11
+     - 17.5824
      -
-     - 8.28
+     - 8.14
    * - INV_4
      - 5
-     - 7.992
+     - 7.9920
      -
      - 2.66
    * - TIEHL
      - 3
      - 4.7952
      -
-     - 1.74
+     - 1.77
    * - BUF_2
      - 5
-     - 7.992
+     - 7.9920
      -
-     - 2.78
+     - 2.74
    * - TAP
      - 1
      - 1.5984
@@ -204,39 +217,39 @@ build/signoff/ubchain/report.json), run on 2026-12-20 on 6 cores of an 8-core ma
      - prio8
      - limit
    * - tt_025C_1v80
-     - 889.1
+     - 870.6
      - 1279
-     - 914.3
+     - 908.0
      - 1002
-     - 790.7
+     - 790.2
      - 820
    * - ss_125C_1v60
-     - 1307.1
+     - 1280.6
      - 2207
-     - 1353.6
+     - 1334.6
      - 1639
-     - 1164.4
+     - 1163.5
      - 1344
    * - ss_n40C_1v60
-     - 1415.4
+     - 1384.2
      - 2526
-     - 1419.9
+     - 1410.5
      - 1794
-     - 1221.1
+     - 1219.9
      - 1455
    * - ff_n40C_1v95
-     - 662.0
+     - 647.9
      - 845
-     - 694.4
+     - 677.5
      - 695
-     - 603.2 (missed)
+     - 602.8 (missed)
      - 567
    * - ff_125C_1v95
-     - 689.8
+     - 676.2
      - 870
-     - 741.9 (missed)
+     - 706.6
      - 713
-     - 635.2 (missed)
+     - 634.8 (missed)
      - 583
 
 .. list-table:: Comparison with the kit's cells, worst corner, ours over the kit's
@@ -247,13 +260,13 @@ build/signoff/ubchain/report.json), run on 2026-12-20 on 6 cores of an 8-core ma
      - Worst ratio
    * - carry_energy
      - CARRYN_1 against maj3_1, energy a CI cycle
-     - 0.707
+     - 0.693
    * - inc_sum
      - INCB_1 CI to S against ha_1 B to SUM
-     - 0.837
+     - 0.892
    * - inc_energy
      - INCB_1 against ha_1, energy a CI cycle
-     - 1.075 (missed)
+     - 0.872
    * - prio_grant
      - PRIOB_1 EN_IN to GRANT against and2_1
      - 0.805
@@ -265,19 +278,19 @@ build/signoff/ubchain/report.json), run on 2026-12-20 on 6 cores of an 8-core ma
      - 1.201 (missed)
    * - gpc_generate
      - GPC_1 to G against a21o_1
-     - 0.870
+     - 0.848
    * - gpc_propagate
      - GPC_1 to P against and2_1
-     - 0.727
+     - 0.804
    * - gpc_energy
      - GPC_1 against a21o_1 and and2_1, energy a PH cycle
-     - 1.031 (missed)
+     - 0.899
    * - carry2_delay
      - CARRYN_2 CI to CON against maj3_2 C to X, 20 fF
-     - 0.585
+     - 0.575
    * - carry2_energy
      - CARRYN_2 against maj3_2, energy a CI cycle, 20 fF
-     - 0.872
+     - 0.856
    * - inv4_delay
      - INV_4 against inv_4, 20 fF
      - 0.750
@@ -294,24 +307,23 @@ ff_125C_1v95.
    :header-rows: 1
 
    * - Cell
-     - Area (um²)
+     - 1.109 (missed at ff_125C_1v95 only)
      - Kit cell
      - Kit area (um²)
      - Ratio
    * - CARRYN_2
-     - 19.1808
+     - 17.5824
      - sky130_fd_sc_hs__maj3_2
      - 15.984
-     - 1.20
+     - 1.10
    * - INV_4
      - 7.992
      - sky130_fd_sc_hs__inv_4
      - 7.992
      - 1.00
 
-CARRYN_2 holds twenty devices in one stage where maj3_2 holds two stages. Its two CI stubs, which
-keep CI off the band's met1 tracks that A and B use, need li.3 from the channel contacts on both
-sides and add about one site. At tt_025C_1v80, CI to
+CARRYN_2 holds twenty devices in one stage where maj3_2 holds two stages. Its two halves share one
+share node, so that its two CI gates stand side by side under one poly bridge. At tt_025C_1v80, CI to
 CON of CARRYN_2 at 20 fF and INV_4 at 20 fF lie within 10% of CARRYN_1 at 10 fF and INV_1 at
 5 fF (tests/test_drive.py). TAP and FILL_1 draw 0 pA from VPWR at every
 corner. The missed rows stand in signoff/pending with their reasons.
@@ -448,34 +460,41 @@ signal pin needs access points on two different met1 tracks. A cell that fails s
 signoff/pending as brief:pins:CELL, and the command fails on a failing cell that is not listed or
 on a listed cell that passes. ``make test`` runs it on every cell.
 
-.. list-table:: ``ubchain pins`` on the committed LEF, 2026-12-20
+``ubchain pins`` on the committed LEF finds every signal pin of every cell on two tracks or
+more, except PRIOB_1's REQ (0.925 only) and EN_IN (none), which stand in signoff/pending until
+PRIOB_1 is redrawn. The cells that failed before were redrawn without internal met1 on the band's
+two tracks, which had blocked them: a bar over a pad takes its track, and a bar on the next track
+leaves 0.125 um beside an M1M2_PR pad, under m1.2.
+
+.. list-table:: Access points of the redrawn cells' inputs (x, y in um)
    :header-rows: 1
 
    * - Cell
-     - Pins with one track or none
-   * - INV_1, GPC_1, INV_4
-     - none: every signal pin passes
+     - Pin
+     - Tracks
    * - CARRYN_1
-     - B (1.295)
+     - B
+     - (1.68, 0.925), (1.68, 1.295)
    * - CARRYN_2
-     - A (1.665), B (1.295)
+     - A, B
+     - A on 1.295, 1.665 and 2.035; B (1.20, 0.925), (1.20, 1.295)
    * - INCB_1
-     - A (1.295), CI (2.035)
-   * - PRIOB_1
-     - REQ (0.925), EN_IN (none)
+     - A, CI
+     - A (1.20, 0.925), (1.20, 1.295); CI on 1.295 and 1.665
    * - TIEHL
-     - HI (2.035), LO (0.925)
+     - HI, LO
+     - HI (1.20, 1.295), (0.72, 2.035); LO (0.72, 0.925), (0.24, 1.665)
    * - BUF_2
-     - A (1.295)
+     - A
+     - (2.16, 1.295), (2.16, 1.665)
 
-The common cause is the internal met1 on the band's two tracks: a bar over a pad takes its track,
-and a bar on the neighbouring track leaves 0.125 um beside an M1M2_PR pad, under m1.2. Each
-failing cell is to be redrawn.
+Every separate piece of a pin's li1 carries its own label, so that pieces joined only on met1
+stay in the pin's LEF shapes and none is written to OBS.
 
 Every LEF carries ANTENNAGATEAREA on each input (the poly over diffusion of the gates that the
 pin's net drives) and ANTENNADIFFAREA on each output (the source and drain diffusion that the net
 touches), both found by connectivity from the drawn layout when ``ubchain build`` writes the LEF.
 The gate areas of INV_1 and CARRYN_1 equal W x L summed over their CDL (0.2715 um² for INV_1's
 A, 0.5430 for CARRYN_1's A and B), and the diffusion areas equal the sums of Magic's ad and as on
-the output net (0.5068 um² for INV_1's Y, 0.5973 for CARRYN_1's CON), in tests/test_antenna.py.
+the output net (0.4706 um² for INV_1's Y, 0.5973 for CARRYN_1's CON), in tests/test_antenna.py.
 ``ubchain block`` runs check_antennas on the routed block: inc16_arb8 has no net or pin violation.

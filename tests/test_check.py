@@ -45,7 +45,7 @@ def test_flags_select_checks(flags, checks):
     assert chosen == checks
     arguments = check.command("other/check.toml", chosen)
     assert arguments[:3] == ["signoff", "run", "other/check.toml"]
-    assert arguments[3:] == ["--only", ",".join(checks)]
+    assert arguments[3:] == ["--only", ",".join(checks), "--out", "other/signoff"]
 
 
 # sign-off runs

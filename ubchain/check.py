@@ -30,7 +30,9 @@ def selected(magic=False, klayout=False, netgen=False):
 
 
 def command(config, checks):
-    return ["signoff", "run", str(config), "--only", ",".join(checks)]
+    # logs beside the configuration, so that two folders can be checked at once
+    logs = Path(config).parent / "signoff"
+    return ["signoff", "run", str(config), "--only", ",".join(checks), "--out", str(logs)]
 
 
 def survey(folder):

@@ -121,6 +121,13 @@ def read_cdl(path, cell):
     return Schematic(cell, ports, devices)
 
 
+def inner_point(polygon):
+    """A point inside a Manhattan polygon: the centre of its first trapezoid."""
+    part = next(iter(polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids)))
+    centre = part.bbox().center()
+    return um(centre.x), um(centre.y)
+
+
 def shared_width(schematic, kind):
     """The one width of every device of a kind, for cells whose rows are drawn at a single width."""
     widths = {device.width for device in schematic.devices.values() if device.kind == kind}
@@ -178,6 +185,7 @@ class Cell:
         self.layout.dbu = DBU
         self.top = self.layout.create_cell(name)
         self.nets = {}
+        self.n_diffusions = []
 
     def rule(self, name):
         return self.rules.value(name)
@@ -245,6 +253,7 @@ class Cell:
         t = self.template
         if kind == "n":
             y0, y1 = t.ndiff_bottom, t.ndiff_bottom + width
+            self.n_diffusions.append((x0, x1, y1))
         else:
             y0, y1 = t.pdiff_top - width, t.pdiff_top
         self.box("diff", x0, y0, x1, y1)
@@ -260,10 +269,6 @@ class Cell:
         """Distance from a gate's centre to the centre of a diffusion contact beside it."""
         return self.rule("poly.1a") / 2 + self.rule("licon.11a") + self.rule("licon.1") / 2
 
-    def end_extension(self):
-        """Distance from the centre of an end contact to the diffusion's end."""
-        return self.rule("licon.1") / 2 + self.rule("licon.5c")
-
     def stack(self, x, y0, y1, count=None):
         """Licons centred on x, spread between y0 and y1; returns the (bottom, top) span."""
         size = self.rule("licon.1")
@@ -278,75 +283,15 @@ class Cell:
             self.cut("licon1", x, start + index * pitch + size / 2)
         return start, start + used
 
-    def licon_window(self, kind, width):
-        """Licon window in a diffusion of this kind and width."""
-        enclosure = self.rule("licon.5a")
-        t = self.template
-        if kind == "n":
-            return t.ndiff_bottom + enclosure, t.ndiff_bottom + width - enclosure
-        return t.pdiff_top - width + enclosure, t.pdiff_top - enclosure
-
-    def band_limit(self, kind):
-        """Nearest that li1 on a diffusion may come to the gate band."""
-        t = self.template
-        if kind == "n":
-            return t.band_bottom - self.rule("li.3.-")
-        return t.band_top + self.rule("li.3.-")
-
-    def contact(self, kind, x, width, side="all", count=None, reach=0.0):
-        """Licons in a diffusion at its rail side, its band side or all along it.
-
-        reach is how far the li1 over them extends towards the band, which
-        must still keep li.3 from the band.
-        """
-        low, high = self.licon_window(kind, width)
-        size = self.rule("licon.1")
-        if kind == "n":
-            high = min(high, self.band_limit(kind) - reach)
-        else:
-            low = max(low, self.band_limit(kind) + reach)
-        if count is not None:
-            span = count * size + (count - 1) * self.rule("licon.2")
-            rail_side = (side == "rail") == (kind == "n")
-            low, high = (low, low + span) if rail_side else (high - span, high)
-        elif side != "all":
-            raise UbchainError(f"{self.name}: a {side} contact needs a count")
-        return self.stack(x, low, high, count)
-
-    def rail_strap(self, kind, x, width, net, side="all", count=None, wide=False):
-        """Licons tied to the rail by li1.
-
-        A narrow strap must overlap its licons by li.5 above and below; a wide
-        one overlaps them by li.5 on both sides and may stop level with them.
-        """
-        overlap = self.rule("li.5.-")
-        reach = 0.0 if wide else overlap
-        bottom, top = self.contact(kind, x, width, side, count, reach)
-        half = self.rule("licon.1") / 2 + (overlap if wide else 0.0)
-        if kind == "n":
-            self.box("li1", x - half, 0, x + half, top + reach, net=net)
-        else:
-            self.box("li1", x - half, bottom - reach, x + half, self.template.height, net=net)
-        return bottom, top
-
-    def run(self, x0, x1, span, net, contact_at_end=True):
-        """Horizontal li1 at the span's height from a licon at x0 to x1.
-
-        Over a licon the run reaches li.5 past it; where x1 is a plain li1
-        column (contact_at_end false) it stops at the column's edge.
-        """
-        reach = self.rule("licon.1") / 2 + self.rule("li.5.-")
-        end = reach if contact_at_end else self.rule("li.1.-") / 2
-        self.box("li1", x0 - reach, span[0], x1 + end, span[1], net=net)
-
     def middle_licon(self):
         """Centre of a band licon: mid band, but licon.9 clear of the psdm above the implant edge."""
         t = self.template
         highest = t.implant_edge - self.rule("licon.9") - self.rule("licon.1") / 2
         return min((t.band_bottom + t.band_top) / 2, highest)
 
-    def bridge(self, x0, x1):
-        centre = self.middle_licon()
+    def bridge(self, x0, x1, low=False):
+        """Poly between two gates at the height of a pad's poly, or of a low pad's."""
+        centre = self.template.track_y(3) if low else self.middle_licon()
         reach = self.rule("licon.1") / 2 + self.rule("licon.8a")
         half = self.rule("poly.1a") / 2
         self.box("poly", x0 - half, centre - reach, x1 + half, centre + reach)
@@ -357,17 +302,7 @@ class Cell:
         half = self.rule("licon.1") / 2 + self.rule("licon.15")
         self.box("npc", 0, centre - half, self.width, centre + half)
 
-    def met1_join(self, points, y, net):
-        """mcons at each x on li1 pads at height y, joined by a met1 bar."""
-        size = self.rule("ct.1")
-        side = self.rule("m1.4")
-        end = self.rule("m1.5")
-        for x in points:
-            self.cut("mcon", x, y)
-        self.box("met1", min(points) - size / 2 - end, y - size / 2 - side,
-                 max(points) + size / 2 + end, y + size / 2 + side, net=net)
-
-    # routing rows of the newer cells: every li1 row is centred on a met1 track
+    # routing rows: every li1 row is centred on a met1 track
 
     def row(self, name):
         """li1 row by name: n and p channels, and the low and high rows of the gate band."""
@@ -506,19 +441,30 @@ class Cell:
                 self.route(kind, min(xs + [column]), max(xs + [column]), net)
         self.rise(column, "n", "p", net)
 
-    def pad(self, column, net, x=None, to=None, cover=None, cover_row="low"):
+    def pad(self, column, net, x=None, to=None, cover=None, cover_row="low", low=False):
         """Poly contact of the gate at column: a licon at the middle of the band
         under an upright li1 strip across the band.
 
         to names a channel ("n" or "p") that the strip then reaches. cover is
         a pin track whose access square, in cover_row, the li1 must also hold.
+        A low pad sits on the band's low row alone, so that another net may
+        pass over it along the high row.
         """
         t = self.template
         x = column if x is None else x
         size = self.rule("licon.1")
         half = self.rule("li.1.-") / 2
-        centre = self.middle_licon()
-        self.box("li1", x - half, t.band_bottom, x + half, t.band_top, net=net)
+        if low:
+            centre = t.track_y(3)
+            self.low_pad_fits(x)
+            wide = size / 2 + self.rule("li.5.-")
+            y0, y1 = self.row("low")
+            self.box("li1", x - wide, y0, x + wide, y1, net=net)
+            npc = size / 2 + self.rule("licon.15")
+            self.box("npc", x - npc, centre - npc, x + npc, self.middle_licon() + npc)
+        else:
+            centre = self.middle_licon()
+            self.box("li1", x - half, t.band_bottom, x + half, t.band_top, net=net)
         if to is not None:
             self.rise(x, "low" if to == "n" else "high", to, net)
         if cover is not None:
@@ -526,12 +472,55 @@ class Cell:
             self.box("li1", min(x, cover) - half, y0, max(x, cover) + half, y1, net=net)
 
         side, end = self.rule("licon.8"), self.rule("licon.8a")
-        low, high = centre - size / 2 - end, centre + size / 2 + end
-        self.box("poly", x - size / 2 - side, low, x + size / 2 + side, high)
+        low_edge, high_edge = centre - size / 2 - end, centre + size / 2 + end
+        self.box("poly", x - size / 2 - side, low_edge, x + size / 2 + side, high_edge)
         if x != column:
             width = self.rule("poly.1a") / 2
-            self.box("poly", min(x, column) - width, low, max(x, column) + width, high)
+            self.box("poly", min(x, column) - width, low_edge, max(x, column) + width, high_edge)
         self.cut("licon1", x, centre)
+
+    def low_pad_fits(self, x):
+        """A licon on the low row must keep licon.14, and its npc npc.4, from the n diffusion below it.
+
+        Only n diffusion within reach of the pad is judged, so a wider stack may stand further along the
+        row. The pad's npc reaches below the band's, so it keeps half of npc.2 from the cell's sides, where
+        a neighbour's may lie.
+        """
+        centre = self.template.track_y(3)
+        size = self.rule("licon.1")
+        npc = size / 2 + self.rule("licon.15")
+        side = npc + self.rule("npc.2") / 2
+        if x < side - 1e-9 or x > self.width - side + 1e-9:
+            raise UbchainError(f"{self.name}: a low pad at x = {x:.3f} comes too near the cell's side")
+        reach = max(size / 2 + self.rule("licon.14"), npc + self.rule("npc.4"))
+        limit = min(centre - size / 2 - self.rule("licon.14"), centre - npc - self.rule("npc.4"))
+        for left, right, top in self.n_diffusions:
+            if left < x + reach and right > x - reach and top > limit + 1e-9:
+                raise UbchainError(f"{self.name}: n diffusion up to {top:.3f} leaves no room for a low pad "
+                                   f"at x = {x:.3f} (at most {limit:.3f})")
+
+    def outer_contact(self, kind, x, width, net):
+        """Licons at the rail side of a diffusion under li1 that holds an mcon on the
+        outer met1 track, clear of both the rail and the channel row."""
+        t = self.template
+        overlap = self.rule("li.5.-")
+        spacing = self.rule("li.3.-")
+        strip = self.rule("rail.li1.width") / 2
+        half = self.rule("li.1.-") / 2
+        mcon = self.rule("ct.1") / 2
+        low, high = self.window(kind, width)
+        if kind == "n":
+            track = t.track_y(1)
+            floor, ceiling = strip + spacing, self.row("n")[0] - spacing
+        else:
+            track = t.track_y(len(t.tracks_y()) - 2)
+            floor, ceiling = self.row("p")[1] + spacing, t.height - strip - spacing
+        bottom, top = self.stack(x, max(low, floor + overlap), min(high, ceiling - overlap))
+        y0, y1 = min(bottom - overlap, track - mcon), max(top + overlap, track + mcon)
+        if y0 < floor - 1e-9 or y1 > ceiling + 1e-9:
+            raise UbchainError(f"{self.name}: no room for an outer contact at x = {x:.3f}")
+        self.box("li1", x - half, y0, x + half, y1, net=net)
+        return track
 
     def via(self, x, y, net, direction="vertical"):
         """mcon at (x, y) under met1 that meets m1.4 all round and m1.5 one way."""
@@ -559,7 +548,11 @@ class Cell:
     # pins
 
     def pins(self, schematic):
-        """Pin shapes and labels for every signal port of the schematic."""
+        """Pin shapes and labels for every signal port of the schematic.
+
+        Every separate piece of a pin carries its own label, at an access point
+        where it has one, so that pieces joined only on met1 stay in the pin.
+        """
         for port in schematic.ports:
             if port in SUPPLIES:
                 continue
@@ -569,13 +562,13 @@ class Cell:
                 if region is None:
                     continue
                 found = True
+                points = self.access_points(port) if layer == "li1" else []
+                if layer == "li1" and not points:
+                    raise UbchainError(f"{self.name}: pin {port} has no access point on a track")
                 for polygon in region.merged().each():
                     self.top.shapes(self.layer(layer + ".pin")).insert(polygon)
-                point = self.access_point(port) if layer == "li1" else None
-                if point is None:
-                    box = region.merged().bbox()
-                    point = (um(box.center().x), um(box.center().y))
-                self.label(layer + ".label", port, *point)
+                    inside = [point for point in points if polygon.inside(db.Point(nm(point[0]), nm(point[1])))]
+                    self.label(layer + ".label", port, *(inside[0] if inside else inner_point(polygon)))
             if not found:
                 raise UbchainError(f"{self.name}: port {port} has no li1 shape")
         for net in ("VPWR", "VGND"):
@@ -608,12 +601,6 @@ class Cell:
                     continue
                 points.append((x, y))
         return points
-
-    def access_point(self, port):
-        points = self.access_points(port)
-        if not points:
-            raise UbchainError(f"{self.name}: pin {port} has no access point on a track")
-        return points[0]
 
     def write(self, path):
         path = Path(path)

@@ -15,8 +15,7 @@ MACRO BUF_2
     ANTENNAGATEAREA 0.2625 ;
     PORT
       LAYER li1 ;
-        RECT 0.470 1.210 0.805 1.380 ;
-        RECT 0.470 1.380 0.640 1.750 ;
+        RECT 2.075 1.210 2.245 1.750 ;
     END
   END A
   PIN X
@@ -25,11 +24,11 @@ MACRO BUF_2
     ANTENNADIFFAREA 0.5775 ;
     PORT
       LAYER li1 ;
-        RECT 1.190 0.680 1.360 1.010 ;
-        RECT 1.360 0.840 2.245 1.010 ;
-        RECT 2.075 1.010 2.245 1.950 ;
-        RECT 1.190 1.950 1.360 2.280 ;
-        RECT 1.360 1.950 2.245 2.120 ;
+        RECT 0.875 0.680 1.045 1.010 ;
+        RECT 0.155 0.840 0.875 1.010 ;
+        RECT 0.155 1.010 0.325 1.950 ;
+        RECT 0.155 1.950 0.875 2.120 ;
+        RECT 0.875 1.950 1.045 2.280 ;
     END
   END X
   PIN VPWR
@@ -69,15 +68,17 @@ MACRO BUF_2
   OBS
     LAYER li1 ;
         RECT 0.000 -0.085 2.400 0.085 ;
-        RECT 0.710 0.085 0.880 0.655 ;
-        RECT 1.640 0.085 1.810 0.655 ;
-        RECT 0.260 0.680 0.300 1.950 ;
-        RECT 0.300 0.680 0.430 1.010 ;
-        RECT 0.130 0.840 0.260 2.120 ;
-        RECT 1.190 1.210 1.360 1.750 ;
-        RECT 0.260 1.950 0.430 2.280 ;
-        RECT 0.710 2.320 0.880 3.245 ;
-        RECT 1.640 2.320 1.810 3.245 ;
+        RECT 0.425 0.085 0.595 0.655 ;
+        RECT 1.355 0.085 1.525 0.655 ;
+        RECT 1.805 0.680 1.975 1.010 ;
+        RECT 1.355 0.840 1.805 1.010 ;
+        RECT 1.355 1.010 1.525 1.950 ;
+        RECT 0.875 1.210 1.045 1.580 ;
+        RECT 0.875 1.580 1.355 1.750 ;
+        RECT 1.355 1.950 1.805 2.120 ;
+        RECT 1.805 1.950 1.975 2.280 ;
+        RECT 0.425 2.320 0.595 3.245 ;
+        RECT 1.355 2.320 1.525 3.245 ;
         RECT 0.000 3.245 2.400 3.415 ;
     LAYER mcon ;
         RECT 0.155 -0.085 0.325 0.085 ;
@@ -85,15 +86,11 @@ MACRO BUF_2
         RECT 1.115 -0.085 1.285 0.085 ;
         RECT 1.595 -0.085 1.765 0.085 ;
         RECT 2.075 -0.085 2.245 0.085 ;
-        RECT 0.130 1.580 0.300 1.750 ;
-        RECT 1.190 1.580 1.360 1.750 ;
         RECT 0.155 3.245 0.325 3.415 ;
         RECT 0.635 3.245 0.805 3.415 ;
         RECT 1.115 3.245 1.285 3.415 ;
         RECT 1.595 3.245 1.765 3.415 ;
         RECT 2.075 3.245 2.245 3.415 ;
-    LAYER met1 ;
-        RECT 0.070 1.550 1.420 1.780 ;
   END
 END BUF_2
 

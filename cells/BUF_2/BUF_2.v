@@ -13,6 +13,6 @@ module BUF_2 (A, X, VPWR, VGND, VPB, VNB);
 
     // delays of the when-less tables at slew 0.1 ns and load 0.01 pF (index 3 of each axis)
     specify
-        (A => X) = (0.10600, 0.12011);
+        (A => X) = (0.10511, 0.11897);
     endspecify
 endmodule

@@ -15,8 +15,8 @@ module CARRYN_1 (A, B, CI, CON, VPWR, VGND, VPB, VNB);
 
     // delays of the when-less tables at slew 0.1 ns and load 0.005 pF (index 3 of each axis)
     specify
-        (A => CON) = (0.14442, 0.09534);
-        (B => CON) = (0.15044, 0.09106);
-        (CI => CON) = (0.13114, 0.08797);
+        (A => CON) = (0.14397, 0.09475);
+        (B => CON) = (0.15012, 0.09103);
+        (CI => CON) = (0.12889, 0.08701);
     endspecify
 endmodule

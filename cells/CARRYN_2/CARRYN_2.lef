@@ -6,7 +6,7 @@ MACRO CARRYN_2
   CLASS CORE ;
   FOREIGN CARRYN_2 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 5.760 BY 3.330 ;
+  SIZE 5.280 BY 3.330 ;
   SYMMETRY X Y ;
   SITE ubchain_site ;
   PIN A
@@ -15,10 +15,15 @@ MACRO CARRYN_2
     ANTENNAGATEAREA 1.0860 ;
     PORT
       LAYER li1 ;
-        RECT 0.565 1.210 0.735 1.580 ;
-        RECT 0.565 1.580 0.805 1.750 ;
+        RECT 0.635 1.210 0.805 1.580 ;
+        RECT 2.075 1.210 2.245 1.750 ;
+        RECT 3.395 1.210 3.565 1.580 ;
+        RECT 4.715 1.210 4.885 2.120 ;
+        RECT 0.635 1.580 0.805 2.120 ;
+        RECT 0.805 1.580 2.075 1.750 ;
+        RECT 3.395 1.580 4.715 1.750 ;
       LAYER met1 ;
-        RECT 0.505 1.550 5.255 1.780 ;
+        RECT 0.575 1.920 4.945 2.150 ;
     END
   END A
   PIN B
@@ -27,10 +32,12 @@ MACRO CARRYN_2
     ANTENNAGATEAREA 1.0860 ;
     PORT
       LAYER li1 ;
-        RECT 1.045 1.210 1.285 1.380 ;
-        RECT 1.045 1.380 1.215 1.750 ;
+        RECT 1.115 0.840 1.285 1.210 ;
+        RECT 3.875 0.840 4.045 1.210 ;
+        RECT 1.035 1.210 1.365 1.380 ;
+        RECT 3.795 1.210 4.125 1.380 ;
       LAYER met1 ;
-        RECT 0.985 1.180 4.775 1.410 ;
+        RECT 1.055 0.810 4.105 1.040 ;
     END
   END B
   PIN CI
@@ -39,24 +46,22 @@ MACRO CARRYN_2
     ANTENNAGATEAREA 0.5430 ;
     PORT
       LAYER li1 ;
-        RECT 1.595 0.470 1.765 1.750 ;
-      LAYER met1 ;
-        RECT 1.535 0.440 4.225 0.670 ;
+        RECT 2.555 1.210 2.725 1.750 ;
     END
   END CI
   PIN CON
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 1.5204 ;
+    ANTENNADIFFAREA 1.0860 ;
     PORT
       LAYER li1 ;
-        RECT 1.935 0.680 2.105 0.840 ;
-        RECT 3.615 0.680 3.785 1.010 ;
-        RECT 1.935 0.840 3.615 1.010 ;
-        RECT 2.505 1.010 2.675 1.950 ;
-        RECT 1.935 1.950 3.615 2.120 ;
-        RECT 3.615 1.950 3.785 2.280 ;
-        RECT 1.935 2.120 2.105 2.280 ;
+        RECT 2.315 0.680 2.485 0.840 ;
+        RECT 3.185 0.680 3.355 1.010 ;
+        RECT 2.315 0.840 3.185 1.010 ;
+        RECT 3.035 1.010 3.205 1.950 ;
+        RECT 2.315 1.950 3.185 2.120 ;
+        RECT 3.185 1.950 3.355 2.280 ;
+        RECT 2.315 2.120 2.485 2.280 ;
     END
   END CON
   PIN VPWR
@@ -65,7 +70,7 @@ MACRO CARRYN_2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 3.090 5.760 3.570 ;
+        RECT 0.000 3.090 5.280 3.570 ;
     END
   END VPWR
   PIN VGND
@@ -74,7 +79,7 @@ MACRO CARRYN_2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 5.760 0.240 ;
+        RECT 0.000 -0.240 5.280 0.240 ;
     END
   END VGND
   PIN VPB
@@ -82,7 +87,7 @@ MACRO CARRYN_2
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 1.665 5.760 3.330 ;
+        RECT 0.000 1.665 5.280 3.330 ;
     END
   END VPB
   PIN VNB
@@ -90,40 +95,27 @@ MACRO CARRYN_2
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 5.760 1.665 ;
+        RECT 0.000 0.000 5.280 1.665 ;
     END
   END VNB
   OBS
     LAYER li1 ;
-        RECT 0.000 -0.085 5.760 0.085 ;
-        RECT 0.805 0.085 0.975 0.655 ;
-        RECT 2.715 0.085 2.885 0.655 ;
-        RECT 4.785 0.085 4.955 0.655 ;
-        RECT 3.995 0.470 4.165 1.750 ;
-        RECT 0.355 0.680 0.525 0.840 ;
-        RECT 1.255 0.680 1.425 1.010 ;
-        RECT 4.335 0.680 4.505 0.840 ;
-        RECT 5.235 0.680 5.405 1.010 ;
-        RECT 0.355 0.840 1.255 1.010 ;
-        RECT 4.335 0.840 5.235 1.010 ;
-        RECT 2.075 1.210 2.245 1.750 ;
-        RECT 2.925 1.210 3.095 1.750 ;
-        RECT 3.405 1.210 3.575 1.580 ;
-        RECT 4.475 1.210 4.715 1.380 ;
-        RECT 5.025 1.210 5.195 1.580 ;
-        RECT 4.545 1.380 4.715 1.750 ;
-        RECT 3.405 1.580 3.685 1.750 ;
-        RECT 4.955 1.580 5.195 1.750 ;
-        RECT 0.355 1.950 1.255 2.120 ;
-        RECT 1.255 1.950 1.425 2.280 ;
-        RECT 4.335 1.950 5.235 2.120 ;
-        RECT 5.235 1.950 5.405 2.280 ;
-        RECT 0.355 2.120 0.525 2.280 ;
-        RECT 4.335 2.120 4.505 2.280 ;
-        RECT 0.805 2.320 0.975 3.245 ;
-        RECT 2.715 2.320 2.885 3.245 ;
-        RECT 4.785 2.320 4.955 3.245 ;
-        RECT 0.000 3.245 5.760 3.415 ;
+        RECT 0.000 -0.085 5.280 0.085 ;
+        RECT 0.425 0.085 0.595 0.655 ;
+        RECT 1.355 0.085 1.525 0.655 ;
+        RECT 4.085 0.085 4.255 0.655 ;
+        RECT 4.925 0.085 5.095 0.655 ;
+        RECT 0.875 0.325 1.045 0.655 ;
+        RECT 2.765 0.325 2.935 0.655 ;
+        RECT 4.505 0.325 4.675 0.655 ;
+        RECT 0.425 2.320 0.595 3.245 ;
+        RECT 0.875 2.320 1.045 2.990 ;
+        RECT 1.355 2.320 1.525 3.245 ;
+        RECT 2.765 2.320 2.935 2.990 ;
+        RECT 4.085 2.320 4.255 3.245 ;
+        RECT 4.505 2.320 4.675 2.990 ;
+        RECT 4.925 2.320 5.095 3.245 ;
+        RECT 0.000 3.245 5.280 3.415 ;
     LAYER mcon ;
         RECT 0.155 -0.085 0.325 0.085 ;
         RECT 0.635 -0.085 0.805 0.085 ;
@@ -136,16 +128,16 @@ MACRO CARRYN_2
         RECT 3.995 -0.085 4.165 0.085 ;
         RECT 4.475 -0.085 4.645 0.085 ;
         RECT 4.955 -0.085 5.125 0.085 ;
-        RECT 5.435 -0.085 5.605 0.085 ;
-        RECT 1.595 0.470 1.765 0.640 ;
-        RECT 3.995 0.470 4.165 0.640 ;
-        RECT 1.045 1.210 1.215 1.380 ;
-        RECT 2.925 1.210 3.095 1.380 ;
-        RECT 4.545 1.210 4.715 1.380 ;
-        RECT 0.565 1.580 0.735 1.750 ;
-        RECT 2.075 1.580 2.245 1.750 ;
-        RECT 3.405 1.580 3.575 1.750 ;
-        RECT 5.025 1.580 5.195 1.750 ;
+        RECT 0.875 0.470 1.045 0.640 ;
+        RECT 2.765 0.470 2.935 0.640 ;
+        RECT 4.505 0.470 4.675 0.640 ;
+        RECT 1.115 0.840 1.285 1.010 ;
+        RECT 3.875 0.840 4.045 1.010 ;
+        RECT 0.635 1.950 0.805 2.120 ;
+        RECT 4.715 1.950 4.885 2.120 ;
+        RECT 0.875 2.690 1.045 2.860 ;
+        RECT 2.765 2.690 2.935 2.860 ;
+        RECT 4.505 2.690 4.675 2.860 ;
         RECT 0.155 3.245 0.325 3.415 ;
         RECT 0.635 3.245 0.805 3.415 ;
         RECT 1.115 3.245 1.285 3.415 ;
@@ -157,7 +149,9 @@ MACRO CARRYN_2
         RECT 3.995 3.245 4.165 3.415 ;
         RECT 4.475 3.245 4.645 3.415 ;
         RECT 4.955 3.245 5.125 3.415 ;
-        RECT 5.435 3.245 5.605 3.415 ;
+    LAYER met1 ;
+        RECT 0.815 0.440 4.735 0.670 ;
+        RECT 0.815 2.660 4.735 2.890 ;
   END
 END CARRYN_2
 

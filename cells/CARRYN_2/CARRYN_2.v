@@ -15,8 +15,8 @@ module CARRYN_2 (A, B, CI, CON, VPWR, VGND, VPB, VNB);
 
     // delays of the when-less tables at slew 0.1 ns and load 0.01 pF (index 3 of each axis)
     specify
-        (A => CON) = (0.14559, 0.09579);
-        (B => CON) = (0.15095, 0.09141);
-        (CI => CON) = (0.13031, 0.08767);
+        (A => CON) = (0.14211, 0.09437);
+        (B => CON) = (0.14979, 0.09112);
+        (CI => CON) = (0.12739, 0.08615);
     endspecify
 endmodule

@@ -6,7 +6,7 @@ MACRO GPC_1
   CLASS CORE ;
   FOREIGN GPC_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 5.760 BY 3.330 ;
+  SIZE 4.800 BY 3.330 ;
   SYMMETRY X Y ;
   SITE ubchain_site ;
   PIN GH
@@ -15,16 +15,18 @@ MACRO GPC_1
     ANTENNAGATEAREA 0.2400 ;
     PORT
       LAYER li1 ;
-        RECT 3.995 1.210 4.165 1.750 ;
+        RECT 3.515 1.210 3.685 1.750 ;
     END
   END GH
   PIN PH
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.4320 ;
+    ANTENNAGATEAREA 0.3660 ;
     PORT
       LAYER li1 ;
-        RECT 2.075 1.210 2.245 1.750 ;
+        RECT 1.595 1.210 1.765 1.580 ;
+        RECT 3.035 1.210 3.205 1.750 ;
+        RECT 1.595 1.580 3.035 1.750 ;
     END
   END PH
   PIN GL
@@ -33,37 +35,38 @@ MACRO GPC_1
     ANTENNAGATEAREA 0.2400 ;
     PORT
       LAYER li1 ;
-        RECT 3.515 1.210 3.685 1.750 ;
+        RECT 2.555 0.840 2.725 1.210 ;
+        RECT 2.475 1.210 2.805 1.380 ;
     END
   END GL
   PIN PL
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.1920 ;
+    ANTENNAGATEAREA 0.1260 ;
     PORT
       LAYER li1 ;
-        RECT 1.595 1.210 1.765 1.750 ;
+        RECT 1.115 1.210 1.285 1.750 ;
     END
   END PL
   PIN G
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.4160 ;
+    ANTENNADIFFAREA 0.3328 ;
     PORT
       LAYER li1 ;
-        RECT 5.165 0.660 5.335 2.350 ;
-        RECT 5.335 0.840 5.605 2.120 ;
+        RECT 4.205 0.325 4.645 0.655 ;
+        RECT 4.475 0.655 4.645 2.345 ;
+        RECT 4.205 2.345 4.645 3.015 ;
     END
   END G
   PIN P
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.4160 ;
+    ANTENNADIFFAREA 0.3328 ;
     PORT
       LAYER li1 ;
-        RECT 0.425 0.660 0.595 2.350 ;
-        RECT 0.155 0.840 0.425 1.010 ;
-        RECT 0.155 1.950 0.425 2.120 ;
+        RECT 0.175 0.660 0.345 2.670 ;
+        RECT 0.155 0.840 0.175 2.120 ;
     END
   END P
   PIN VPWR
@@ -72,7 +75,7 @@ MACRO GPC_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 3.090 5.760 3.570 ;
+        RECT 0.000 3.090 4.800 3.570 ;
     END
   END VPWR
   PIN VGND
@@ -81,7 +84,7 @@ MACRO GPC_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 5.760 0.240 ;
+        RECT 0.000 -0.240 4.800 0.240 ;
     END
   END VGND
   PIN VPB
@@ -89,7 +92,7 @@ MACRO GPC_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 1.665 5.760 3.330 ;
+        RECT 0.000 1.665 4.800 3.330 ;
     END
   END VPB
   PIN VNB
@@ -97,36 +100,31 @@ MACRO GPC_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 5.760 1.665 ;
+        RECT 0.000 0.000 4.800 1.665 ;
     END
   END VNB
   OBS
     LAYER li1 ;
-        RECT 0.000 -0.085 5.760 0.085 ;
-        RECT 0.845 0.085 1.015 0.655 ;
-        RECT 1.385 0.085 1.555 0.655 ;
+        RECT 0.000 -0.085 4.800 0.085 ;
+        RECT 0.750 0.085 0.920 0.655 ;
+        RECT 2.345 0.085 2.515 0.655 ;
         RECT 3.755 0.085 3.925 0.655 ;
-        RECT 4.745 0.085 4.915 0.655 ;
-        RECT 2.285 0.660 2.455 1.010 ;
-        RECT 2.825 0.660 2.995 0.840 ;
-        RECT 4.205 0.660 4.375 0.840 ;
-        RECT 1.115 0.840 2.285 1.010 ;
-        RECT 2.825 0.840 4.645 1.010 ;
-        RECT 1.115 1.010 1.285 1.950 ;
-        RECT 4.475 1.010 4.645 1.950 ;
-        RECT 1.115 1.950 1.835 2.120 ;
-        RECT 1.835 1.950 2.005 2.670 ;
-        RECT 2.825 1.950 3.755 2.120 ;
-        RECT 3.755 1.950 3.925 2.350 ;
-        RECT 4.205 1.950 4.375 2.350 ;
-        RECT 4.375 1.950 4.645 2.120 ;
-        RECT 2.825 2.120 2.995 2.350 ;
-        RECT 0.845 2.320 1.015 3.245 ;
-        RECT 3.275 2.320 3.445 3.245 ;
-        RECT 4.745 2.320 4.915 3.245 ;
-        RECT 1.385 2.345 1.555 3.245 ;
-        RECT 2.285 2.345 2.455 3.245 ;
-        RECT 0.000 3.245 5.760 3.415 ;
+        RECT 1.805 0.440 1.975 1.010 ;
+        RECT 3.275 0.660 3.445 1.010 ;
+        RECT 0.635 0.840 1.805 1.010 ;
+        RECT 3.445 0.840 4.165 1.010 ;
+        RECT 0.635 1.010 0.805 1.950 ;
+        RECT 3.995 1.010 4.165 1.950 ;
+        RECT 0.635 1.950 1.355 2.120 ;
+        RECT 1.355 1.950 1.525 2.890 ;
+        RECT 2.795 1.950 2.965 2.350 ;
+        RECT 2.965 1.950 4.165 2.120 ;
+        RECT 2.345 2.320 2.515 2.990 ;
+        RECT 3.275 2.320 3.445 2.990 ;
+        RECT 3.755 2.345 3.925 3.245 ;
+        RECT 0.750 2.625 0.920 3.245 ;
+        RECT 1.805 2.625 1.975 3.245 ;
+        RECT 0.000 3.245 4.800 3.415 ;
     LAYER mcon ;
         RECT 0.155 -0.085 0.325 0.085 ;
         RECT 0.635 -0.085 0.805 0.085 ;
@@ -138,8 +136,8 @@ MACRO GPC_1
         RECT 3.515 -0.085 3.685 0.085 ;
         RECT 3.995 -0.085 4.165 0.085 ;
         RECT 4.475 -0.085 4.645 0.085 ;
-        RECT 4.955 -0.085 5.125 0.085 ;
-        RECT 5.435 -0.085 5.605 0.085 ;
+        RECT 2.345 2.690 2.515 2.860 ;
+        RECT 3.275 2.690 3.445 2.860 ;
         RECT 0.155 3.245 0.325 3.415 ;
         RECT 0.635 3.245 0.805 3.415 ;
         RECT 1.115 3.245 1.285 3.415 ;
@@ -150,8 +148,8 @@ MACRO GPC_1
         RECT 3.515 3.245 3.685 3.415 ;
         RECT 3.995 3.245 4.165 3.415 ;
         RECT 4.475 3.245 4.645 3.415 ;
-        RECT 4.955 3.245 5.125 3.415 ;
-        RECT 5.435 3.245 5.605 3.415 ;
+    LAYER met1 ;
+        RECT 2.285 2.660 3.505 2.890 ;
   END
 END GPC_1
 

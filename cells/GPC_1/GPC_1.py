@@ -1,8 +1,8 @@
 from pathlib import Path
 
-from ubchain.layout import Cell, read_cdl
+from ubchain.layout import Cell, read_cdl, um
 
-SITES = 12
+SITES = 10
 
 
 def generate(table):
@@ -20,63 +20,66 @@ def generate(table):
     cell.frame()
     cell.implants()
 
-    # P inverter, propagate nand, aoi21 for generate_bar, G inverter; gates on pin tracks
-    propagate_inverter = cell.segment([track(1)], devices["MN7"].width, devices["MP7"].width)
-    nand = cell.segment([track(3), track(4)], widths("MN6", "MN5"), widths("MP6", "MP5"))
-    aoi = cell.segment([track(6), track(7), track(8)], widths("MN2", "MN3", "MN1"), widths("MP2", "MP3", "MP1"))
-    generate_inverter = cell.segment([track(10)], devices["MN4"].width, devices["MP4"].width)
-    p_gate = propagate_inverter.gates[0]
-    pl_gate, ph_gate = nand.gates
-    aoi_ph_gate, gl_gate, gh_gate = aoi.gates
-    g_gate = generate_inverter.gates[0]
-    p_node, p_rail = propagate_inverter.nodes
-    nand_rail, nand_middle, nand_end = nand.nodes
-    aoi_start, aoi_middle, aoi_rail, aoi_end = aoi.nodes
-    g_rail, g_node = generate_inverter.nodes
+    # P inverter and propagate nand share their supply contacts; P sits at the left margin
+    margin = cell.rule("difftap.3") / 2 + cell.rule("licon.1") / 2 + cell.rule("licon.5a")
+    propagate = cell.segment([margin + cell.contact_offset(), track(2), track(3)],
+                             widths("MN7", "MN6", "MN5"), widths("MP7", "MP6", "MP5"))
+    p_gate, pl_gate, ph_gate = propagate.gates
+    p_node, propagate_rail, propagate_middle, propagate_end = propagate.nodes
+    propagate_n, propagate_p = propagate.n_widths, propagate.p_widths
+
+    # aoi21 gates GL PH GH, then the G inverter on the shared supply contact
+    generate = cell.segment([track(5), track(6), track(7), track(8)],
+                            widths("MN3", "MN2", "MN1", "MN4"), widths("MP3", "MP2", "MP1", "MP4"))
+    gl_gate, aoi_ph_gate, gh_gate, g_gate = generate.gates
+    aoi_left, aoi_first, aoi_second, generate_rail, g_node = generate.nodes
+    generate_n, generate_p = generate.n_widths, generate.p_widths
 
     # supplies
-    for segment, x in ((propagate_inverter, p_rail), (nand, nand_rail), (generate_inverter, g_rail)):
-        cell.rail_contact("n", x, segment.n_width, "VGND")
-        cell.rail_contact("p", x, segment.p_width, "VPWR")
-    cell.rail_contact("p", nand_end, nand.p_width, "VPWR")
-    cell.rail_contact("p", aoi_middle, aoi.p_width, "VPWR")
-    cell.rail_contact("n", aoi_rail, aoi.n_width, "VGND")
+    cell.rail_contact("n", propagate_rail, propagate_n[1], "VGND")
+    cell.rail_contact("p", propagate_rail, propagate_p[1], "VPWR")
+    cell.rail_contact("p", propagate_end, propagate_p[3], "VPWR")
+    cell.rail_contact("n", aoi_left, generate_n[0], "VGND")
+    cell.rail_contact("n", generate_rail, generate_n[3], "VGND")
+    cell.rail_contact("p", generate_rail, generate_p[3], "VPWR")
 
-    # P leaves along both channels to the first pin track
-    for kind, width in (("n", propagate_inverter.n_width), ("p", propagate_inverter.p_width)):
-        cell.channel_contact(kind, p_node, width, "P")
-        cell.route(kind, track(0), p_node, "P")
-    cell.rise(p_node, "n", "p", "P")
+    # P rises at its own contacts and widens onto the first pin track
+    cell.channel_contact("n", p_node, propagate_n[0], "P")
+    cell.channel_contact("p", p_node, propagate_p[0], "P")
+    cell.box("li1", track(0) - half, cell.row("n")[0], p_node + half, cell.row("p")[1], net="P")
 
-    # propagate_bar crosses in the first gap, where the P inverter's gate is contacted
-    propagate_cross = track(2)
-    cell.crossing("propagate_bar", propagate_cross,
-                  n=[(nand_end, nand.n_width)], p=[(nand_middle, nand.p_width)])
-    cell.pad(p_gate, "propagate_bar", x=propagate_cross)
+    # propagate_bar crosses at the second pin track, where the P inverter's gate is contacted
+    cell.crossing("propagate_bar", track(1),
+                  n=[(propagate_end, propagate_n[3])], p=[(propagate_middle, propagate_p[2])])
+    cell.pad(p_gate, "propagate_bar", x=track(1))
 
-    # generate_up joins its two contacts along the p channel
-    cell.channel_contact("p", aoi_start, aoi.p_width, "generate_up")
-    cell.channel_contact("p", aoi_rail, aoi.p_width, "generate_up")
-    cell.route("p", aoi_start, aoi_rail, "generate_up")
-
-    # generate_bar joins both n ends along the n channel and crosses in the last gap
-    generate_cross = track(9)
-    cell.crossing("generate_bar", generate_cross,
-                  n=[(aoi_start, aoi.n_width), (aoi_end, aoi.n_width)], p=[(aoi_end, aoi.p_width)])
-    cell.pad(g_gate, "generate_bar", x=generate_cross)
-
-    # inputs: PH bridges the nand and the aoi21 over the middle gap
-    cell.bridge(ph_gate, aoi_ph_gate)
-    cell.pad(ph_gate, "PH")
+    # inputs: both PH gates join along the high row over the low GL pad
     cell.pad(pl_gate, "PL")
-    cell.pad(gl_gate, "GL")
+    cell.pad(ph_gate, "PH")
+    cell.pad(aoi_ph_gate, "PH")
+    cell.route("high", ph_gate, aoi_ph_gate, "PH")
+    cell.pad(gl_gate, "GL", low=True, to="n")
     cell.pad(gh_gate, "GH")
 
-    # G leaves at the right edge, wide enough for the last pin track
-    for kind, width in (("n", generate_inverter.n_width), ("p", generate_inverter.p_width)):
-        cell.channel_contact(kind, g_node, width, "G")
-    right = max(g_node, track(SITES - 1)) + half
-    cell.box("li1", g_node - half, cell.row("n")[0], right, cell.row("p")[1], net="G")
+    # generate_up joins its two contacts on the outer met1 track
+    cell.outer_contact("p", aoi_left, generate_p[0], "generate_up")
+    outer = cell.outer_contact("p", aoi_second, generate_p[2], "generate_up")
+    cell.bar(aoi_left, aoi_second, outer, "generate_up")
+
+    # generate_bar crosses at the G inverter's gate
+    cell.crossing("generate_bar", g_gate,
+                  n=[(aoi_second, generate_n[2])], p=[(aoi_first, generate_p[1])])
+    cell.pad(g_gate, "generate_bar")
+
+    # G leaves both diffusions at the rail side and rises on the last pin track; each
+    # contact strip widens to that track in full, since a narrower arm would leave a notch
+    last = track(SITES - 1)
+    outer_tracks = [cell.outer_contact(kind, g_node, width, "G")
+                    for kind, width in (("n", generate_n[4]), ("p", generate_p[4]))]
+    for strip in cell.nets[("li1", "G")].merged().each():
+        box = strip.bbox()
+        cell.box("li1", g_node - half, um(box.bottom), last + half, um(box.top), net="G")
+    cell.box("li1", last - half, outer_tracks[0], last + half, outer_tracks[1], net="G")
 
     cell.npc_band()
     cell.pins(schematic)

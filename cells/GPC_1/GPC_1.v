@@ -18,10 +18,10 @@ module GPC_1 (GH, PH, GL, PL, G, P, VPWR, VGND, VPB, VNB);
 
     // delays of the when-less tables at slew 0.1 ns and load 0.005 pF (index 3 of each axis)
     specify
-        (GH => G) = (0.10707, 0.16571);
-        (PH => G) = (0.13411, 0.16604);
-        (GL => G) = (0.13464, 0.18422);
-        (PH => P) = (0.11409, 0.12391);
-        (PL => P) = (0.11631, 0.13756);
+        (GH => G) = (0.13437, 0.17975);
+        (PH => G) = (0.13657, 0.13933);
+        (GL => G) = (0.13755, 0.15666);
+        (PH => P) = (0.14555, 0.13894);
+        (PL => P) = (0.14743, 0.15340);
     endspecify
 endmodule

@@ -1,8 +1,13 @@
 from pathlib import Path
 
+from ubchain import UbchainError
 from ubchain.layout import Cell, read_cdl
 
 SITES = 10
+
+
+def widths(devices, *names):
+    return [devices[name].width for name in names]
 
 
 def generate(table):
@@ -10,78 +15,82 @@ def generate(table):
     devices = schematic.devices
     cell = Cell("INCB_1", SITES, table)
     t = cell.template
-    pitch = t.li1_pitch
     half = cell.rule("li.1.-") / 2
-    offset = cell.contact_offset()
-    end = cell.rule("licon.1") / 2 + cell.rule("licon.5a")
-    gap = 2 * (offset + end) + cell.rule("difftap.3")
     spacing = cell.rule("li.3.-")
-    low, high = t.track_y(3), t.track_y(4)
+    offset = cell.contact_offset()
+    pad_half = cell.rule("licon.1") / 2 + cell.rule("licon.8")
+    gap = 2 * (offset + cell.rule("licon.1") / 2 + cell.rule("licon.5a")) + cell.rule("difftap.3")
+    outer = t.track_y(len(t.tracks_y()) - 2)
 
     cell.frame()
     cell.implants()
 
-    # sum inverter, oai21 for sum_bar, then the carry nand and inverter
-    first = cell.rule("difftap.3") / 2 + end + offset
-    inverter = cell.segment([first], devices["MN7"].width, devices["MP7"].width)
-    oai = cell.segment(cell.pitches(first + gap, pitch, pitch), devices["MN4"].width, devices["MP4"].width)
-    carry = cell.segment(cell.pitches(oai.gates[-1] + gap, pitch, pitch),
-                         [devices[name].width for name in ("MN1", "MN2", "MN3")],
-                         [devices[name].width for name in ("MP1", "MP2", "MP3")])
-    sum_gate = inverter.gates[0]
-    sum_node, inverter_rail = inverter.nodes
-    oai_carry_gate, oai_a_gate, oai_ci_gate = oai.gates
-    oai_start, oai_cross, oai_rail, oai_end = oai.nodes
-    nand_ci_gate, nand_a_gate, inverter_gate = carry.gates
-    nand_start, nand_cross, carry_rail, carry_node = carry.nodes
+    # input nor and carry nand share the rails between their A gates; both_low crosses at the left
+    # side, its li1 half of li.3 from the edge, and every diffusion step takes a pin pitch
+    column = spacing / 2 + half
+    step = t.li1_pitch
+    first = cell.segment(cell.pitches(column + 2 * half + spacing, 2 * offset, step, step),
+                         widths(devices, "MN4", "MN5", "MN2", "MN1"),
+                         widths(devices, "MP4", "MP5", "MP2", "MP1"))
+    nor_ci, nor_a, nand_a, nand_ci = first.gates
+    nor_rail, nor_out, middle_rail, stack, nand_out = first.nodes
+
+    # carry inverter, its pad left of the gate where carry_bar crosses
+    carry_cross = nand_ci + 2 * pad_half + cell.rule("poly.2")
+    inverter = cell.segment([nand_ci + gap], devices["MN3"].width, devices["MP3"].width)
+    inverter_gate = inverter.gates[0]
+    inverter_rail, carry_node = inverter.nodes
+
+    # sum nor, CO gate first so that CO crosses next to it
+    carry_out = inverter_gate + cell.rule("poly.1a") / 2 + cell.rule("poly.2") + pad_half
+    sum_gate = max(inverter_gate + gap, carry_out + 2 * half + spacing + offset)
+    second = cell.segment(cell.pitches(sum_gate, step),
+                          widths(devices, "MN6", "MN7"), widths(devices, "MP6", "MP7"))
+    co_gate, low_gate = second.gates
+    sum_left, sum_middle, sum_right = second.nodes
 
     # supplies
-    for segment, kind, x in ((inverter, "n", inverter_rail), (inverter, "p", inverter_rail),
-                             (oai, "p", oai_start), (oai, "n", oai_rail), (oai, "p", oai_end),
-                             (carry, "p", nand_start), (carry, "n", carry_rail), (carry, "p", carry_rail)):
-        width = segment.n_width if kind == "n" else segment.p_width
+    for segment, kind, x in ((first, "n", nor_rail), (first, "n", middle_rail), (first, "p", middle_rail),
+                             (first, "p", nand_out), (inverter, "n", inverter_rail),
+                             (inverter, "p", inverter_rail), (second, "n", sum_left), (second, "n", sum_right),
+                             (second, "p", sum_right)):
+        index = segment.nodes.index(x)
+        width = segment.n_widths[index] if kind == "n" else segment.p_widths[index]
         cell.rail_contact(kind, x, width, "VGND" if kind == "n" else "VPWR")
 
-    # S crosses at the left edge, over its own contacts, wide enough for the first pin track
-    for kind, width in (("n", inverter.n_width), ("p", inverter.p_width)):
-        cell.channel_contact(kind, sum_node, width, "S")
-    left = min(sum_node, t.track_x(0)) - half
-    cell.box("li1", left, cell.row("n")[0], sum_node + half, cell.row("p")[1], net="S")
+    # carry_bar
+    cell.crossing("carry_bar", carry_cross, n=[(nand_out, first.n_widths[-1])],
+                  p=[(stack, first.p_widths[3])])
+    cell.pad(inverter_gate, "carry_bar", x=carry_cross)
 
-    # sum_bar crosses in the first gap, where the sum inverter's gate is contacted
-    pad_half = cell.rule("licon.1") / 2 + cell.rule("licon.8")
-    sum_cross = oai_carry_gate - 2 * pad_half - cell.rule("poly.2")
-    cell.crossing("sum_bar", sum_cross, n=[(oai_start, oai.n_width)], p=[(oai_cross, oai.p_width)])
-    cell.pad(sum_gate, "sum_bar", x=sum_cross)
+    # CO
+    cell.crossing("CO", carry_out, n=[(carry_node, inverter.n_width)], p=[(carry_node, inverter.p_width)])
+    cell.pad(co_gate, "CO", x=carry_out)
 
-    # sum_down along the n channel
-    cell.channel_contact("n", oai_cross, oai.n_width, "sum_down")
-    cell.channel_contact("n", oai_end, oai.n_width, "sum_down")
-    cell.route("n", oai_cross, oai_end, "sum_down")
+    # S on a pin column between the two nor gates' contacts
+    cell.crossing("S", t.track_x(7), n=[(sum_middle, second.n_widths[1])], p=[(sum_left, second.p_widths[0])])
 
-    # carry_bar crosses in the second gap and reaches both of its gates on the high track
-    carry_cross = oai_end + 2 * half + spacing
-    cell.crossing("carry_bar", carry_cross, n=[(nand_start, carry.n_width)], p=[(nand_cross, carry.p_width)])
-    cell.pad(oai_carry_gate, "carry_bar")
-    cell.pad(inverter_gate, "carry_bar")
-    cell.bar(oai_carry_gate, inverter_gate, high, "carry_bar")
-    cell.via(carry_cross, high, "carry_bar", direction="horizontal")
+    # both_low crosses at the left edge and reaches the sum nor on the outer track
+    cell.crossing("both_low", column, n=[(nor_out, first.n_widths[1])], p=[(nor_rail, first.p_widths[0])])
+    mcon = cell.rule("ct.1") / 2
+    cell.box("li1", nor_rail - half, cell.row("p")[0], nor_rail + half, outer + mcon, net="both_low")
+    cell.via(nor_rail, outer, "both_low", direction="horizontal")
+    cell.pad(low_gate, "both_low")
+    cell.via(low_gate, t.track_y(4), "both_low")
+    cell.wire(nor_rail, outer, low_gate, outer, "both_low")
+    cell.wire(low_gate, t.track_y(4), low_gate, outer, "both_low")
 
-    # A on the low track; its pin square on the track left of the nand's gate
-    a_track = t.track_x(7)
-    cell.pad(oai_a_gate, "A")
-    cell.pad(nand_a_gate, "A", cover=a_track)
-    cell.bar(oai_a_gate, nand_a_gate, low, "A")
+    # A: the two gates bridged, the pad low so that CI passes over it, and down to the n channel,
+    # where it reaches the pin column
+    a_pad = (nor_a + nand_a) / 2
+    cell.bridge(nor_a, nand_a, low=True)
+    cell.pad(nor_a, "A", x=a_pad, low=True, to="n")
+    cell.route("n", a_pad, t.track_x(2), "A")
 
-    # CI: the two gates share a poly bridge over the second gap; pin square in the p channel
-    ci_track = t.track_x(4)
-    cell.bridge(oai_ci_gate, nand_ci_gate)
-    cell.pad(oai_ci_gate, "CI", to="p")
-    cell.route("p", ci_track, oai_ci_gate, "CI")
-
-    # CO crosses right of the carry inverter's pad
-    column = inverter_gate + 2 * half + spacing
-    cell.crossing("CO", column, n=[(carry_node, carry.n_width)], p=[(carry_node, carry.p_width)])
+    # CI along the high row over A's pad
+    cell.pad(nor_ci, "CI", cover=t.track_x(1))
+    cell.pad(nand_ci, "CI")
+    cell.route("high", nor_ci, nand_ci, "CI")
 
     cell.npc_band()
     cell.pins(schematic)

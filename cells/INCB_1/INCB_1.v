@@ -16,9 +16,9 @@ module INCB_1 (A, CI, S, CO, VPWR, VGND, VPB, VNB);
 
     // delays of the when-less tables at slew 0.1 ns and load 0.005 pF (index 3 of each axis)
     specify
-        (A => S) = (0.23658, 0.25212);
-        (CI => S) = (0.21488, 0.26315);
-        (A => CO) = (0.12049, 0.14648);
-        (CI => CO) = (0.11724, 0.13041);
+        (A => S) = (0.29637, 0.26456);
+        (CI => S) = (0.27212, 0.25697);
+        (A => CO) = (0.11581, 0.15174);
+        (CI => CO) = (0.11080, 0.12808);
     endspecify
 endmodule

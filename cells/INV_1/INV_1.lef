@@ -21,12 +21,14 @@ MACRO INV_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.5068 ;
+    ANTENNADIFFAREA 0.4706 ;
     PORT
       LAYER li1 ;
-        RECT 0.845 0.330 1.285 1.000 ;
-        RECT 1.115 1.000 1.285 2.985 ;
-        RECT 0.845 1.975 1.115 2.985 ;
+        RECT 0.845 0.680 1.015 1.010 ;
+        RECT 1.015 0.840 1.285 1.010 ;
+        RECT 1.115 1.010 1.285 1.950 ;
+        RECT 0.845 1.950 1.015 2.280 ;
+        RECT 1.015 1.950 1.285 2.120 ;
     END
   END Y
   PIN VPWR
@@ -66,8 +68,8 @@ MACRO INV_1
   OBS
     LAYER li1 ;
         RECT 0.000 -0.085 1.440 0.085 ;
-        RECT 0.425 0.085 0.595 1.000 ;
-        RECT 0.425 1.975 0.595 3.245 ;
+        RECT 0.425 0.085 0.595 0.655 ;
+        RECT 0.425 2.320 0.595 3.245 ;
         RECT 0.000 3.245 1.440 3.415 ;
     LAYER mcon ;
         RECT 0.155 -0.085 0.325 0.085 ;

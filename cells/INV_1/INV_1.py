@@ -1,43 +1,29 @@
 from pathlib import Path
 
-from ubchain.layout import Cell, read_cdl
+from ubchain.layout import Cell, read_cdl, shared_width
 
 SITES = 3
 
 
 def generate(table):
     schematic = read_cdl(Path(__file__).with_suffix(".cdl"), "INV_1")
-    nmos, pmos = schematic.devices["MN1"], schematic.devices["MP1"]
+    n_width, p_width = shared_width(schematic, "n"), shared_width(schematic, "p")
     cell = Cell("INV_1", SITES, table)
     t = cell.template
-    overlap = cell.rule("li.5.-")
-    size = cell.rule("licon.1")
 
     cell.frame()
     cell.implants()
 
     # one gate, source left, drain right
-    gate = t.track_x(1)
-    source = gate - cell.contact_offset()
-    drain = gate + cell.contact_offset()
-    ends = (source - cell.end_extension(), drain + cell.end_extension())
-    n_range = cell.diffusion("n", *ends, nmos.width)
-    p_range = cell.diffusion("p", *ends, pmos.width)
-    cell.gate(gate, n_range, p_range)
+    row = cell.segment([t.track_x(1)], n_width, p_width)
+    source, drain = row.nodes
+    cell.rail_contact("n", source, n_width, "VGND")
+    cell.rail_contact("p", source, p_width, "VPWR")
 
-    cell.rail_strap("n", source, nmos.width, "VGND")
-    cell.rail_strap("p", source, pmos.width, "VPWR")
+    # drains cross the band on the last pin track
+    cell.crossing("Y", t.track_x(SITES - 1), n=[(drain, n_width)], p=[(drain, p_width)])
 
-    # drains joined on the output track
-    output = t.track_x(2)
-    n_low, n_high = cell.contact("n", drain, nmos.width, reach=overlap)
-    p_low, p_high = cell.contact("p", drain, pmos.width, reach=overlap)
-    left, right = drain - size / 2, output + size / 2
-    cell.box("li1", left, n_low - overlap, right, n_high + overlap, net="Y")
-    cell.box("li1", left, p_low - overlap, right, p_high + overlap, net="Y")
-    cell.box("li1", right - cell.rule("li.1.-"), n_high, right, p_low, net="Y")
-
-    cell.pad(gate, "A")
+    cell.pad(row.gates[0], "A")
     cell.npc_band()
     cell.pins(schematic)
     return cell

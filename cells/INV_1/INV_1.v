@@ -13,6 +13,6 @@ module INV_1 (A, Y, VPWR, VGND, VPB, VNB);
 
     // delays of the when-less tables at slew 0.1 ns and load 0.005 pF (index 3 of each axis)
     specify
-        (A => Y) = (0.07617, 0.05722);
+        (A => Y) = (0.07479, 0.05612);
     endspecify
 endmodule

@@ -15,7 +15,8 @@ MACRO TIEHL
     ANTENNADIFFAREA 0.1664 ;
     PORT
       LAYER li1 ;
-        RECT 0.865 1.210 1.035 1.950 ;
+        RECT 0.865 1.210 1.285 1.380 ;
+        RECT 0.865 1.380 1.035 1.950 ;
         RECT 0.595 1.950 1.035 2.120 ;
         RECT 0.595 2.120 0.765 2.670 ;
     END
@@ -28,7 +29,8 @@ MACRO TIEHL
       LAYER li1 ;
         RECT 0.655 0.440 0.825 0.840 ;
         RECT 0.385 0.840 0.825 1.010 ;
-        RECT 0.385 1.010 0.555 1.750 ;
+        RECT 0.385 1.010 0.555 1.580 ;
+        RECT 0.155 1.580 0.555 1.750 ;
     END
   END LO
   PIN VPWR

@@ -35,12 +35,12 @@ def generate(table):
     # HI: drain to the channel, then down to the pull-down's gate
     cell.channel_contact("p", hi, pmos.width, "HI")
     cell.route("p", hi, n_gate, "HI")
-    cell.pad(n_gate, "HI", to="p")
+    cell.pad(n_gate, "HI", to="p", cover=t.track_x(2), cover_row="low")
 
     # LO: drain to the channel, then up to the pull-up's gate
     cell.channel_contact("n", lo, nmos.width, "LO")
     cell.route("n", p_gate, lo, "LO")
-    cell.pad(p_gate, "LO", to="n")
+    cell.pad(p_gate, "LO", to="n", cover=t.track_x(0), cover_row="high")
 
     cell.npc_band()
     cell.pins(schematic)
