@@ -14,7 +14,7 @@ stage = start=$$(date +%s); $(2) || exit 1; echo "stage $(1): $$(( $$(date +%s) 
 COMPARE_RUNS = sky130hs-abc sky130hd-abc sky130hs-adders sky130hd-adders
 TEST_COMPARE_RUNS = sky130hs-abc sky130hd-abc
 
-.PHONY: all layout char views extract block compare compare-abc pins pytest signoff test pending clean
+.PHONY: all layout char corners margins views extract block compare compare-abc pins pytest signoff test pending clean
 
 all: views extract block signoff
 
@@ -22,7 +22,7 @@ layout:
 	@$(call stage,layout,$(UBCHAIN) build --all --out $(OUT))
 
 # committed views are copied from a fresh build
-views: layout char
+views: layout char corners
 	@for cell in $(CELLS); do cp $(OUT)/lef/$$cell.lef $(OUT)/verilog/$$cell.v cells/$$cell/; done
 	@cp $(OUT)/site/*.lef lef/
 	@cp $(OUT)/lib/*.lib lib/
@@ -32,6 +32,14 @@ extract: layout
 
 char: extract
 	@$(call stage,char,$(UBCHAIN) char $(OUT) --corner tt_025C --corner ss_125C)
+
+# the other three corners write Liberty only: the Verilog's specify delays stay from tt_025C_1v80
+corners: extract
+	@$(call stage,corners,$(UBCHAIN) char $(OUT) --corner ss_n40C --corner ff_n40C --corner ff_125C --no-verilog)
+
+# settling and rest levels of every logic cell at both slow corners
+margins: extract
+	@$(call stage,margins,$(UBCHAIN) margins $(OUT))
 
 block: layout
 	@$(call stage,block,$(UBCHAIN) block inc16_arb8 --out $(OUT))
@@ -57,7 +65,7 @@ signoff:
 pending:
 	@echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending | sed 's/^/  /'
 
-test: layout extract char block compare-abc pins pytest
+test: layout extract char corners block compare-abc pins margins pytest
 	@$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:

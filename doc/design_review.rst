@@ -62,13 +62,15 @@ whose test is not built yet says so, and its part stands in signoff/pending.
      - blocks the landing
      - Specify delays come from tt_025C_1v80 only; make corners writes only Liberty.
      - ``ubchain char`` writes Verilog only when tt_025C_1v80 is in the run, and a forced run reads
-       the committed tt Liberty (tests/test_char_views.py). ``make corners`` is not built yet
-       (brief:corner rows).
+       the committed tt Liberty (tests/test_char_views.py). ``make corners`` passes --no-verilog,
+       and tests/test_corners.py runs its flags on INV_1 and finds the Verilog unchanged; signoff's
+       rebuilt check compares cells/*/*.v after the corners stage of ``make test``.
    * - 8
      - The margin report named the corner nearer the rail as worst, with ties undefined.
      - wrong result
      - The longer settling time decides, then the larger distance; a full tie names both.
-     - Not built yet (brief:bench:margins).
+     - tests/test_margins.py: settling times unequal in both orders, times within 1 ps with
+       distances in both orders, a full tie naming both, and the swap of two corners' values.
    * - 9
      - ``ubchain build CARRYN_1 PRIOB_1 --out build/`` then ``ubchain check build/`` judged
        missing cells at fixed paths, and another --out was ignored.
@@ -310,8 +312,9 @@ Findings
      - No figure at ss_n40C_1v60, and the arbiter, EN, COUT and S[0] paths are not given.
      - minor
      - Time every endpoint at both slow corners.
-     - ``ubchain compare`` reports the routed block at ss_125C_1v60. ss_n40C_1v60 has no Liberty
-       yet (brief:corner:ss_n40C_1v60); it comes with the other corners.
+     - ``ubchain compare`` reports the routed block's worst path at every corner of the
+       specification, ss_n40C_1v60 included. The arbiter, EN, COUT and S[0] paths are not given
+       separately.
    * - 8
      - GL of the two GPC_1 whose G is unused was not stated.
      - minor

@@ -377,7 +377,12 @@ The Verilog models (cells/NAME/NAME.v) are always written from tt_025C_1v80: the
 delays are the default tables' entries at slew 0.1 ns and load 0.005 pF (0.01 pF for BUF_2). A
 run without tt_025C writes no Verilog.
 
-.. list-table:: Characterisation in ``make test`` on 2026-12-20, 6 workers
+``make corners`` characterises ss_n40C_1v60, ff_n40C_1v95 and ff_125C_1v95 the same way with
+``--no-verilog``, and ``make test`` runs both stages, so that signoff's logic, liberty and arcs
+checks judge every cell at all five corners. The times below were taken on the committed cells
+while another job held two of the machine's eight cores.
+
+.. list-table:: ``ubchain char build --corner`` with all five corners on 6 workers, 2026-12-20 (172 s in all)
    :header-rows: 1
 
    * - Corner
@@ -388,16 +393,132 @@ run without tt_025C writes no Verilog.
      - Projected on 2 workers (s)
    * - tt_025C_1v80
      - 1421
-     - 210
-     - 9.8
-     - 0.086
-     - 109
+     - 194
+     - 7.2
+     - 0.091
+     - 98
    * - ss_125C_1v60
      - 1421
-     - 212
-     - 9.3
+     - 185
+     - 6.8
+     - 0.087
+     - 93
+   * - ss_n40C_1v60
+     - 1421
+     - 186
+     - 7.3
+     - 0.085
+     - 93
+   * - ff_n40C_1v95
+     - 1421
+     - 193
+     - 6.7
+     - 0.093
+     - 98
+   * - ff_125C_1v95
+     - 1421
+     - 186
+     - 6.5
      - 0.090
-     - 107
+     - 93
+
+Functional margin report
+------------------------
+
+``ubchain margins DIR`` simulates every logic cell that DIR holds on its extracted netlist at
+ss_n40C_1v60 and ss_125C_1v60. Each cell is held at every input vector (operating point), and each
+input is switched from every vector with a 100 ps full-swing ramp, from the operating point of the
+first vector, with 5 fF a unit of drive on each output. The outputs are printed on a 1 ps grid for
+4 ns after the input's 50% crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - Settling time
+     - from the input's 50% crossing until every output is last within 10% of VDD of the rail
+       that the function gives it, the longest over every transition
+   * - Distance
+     - the largest distance of an output from its rail, at rest in every vector and at the end of
+       every transition's window
+   * - Worst corner
+     - the corner with the longer settling time; times less than 1 ps apart go to the larger
+       distance, and distances within 1 nV of each other name both corners
+   * - Functional failure
+     - an output that ends a window, or rests, outside its band: at the wrong rail, or not settled
+
+A functional failure fails the command. The report is written to DIR/margins/report.txt, and
+``make test`` runs it on build/ and prints it.
+
+.. list-table:: ``ubchain margins build`` on the committed cells, 2026-12-20, 6 workers (40 s)
+   :header-rows: 1
+
+   * - Cell
+     - Settling at ss_n40C_1v60 (ps)
+     - Settling at ss_125C_1v60 (ps)
+     - Slowest transition
+     - Largest distance (uV, ss_n40C / ss_125C)
+     - Worst corner
+   * - INV_1
+     - 155.7
+     - 126.0
+     - A 1->0
+     - 0.003 / 12.019
+     - ss_n40C_1v60
+   * - CARRYN_1
+     - 400.6
+     - 335.4
+     - A 1->0 with B=1 CI=0
+     - 136.000 / 284.724
+     - ss_n40C_1v60
+   * - INCB_1
+     - 744.0
+     - 593.0
+     - A 1->0 with CI=1
+     - 23.966 / 54.438
+     - ss_n40C_1v60
+   * - PRIOB_1
+     - 369.5
+     - 322.2
+     - REQ 1->0 with EN_IN=1
+     - 0.034 / 10.975
+     - ss_n40C_1v60
+   * - GPC_1
+     - 343.8
+     - 310.8
+     - PL 0->1 with GH=0 PH=1 GL=1
+     - 0.023 / 6.654
+     - ss_n40C_1v60
+   * - CARRYN_2
+     - 395.1
+     - 329.8
+     - B 1->0 with A=0 CI=1
+     - 129.000 / 267.319
+     - ss_n40C_1v60
+   * - INV_4
+     - 148.5
+     - 120.1
+     - A 1->0
+     - 0.003 / 11.997
+     - ss_n40C_1v60
+   * - TIEHL
+     - 0.0
+     - 0.0
+     - no input
+     - 0.000 / 0.000
+     - ss_n40C_1v60 and ss_125C_1v60
+   * - BUF_2
+     - 198.7
+     - 183.3
+     - A 0->1
+     - 0.003 / 11.891
+     - ss_n40C_1v60
+
+Every cell with an input settles slowest at ss_n40C_1v60, as the kit's hd chains do. Every settled
+distance is under 0.3 mV; the largest are in the mirror carries, whose outputs still creep towards
+the rail at the end of the window after A or B moves. TIEHL has no input, so only its distances
+rank it, and they are equal at both corners.
 
 Block inc16_arb8
 ----------------

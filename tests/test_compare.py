@@ -102,3 +102,23 @@ def test_adder_mapping_of_each_run(tmp_path):
 def test_unknown_run():
     with pytest.raises(UbchainError, match="nokit-abc is not a run"):
         compare.compare(["nokit-abc"], "build")
+
+
+# corners the block is timed at
+
+def test_every_corner_of_the_specification_typical_first(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "ss_125C_1v60"\n\n[[corner]]\nname = "tt_025C_1v80"\n\n'
+                      '[[corner]]\nname = "ff_n40C_1v95"\n')
+    assert compare.corners(limits) == ["tt_025C_1v80", "ss_125C_1v60", "ff_n40C_1v95"]
+
+
+def test_a_specification_without_the_typical_corner_fails(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "ss_125C_1v60"\n')
+    with pytest.raises(UbchainError, match="no corner tt_025C_1v80"):
+        compare.corners(limits)
+
+
+def test_the_committed_specification_times_five_corners():
+    assert len(compare.corners()) == 5

@@ -22,6 +22,7 @@ def session(tmp_path_factory):
         ("check", ["check", "build/", "--magic", "--klayout", "--netgen"]),
         ("char", ["char", "build/", "--corner", "tt_025C", "--corner", "ss_125C"]),
         ("block", ["block", "inc16_arb8"]),
+        ("margins", ["margins", "build/"]),
     ]
     results = {}
     for name, arguments in steps:
@@ -77,3 +78,12 @@ def test_block_builds_what_it_lacks(session):
     assert f"block: build lacks {', '.join(LACKING)}, so they are built first" in output.splitlines()
     for name in ("6_final.odb", "6_final.gds", "6_final.v"):
         assert (project / "build" / "block" / "inc16_arb8" / name).is_file()
+
+
+def test_margins_names_a_worst_corner_for_every_logic_cell(session):
+    project, _, _ = session
+    output = step(session, "margins")
+    logic = [name for name in CELLS if name not in ("TAP", "FILL_1")]
+    named = re.findall(r"^margins: (\S+) +worst corner (\S+)", output, re.MULTILINE)
+    assert [name for name, _ in named] == logic
+    assert (project / "build" / "margins" / "report.txt").is_file()

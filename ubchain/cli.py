@@ -39,6 +39,11 @@ def compare_command(args):
     return compare.compare(args.runs, args.out)
 
 
+def margins_command(args):
+    from ubchain import margins
+    return margins.margins(args.folder, jobs=args.jobs)
+
+
 def pins_command(args):
     from ubchain import access, block
     from ubchain.build import CELLS
@@ -118,6 +123,15 @@ def parser():
     pins_parser.add_argument("lefs", nargs="*", metavar="LEF", help="cell LEF files (default: every library cell's)")
     pins_parser.add_argument("--technology", help="the technology LEF with L1M1_PR and M1M2_PR (default: sky130hs)")
     pins_parser.set_defaults(run=pins_command)
+
+    margins_parser = commands.add_parser(
+        "margins", help="the functional margin report at ss_n40C_1v60 and ss_125C_1v60",
+        description="Simulate every input vector and every single-input transition of each logic cell in DIR on its "
+                    "extracted netlist, report the longest settling time and the largest settled distance from the "
+                    "rail at each corner, and name each cell's worst corner. A functional failure fails the command.")
+    margins_parser.add_argument("folder", metavar="DIR", help="a folder written by ubchain build --out")
+    margins_parser.add_argument("--jobs", type=int, help="ngspice sessions at a time (default: one a core)")
+    margins_parser.set_defaults(run=margins_command)
     return top
 
 

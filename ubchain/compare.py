@@ -5,6 +5,7 @@ import shutil
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 from ubchain import ROOT, UbchainError, block, cores, pending
@@ -13,8 +14,8 @@ DESIGN = ROOT / "block" / "inc16_arb8"
 MODEL = DESIGN / "inc16_arb8_model.v"
 SDC = DESIGN / "inc16_arb8.sdc"
 REPORT = DESIGN / "report.tcl"
+LIMITS = ROOT / "signoff" / "ubchain.limits.toml"
 TYPICAL = "tt_025C_1v80"
-SLOW = "ss_125C_1v60"
 ACTIVITY = 0.1
 
 # platform and adder mapping of each run of the behavioural model
@@ -154,8 +155,19 @@ def ours(out, corner=TYPICAL):
     work = (out / "block" / "inc16_arb8").resolve()
     if not (work / "6_final.v").is_file():
         raise UbchainError(f"compare: {work}/6_final.v is missing; ubchain block inc16_arb8 writes it")
-    return report(OURS, work / "6_final.v", work / "6_final.sdc", work / "6_final.spef",
-                  [ROOT / "lib" / f"ubchain__{corner}.lib"], work, f"report_{corner}.txt")
+    library = ROOT / "lib" / f"ubchain__{corner}.lib"
+    if not library.is_file():
+        raise UbchainError(f"compare: {library.relative_to(ROOT)} is missing, so the block cannot be timed at {corner}")
+    return report(OURS, work / "6_final.v", work / "6_final.sdc", work / "6_final.spef", [library], work,
+                  f"report_{corner}.txt")
+
+
+def corners(limits=LIMITS):
+    """Every corner of the specification, the typical one first."""
+    names = [corner["name"] for corner in tomllib.loads(Path(limits).read_text()).get("corner", [])]
+    if TYPICAL not in names:
+        raise UbchainError(f"compare: {limits} has no corner {TYPICAL}")
+    return [TYPICAL] + [name for name in names if name != TYPICAL]
 
 
 def table(rows):
@@ -199,7 +211,7 @@ def compare(runs, out, stream=sys.stdout):
     check_tools()
     out = Path(out)
     rows = [ours(out)]
-    slow = ours(out, SLOW)
+    others = {corner: ours(out, corner) for corner in corners()[1:]}
     for run in runs:
         figures = run_kit(run, out)
         print(f"compare: {run}: flow on {cores()} cores in {figures.seconds:.0f} s", file=stream, flush=True)
@@ -207,9 +219,10 @@ def compare(runs, out, stream=sys.stdout):
 
     lines = table(rows)
     counts = ", ".join(f"{count} {name}" for name, count in sorted(rows[0].counts.items(), key=lambda item: -item[1]))
-    lines += ["", f"{OURS} cells: {counts}",
-              f"{OURS} worst path at {SLOW}: {slow.delay:.3f} ns ({slow.start} to {slow.end}); "
-              "the kit's platforms ship no such corner",
+    lines += ["", f"{OURS} cells: {counts}"]
+    lines += [f"{OURS} worst path at {corner}: {figures.delay:.3f} ns ({figures.start} to {figures.end})"
+              for corner, figures in others.items()]
+    lines += ["the kit's platforms ship Liberty at full voltage for tt_025C_1v80 alone, so they are compared there",
               f"worst path at {TYPICAL} from OpenSTA on 6_final.v with 6_final.spef, less the input delay; "
               f"power with every input at activity {ACTIVITY} a period of the virtual clock"]
     status = 0

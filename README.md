@@ -29,13 +29,20 @@ Cells can also be built, judged and characterised in a folder of their own. Afte
     ubchain check build/ --magic --klayout --netgen          # signoff's drc, abutment and lvs on build/'s cells
     ubchain char build/ --corner tt_025C --corner ss_125C    # Liberty and Verilog of build/'s cells
     ubchain block inc16_arb8                                 # builds the cells the block lacks, then the flow
+    ubchain margins build/                                   # settling and rest levels at ss_n40C and ss_125C
 
 `ubchain check` and `ubchain char` name every library cell that the folder lacks. `check` writes
 DIR/check.toml and ends with signoff's last line and exit status. `char` extracts with `signoff
 extract` each netlist that DIR/extracted lacks or that is older than its layout, and writes
 DIR/lib/ and DIR/verilog/; a Liberty file of part of the library says so in its second line, and
 the committed views in lib/ and cells/ are only written by `make` from a build of every cell.
-`python3 -m ubchain` is the same command as `ubchain`.
+`margins` simulates every input vector and every single-input transition of each logic cell in
+DIR, writes DIR/margins/report.txt, names each cell's worst corner and fails on a functional
+failure. `python3 -m ubchain` is the same command as `ubchain`.
+
+`make corners` characterises ss_n40C_1v60, ff_n40C_1v95 and ff_125C_1v95 into build/lib/ (Liberty
+only: the Verilog's specify delays stay from tt_025C_1v80); `make` and `make test` run it after the
+first two corners.
 
 The block is judged against the same function on the kit's own platforms with
 
