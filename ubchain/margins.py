@@ -88,19 +88,7 @@ class Deck:
 
     def text(self, title):
         cell, vdd = self.cell, self.corner["vdd"]
-        supplies = {"VPWR": vdd, "VPB": vdd, "VGND": 0.0, "VNB": 0.0}
-        lines = [
-            f"* {title}",
-            f'.lib "{self.models}" {self.corner["process"]}',
-            f".temp {self.corner['temp']}",
-            ".option seed=1",
-            f'.include "{self.netlist}"',
-            *(f"v{self.node(port)} {self.node(port)} 0 {volts}" for port, volts in supplies.items()
-              if port in cell.ports),
-            *(f"v{self.node(port)} {self.node(port)} 0 pwl(0 0 1 0)" for port in cell.inputs),
-            f"xdut {' '.join(map(self.node, cell.ports))} {cell.name}",
-            *(f"cload_{self.node(port)} {self.node(port)} 0 {LOAD * cell.drive:.6g}" for port in cell.outputs),
-            session.OPTIONS,
+        lines = session.circuit(title, cell, self.corner, self.netlist, self.models, LOAD * cell.drive) + [
             ".control",
             "set width=1000",
             "set nobreak",
@@ -174,21 +162,7 @@ def parse(text, status, deck, where):
         table = tables.get(move.number)
         if table is None or not table["closed"]:
             raise UbchainError(f"{place}: the table of the outputs is missing")
-        if table["header"] != columns:
-            raise UbchainError(f"{place}: the table's columns are {table['header']}, not {columns}")
-        found = []
-        for at, words in enumerate(table["rows"]):
-            numbers = words[1:]
-            if words[0] != str(at) or len(numbers) != len(columns) or \
-                    not all(session.NUMBER.fullmatch(word) for word in numbers):
-                raise UbchainError(f"{place}: row {at} of the table is garbled: {' '.join(words)!r}")
-            values = [float(word) for word in numbers]
-            if not all(map(math.isfinite, values)) or abs(values[0] - at * GRID) > 1e-3 * GRID:
-                raise UbchainError(f"{place}: row {at} of the table is garbled: {' '.join(words)!r}")
-            found.append(values)
-        if len(found) != count:
-            raise UbchainError(f"{place}: the table has {len(found)} rows, not {count}")
-        rows[move.number] = found
+        rows[move.number] = session.table_rows(table, columns, count, GRID, place)
     return at_rest, rows
 
 

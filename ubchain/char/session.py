@@ -81,20 +81,8 @@ class Deck:
 
     def text(self, title):
         cell, vdd = self.cell, self.corner["vdd"]
-        supplies = {"VPWR": vdd, "VPB": vdd, "VGND": 0.0, "VNB": 0.0}
         self.measures, self.transients, self.lines = [], [], []
-        head = [
-            f"* {title}",
-            f'.lib "{self.models}" {self.corner["process"]}',
-            f".temp {self.corner['temp']}",
-            ".option seed=1",
-            f'.include "{self.netlist}"',
-            *(f"v{self.node(port)} {self.node(port)} 0 {volts}" for port, volts in supplies.items()
-              if port in cell.ports),
-            *(f"v{self.node(port)} {self.node(port)} 0 pwl(0 0 1 0)" for port in cell.inputs),
-            f"xdut {' '.join(map(self.node, cell.ports))} {cell.name}",
-            *(f"cload_{self.node(port)} {self.node(port)} 0 1f" for port in cell.outputs),
-            OPTIONS,
+        head = circuit(title, cell, self.corner, self.netlist, self.models, 1e-15) + [
             ".control",
             "rusage netloadtime",
             # one table a transient, with no page breaks
@@ -181,6 +169,26 @@ class Deck:
         return ["time", "isup", "drawn"] + [f"v({self.node(port)})" for port in self.cell.outputs]
 
 
+def circuit(title, cell, corner, netlist, models, load):
+    """A deck up to its control block: models, netlist, supplies, an idle source on each input, the cell and a
+    load on each output, with every node named as its port in lower case."""
+    vdd = corner["vdd"]
+    supplies = {"VPWR": vdd, "VPB": vdd, "VGND": 0.0, "VNB": 0.0}
+    node = str.lower
+    return [
+        f"* {title}",
+        f'.lib "{models}" {corner["process"]}',
+        f".temp {corner['temp']}",
+        ".option seed=1",
+        f'.include "{netlist}"',
+        *(f"v{node(port)} {node(port)} 0 {volts}" for port, volts in supplies.items() if port in cell.ports),
+        *(f"v{node(port)} {node(port)} 0 pwl(0 0 1 0)" for port in cell.inputs),
+        f"xdut {' '.join(map(node, cell.ports))} {cell.name}",
+        *(f"cload_{node(port)} {node(port)} 0 {load:.6g}" for port in cell.outputs),
+        OPTIONS,
+    ]
+
+
 def models():
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -264,17 +272,20 @@ def grid_rows(table, deck, transient, status, place):
     if table is None or not table["closed"]:
         reason = f"ngspice stopped with status {status}" if status else "ngspice never printed it whole"
         raise UbchainError(f"{place}: the table of supply power and outputs is missing; {reason}")
-    columns = deck.columns()
+    return table_rows(table, deck.columns(), round(transient.times[2] / STEP) + 1, STEP, place)
+
+
+def table_rows(table, columns, count, step, place):
+    """A whole printed table as rows of floats, checked against its columns, its count and its time step."""
     if table["header"] != columns:
         raise UbchainError(f"{place}: the table's columns are {table['header']}, not {columns}")
-    count = round(transient.times[2] / STEP) + 1
     rows = []
     for at, words in enumerate(table["rows"]):
         numbers = words[1:]
         if words[0] != str(at) or len(numbers) != len(columns) or not all(NUMBER.fullmatch(word) for word in numbers):
             raise UbchainError(f"{place}: row {at} of the table is garbled: {' '.join(words)!r}")
         row = [float(word) for word in numbers]
-        if not all(map(math.isfinite, row)) or abs(row[0] - at * STEP) > 1e-3 * STEP:
+        if not all(map(math.isfinite, row)) or abs(row[0] - at * step) > 1e-3 * step:
             raise UbchainError(f"{place}: row {at} of the table is garbled: {' '.join(words)!r}")
         rows.append(row)
     if len(rows) != count:
