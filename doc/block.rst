@@ -93,10 +93,10 @@ activity of 0.1 a period of the 3 ns virtual clock.
      - Power (uW)
    * - ubchain
      - 42
-     - 631.4
-     - 1.147
+     - 618.6
+     - 1.131
      - A[3] to S[12]
-     - 53.7
+     - 52.9
    * - sky130hs, ABC
      - 50
      - 521.1
@@ -129,16 +129,16 @@ activity of 0.1 a period of the 3 ns virtual clock.
      - Worst path (ns)
      - Path
    * - ss_125C_1v60
-     - 1.692
+     - 1.682
      - A[3] to S[12]
    * - ss_n40C_1v60
-     - 1.926
+     - 1.893
      - A[3] to S[12]
    * - ff_n40C_1v95
-     - 0.849
+     - 0.837
      - A[3] to S[12]
    * - ff_125C_1v95
-     - 0.860
+     - 0.849
      - A[3] to S[12]
 
 The kit's platforms ship Liberty at full voltage for tt_025C_1v80 alone, so the runs are compared
@@ -156,19 +156,19 @@ Targets
      - Measured
    * - worst path at tt_025C_1v80
      - at most 1.0
-     - 1.542, missed
+     - 1.520, missed
    * - logic cell area
      - at most 1.15
-     - 1.212, missed
+     - 1.187, missed
    * - power at the stated activity
      - reported
-     - 0.954
+     - 0.940
 
 ``ubchain compare`` fails when a missed target is not in signoff/pending, or when a met one still
 is. Both misses stand there with their measured reasons. The worst path is set by the cells:
 INCB_1's sum follows its own CO through a nor, and each CO ripple step and each two-input AND,
 GPC_1 or a tied CARRYN_1, takes 0.09 to 0.15 ns. INCB_1's earlier sum gate, an oai21 on carry_bar,
 gave 1.069 ns, but it missed inc_energy at every corner; the present one meets it and costs the
-block 0.08 ns. Looking ahead inside the upper groups reached 0.961 ns before wiring for 783 um², and
+block about 0.07 ns. Looking ahead inside the upper groups reached 0.961 ns before wiring for 783 um², and
 no structure under 599 um² was faster than 1.313 ns before wiring. Single-stage NAND2 and NOR2
 prefix cells and a faster XOR, which the next release adds, would remove the limit.

@@ -180,7 +180,9 @@ written here. Four parts failed, and each was repaired at its cause.
      - tests/test_char.py compares EN_IN to GRANT rise energy with a plain deck integrated over
        200 ns (within 5%, where the old window reads 12% low), and shows that the window of
        EN_IN falling with REQ low closes while grant_stack still drifts; tests/test_char_views.py
-       tests the bound and the rails just inside and just past each limit.
+       tests the bound and the rails just inside and just past each limit. Since PRIOB_1's redraw
+       both test_char.py cases miss (5.5% low on the energy; the node 0.214 V from rest where the
+       case asks for 0.3 V), and they stand in signoff/pending as brief:test rows.
 
 Block structure for speed
 -------------------------

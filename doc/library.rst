@@ -56,8 +56,9 @@ diffusion islands, or at a rail contact, whose li1 stops short of the channel ro
 of one input stand side by side, a poly bridge in the band joins them. Two gates of one input
 further apart join along the band's high row over the low pads of the gates between them, and a
 node that both channel rows must leave free joins on an outer met1 track. Internal met1 keeps off
-the band's two tracks, so that a full pad offers the router both of them; the one exception is
-INCB_1's both_low, which drops from the outer track onto its own pad.
+the band's two tracks, so that a full pad offers the router both of them. The exceptions are two
+internal nets that drop from an outer track onto their own pads, INCB_1's both_low and PRIOB_1's
+request_bar; neither blocks a pin.
 
 Logic cells have no taps. TAP ties the n-well to VPWR and the substrate to VGND, and its ntap and
 ptap sit in implant islands 0.48 by 1.095 um, so that the hole each island leaves in the other
@@ -89,9 +90,10 @@ Cells
        nor(A, CI), so that with A high only the carry nodes and S switch
    * - PRIOB_1
      - GRANT = REQ & EN_IN, EN_OUT = EN_IN & !REQ
-     - 12
-     - nand2 on EN_IN and the inverted REQ, then an inverter, for EN_OUT (n 0.86, p 0.84 and
-       1.15); a minimum nand2 and inverter for GRANT
+     - 11
+     - nand2 on EN_IN (on top of the n stack) and the inverted REQ, then an inverter (n 0.65,
+       p 1.15), for EN_OUT; a minimum nand2 with EN_IN at the foot of its stack, and a minimum
+       inverter, for GRANT; request_bar joins on the outer met1 tracks
    * - GPC_1
      - G = GH | PH&GL, P = PH&PL
      - 10
@@ -166,10 +168,10 @@ build/signoff/ubchain/report.json), run on 2026-12-20 on 6 cores of an 8-core ma
      - 15.984
      - 6.81
    * - PRIOB_1
-     - 12
-     - 19.1808
+     - 11
+     - 17.5824
      -
-     - 7.23
+     - 7.44
    * - GPC_1
      - 10
      - 15.9840
@@ -221,35 +223,35 @@ build/signoff/ubchain/report.json), run on 2026-12-20 on 6 cores of an 8-core ma
      - 1279
      - 908.0
      - 1002
-     - 790.2
+     - 782.0
      - 820
    * - ss_125C_1v60
      - 1280.6
      - 2207
      - 1334.6
      - 1639
-     - 1163.5
+     - 1143.5
      - 1344
    * - ss_n40C_1v60
      - 1384.2
      - 2526
      - 1410.5
      - 1794
-     - 1219.9
+     - 1201.4
      - 1455
    * - ff_n40C_1v95
      - 647.9
      - 845
      - 677.5
      - 695
-     - 602.8 (missed)
+     - 595.8 (missed)
      - 567
    * - ff_125C_1v95
      - 676.2
      - 870
      - 706.6
      - 713
-     - 634.8 (missed)
+     - 623.8 (missed)
      - 583
 
 .. list-table:: Comparison with the kit's cells, worst corner, ours over the kit's
@@ -269,13 +271,13 @@ build/signoff/ubchain/report.json), run on 2026-12-20 on 6 cores of an 8-core ma
      - 0.872
    * - prio_grant
      - PRIOB_1 EN_IN to GRANT against and2_1
-     - 0.805
+     - 0.906
    * - prio_request
      - PRIOB_1 REQ to EN_OUT against and2b_1
-     - 0.846
+     - 0.847
    * - prio_energy
      - PRIOB_1 against and2b_1, energy an EN_IN cycle
-     - 1.201 (missed)
+     - 1.074 (missed)
    * - gpc_generate
      - GPC_1 to G against a21o_1
      - 0.848
@@ -379,10 +381,10 @@ run without tt_025C writes no Verilog.
 
 ``make corners`` characterises ss_n40C_1v60, ff_n40C_1v95 and ff_125C_1v95 the same way with
 ``--no-verilog``, and ``make test`` runs both stages, so that signoff's logic, liberty and arcs
-checks judge every cell at all five corners. The times below were taken on the committed cells
-while another job held two of the machine's eight cores.
+checks judge every cell at all five corners. The times below were taken while another job held two
+of the machine's eight cores. On 2 cores in CI the two stages took 186 s and 322 s.
 
-.. list-table:: ``ubchain char build --corner`` with all five corners on 6 workers, 2026-12-20 (172 s in all)
+.. list-table:: ``make views`` on 6 workers, 2026-12-20: the char stage (first two corners) in 76 s and the corners stage in 109 s
    :header-rows: 1
 
    * - Corner
@@ -393,34 +395,34 @@ while another job held two of the machine's eight cores.
      - Projected on 2 workers (s)
    * - tt_025C_1v80
      - 1421
-     - 194
-     - 7.2
-     - 0.091
-     - 98
+     - 199
+     - 7.7
+     - 0.092
+     - 103
    * - ss_125C_1v60
      - 1421
-     - 185
-     - 6.8
-     - 0.087
-     - 93
+     - 198
+     - 7.9
+     - 0.090
+     - 99
    * - ss_n40C_1v60
      - 1421
-     - 186
-     - 7.3
-     - 0.085
-     - 93
+     - 194
+     - 7.8
+     - 0.088
+     - 98
    * - ff_n40C_1v95
      - 1421
-     - 193
-     - 6.7
-     - 0.093
-     - 98
+     - 197
+     - 7.8
+     - 0.089
+     - 99
    * - ff_125C_1v95
      - 1421
-     - 186
-     - 6.5
-     - 0.090
-     - 93
+     - 197
+     - 7.8
+     - 0.089
+     - 100
 
 Functional margin report
 ------------------------
@@ -451,7 +453,7 @@ first vector, with 5 fF a unit of drive on each output. The outputs are printed 
 A functional failure fails the command. The report is written to DIR/margins/report.txt, and
 ``make test`` runs it on build/ and prints it.
 
-.. list-table:: ``ubchain margins build`` on the committed cells, 2026-12-20, 6 workers (40 s)
+.. list-table:: ``ubchain margins build`` after ``make views``, 2026-12-20, 6 workers (42 s)
    :header-rows: 1
 
    * - Cell
@@ -479,10 +481,10 @@ A functional failure fails the command. The report is written to DIR/margins/rep
      - 23.966 / 54.438
      - ss_n40C_1v60
    * - PRIOB_1
-     - 369.5
-     - 322.2
-     - REQ 1->0 with EN_IN=1
-     - 0.034 / 10.975
+     - 437.3
+     - 392.0
+     - EN_IN 0->1 with REQ=1
+     - 0.034 / 13.202
      - ss_n40C_1v60
    * - GPC_1
      - 343.8
@@ -582,9 +584,8 @@ signoff/pending as brief:pins:CELL, and the command fails on a failing cell that
 on a listed cell that passes. ``make test`` runs it on every cell.
 
 ``ubchain pins`` on the committed LEF finds every signal pin of every cell on two tracks or
-more, except PRIOB_1's REQ (0.925 only) and EN_IN (none), which stand in signoff/pending until
-PRIOB_1 is redrawn. The cells that failed before were redrawn without internal met1 on the band's
-two tracks, which had blocked them: a bar over a pad takes its track, and a bar on the next track
+more. The cells that failed before were redrawn without internal met1 bars on the band's two
+tracks, which had blocked them: a bar over a pad takes its track, and a bar on the next track
 leaves 0.125 um beside an M1M2_PR pad, under m1.2.
 
 .. list-table:: Access points of the redrawn cells' inputs (x, y in um)
@@ -608,6 +609,9 @@ leaves 0.125 um beside an M1M2_PR pad, under m1.2.
    * - BUF_2
      - A
      - (2.16, 1.295), (2.16, 1.665)
+   * - PRIOB_1
+     - REQ, EN_IN
+     - REQ (1.20, 1.295), (1.20, 1.665); EN_IN on 0.925, 1.295 and 1.665
 
 Every separate piece of a pin's li1 carries its own label, so that pieces joined only on met1
 stay in the pin's LEF shapes and none is written to OBS.

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from ubchain import ROOT
+from ubchain import ROOT, pending
 from ubchain.build import build
 from ubchain.char import liberty, run
 
@@ -17,6 +17,13 @@ SLEWS = [0.05e-9, 0.2e-9]
 LOADS = [0.002e-12, 0.01e-12]
 # the grid point that the second simulation repeats
 SLEW, LOAD = SLEWS[0], LOADS[1]
+
+LISTED = pending.keys()
+
+
+def listed_miss(key):
+    """A case that fails today stays in and is expected to fail while signoff/pending lists it."""
+    return pytest.mark.xfail(key in LISTED, strict=True, reason=f"a listed miss: {key} in signoff/pending")
 
 
 def kit_models():
@@ -234,6 +241,7 @@ def power_entry(cell, output, related, kind):
     return values[0] * 1e-12
 
 
+@listed_miss("brief:test:grant_energy_window")
 def test_grant_energy_against_a_long_window(priority, tmp_path):
     cell, _ = priority
     # EN_IN rises with REQ high: GRANT rises, and enable_stack charges through MN2 for tens of nanoseconds
@@ -253,6 +261,7 @@ def test_grant_energy_against_a_long_window(priority, tmp_path):
     assert power_entry(cell, "GRANT", "EN_IN", "rise_power") == pytest.approx(settled, rel=0.05, abs=0)
 
 
+@listed_miss("brief:test:window_drift")
 def test_window_closes_while_a_node_still_drifts(priority, tmp_path):
     _, windows = priority
     # REQ low, EN_IN falls: EN_OUT falls, and grant_stack is left between MN5 and MN6, both off

@@ -16,9 +16,9 @@ module PRIOB_1 (REQ, EN_IN, GRANT, EN_OUT, VPWR, VGND, VPB, VNB);
 
     // delays of the when-less tables at slew 0.1 ns and load 0.005 pF (index 3 of each axis)
     specify
-        (REQ => GRANT) = (0.14271, 0.16613);
-        (EN_IN => GRANT) = (0.14435, 0.15540);
-        (REQ => EN_OUT) = (0.20231, 0.16261);
-        (EN_IN => EN_OUT) = (0.10411, 0.11351);
+        (REQ => GRANT) = (0.16881, 0.14602);
+        (EN_IN => GRANT) = (0.16891, 0.15838);
+        (REQ => EN_OUT) = (0.16752, 0.20117);
+        (EN_IN => EN_OUT) = (0.10061, 0.11474);
     endspecify
 endmodule
