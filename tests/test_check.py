@@ -45,7 +45,7 @@ def test_flags_select_checks(flags, checks):
     assert chosen == checks
     arguments = check.command("other/check.toml", chosen)
     assert arguments[:3] == ["signoff", "run", "other/check.toml"]
-    assert arguments[3:] == ["--only", ",".join(checks), "--out", "other/signoff"]
+    assert arguments[3:] == ["--only", ",".join(checks), "--out", "other/signoff/ubchain-check"]
 
 
 # sign-off runs
@@ -54,8 +54,14 @@ def test_build_then_check(project):
     status, output, error = ubchain(project, "build", *BUILT, "--out", "other")
     assert status == 0, error
 
+    # the logs of another signoff run in the same folder, as make leaves them in build/
+    stray = project / "other" / "signoff" / "ubchain" / "report.json"
+    stray.parent.mkdir(parents=True)
+    stray.write_text("{}\n")
+
     status, output, error = ubchain(project, "check", "other", "--magic", "--klayout", "--netgen")
     assert status == 0, output + error
+    assert stray.read_text() == "{}\n"
 
     present = [*BUILT, *build.ALWAYS]
     lacking = [name for name in build.CELLS if name not in present]

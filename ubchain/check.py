@@ -30,8 +30,9 @@ def selected(magic=False, klayout=False, netgen=False):
 
 
 def command(config, checks):
-    # logs beside the configuration, so that two folders can be checked at once
-    logs = Path(config).parent / "signoff"
+    # logs beside the configuration, so that two folders can be checked at once; a folder of its own,
+    # since signoff refuses to empty one that holds another run's files
+    logs = Path(config).parent / "signoff" / "ubchain-check"
     return ["signoff", "run", str(config), "--only", ",".join(checks), "--out", str(logs)]
 
 
