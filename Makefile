@@ -14,9 +14,9 @@ stage = start=$$(date +%s); $(2) || exit 1; echo "stage $(1): $$(( $$(date +%s) 
 COMPARE_RUNS = sky130hs-abc sky130hd-abc sky130hs-adders sky130hd-adders
 TEST_COMPARE_RUNS = sky130hs-abc sky130hd-abc
 
-.PHONY: all layout char corners margins views extract block compare compare-abc pins pytest signoff test pending clean
+.PHONY: all layout char corners margins views extract block own-rules compare compare-abc pins pytest signoff test pending clean
 
-all: views extract block signoff
+all: views extract block own-rules signoff
 
 layout:
 	@$(call stage,layout,$(UBCHAIN) build --all --out $(OUT))
@@ -44,6 +44,10 @@ margins: extract
 block: layout
 	@$(call stage,block,$(UBCHAIN) block inc16_arb8 --out $(OUT))
 
+# the own rule deck on every cell, the row arrangements and the routed block; prints its report
+own-rules: layout block
+	@$(call stage,own-rules,( $(UBCHAIN) check $(OUT) --own --block $(OUT)/block/inc16_arb8/6_final.gds; status=$$?; cat $(OUT)/own_rules/report.txt; exit $$status ))
+
 compare: block
 	@$(call stage,compare,$(UBCHAIN) compare --runs $(COMPARE_RUNS) --out $(OUT))
 
@@ -65,7 +69,7 @@ signoff:
 pending:
 	@echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending | sed 's/^/  /'
 
-test: layout extract char corners block compare-abc pins margins pytest
+test: layout extract char corners block own-rules compare-abc pins margins pytest
 	@$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:

@@ -20,9 +20,12 @@ whose test is not built yet says so, and its part stands in signoff/pending.
      - blocks the release
      - Arrangements X, TAP, Y for every ordered pair, mirrored, with logic cells or FILL_1 over
        and under the TAP; the deck also runs on the routed GDS.
-     - Not built yet (brief:check:own_rules, brief:fault:psdm_hole). TAP is drawn with its nsdm
-       island 0.48 by 1.095 um (0.5256 um², against 0.265 um² for n/psd.11), in
-       cells/TAP/TAP.py.
+     - The own rule deck (ubchain/own_rules.py) in ``make test``, on every cell, the 400 row
+       arrangements and the routed block's 6_final.gds; tests/test_own_rules.py, whose
+       test_implant_hole_in_an_abutted_row puts a hole just under and just over 0.265 um² in a
+       row of three cells where no cell alone has one, and whose test_hole_against_the_tap
+       compares the TAP's hole with a hand calculation; the faults psdm_hole and tap_licon in
+       signoff's faults check.
    * - 2
      - inc8 and prio8 at half the kit's figure cannot be met, since CO and EN_OUT need two
        stages.

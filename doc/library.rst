@@ -570,6 +570,91 @@ Views and checks
      - ``ubchain char`` from the tt_025C_1v80 Liberty; committed as cells/NAME/NAME.v
      - logic, liberty, rebuilt
 
+Own rule deck
+-------------
+
+ubchain/own_rules.py checks with klayout.db the rules below, which the kit's KLayout deck does not
+check, or checks only on one cell, and which no kit deck measures as areas or holes of the merged
+layers. Every figure comes from rules/sky130_cells.csv, and a rule missing from that table stops
+the deck. ``ubchain check DIR`` runs it first on the cells of DIR/gds and on the row arrangements
+built from them, and on a routed block's GDS with ``--block``. ``make own-rules`` runs it on
+build/ and the routed inc16_arb8, and prints the report, and ``make test`` runs it after the
+block's flow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Measured
+   * - ct.4, licon.18
+     - mcon inside li1, poly licon inside npc
+   * - li.5.-, m1.15
+     - licon by li1 and mcon by met1: at every corner of the cut, one of the two sides enclosed
+       by the rule's figure
+   * - li.6.-, hvtp.5, n/psd.10a, n/psd.10b
+     - area of each merged li1, hvtp, nsdm and psdm shape
+   * - hvtp.6, n/psd.11
+     - area of each hole in the merged hvtp, and in the merged nsdm and psdm
+   * - npc.2
+     - spacing of merged npc
+   * - npc.4, licon.9, difftap.11
+     - npc to gate, poly licon to psdm and p tap to nwell; an overlap fails
+   * - difftap.10, hvtp.3
+     - n tap enclosed by nwell, pfet gate enclosed by the hvtp over it
+   * - licon.16
+     - a licon in every tap, and in every diffusion piece beside one gate only (a piece between
+       two gates is a series node)
+   * - poly.11
+     - every gate (poly over diffusion) a rectangle
+
+Each rule gives one line for each layout: PASS with the count of shapes measured (and the least
+area for area and hole rules), FAIL with the worst figure, its location in um and the count of
+violations, or "nothing drawn" with the count of shapes seen when the subject layer is absent. A
+layer that the rule measures against and that is absent fails. On a single cell or an
+arrangement, an area is measured only for a shape that stays inside the outline of the prBndry
+shapes, since a shape that reaches the outline continues in the neighbour; such a rule reads
+"not measured" where every shape reaches it. The routed block is measured whole. Neither
+"nothing drawn" nor "not measured" is a pass, and the summary names every rule that has nothing
+drawn on any layout. The report goes to DIR/own_rules/report.txt, and a FAIL on any layout fails
+the command.
+
+The arrangements hold three rows that share rails: an upright middle row between two flipped
+rows. For every ordered pair X, Y of the row cells (the logic cells and FILL_1):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arrangement
+     - Middle row
+     - Rows above and below
+   * - X TAP Y
+     - X, TAP, Y abutted
+     - X, Y above, shifted one site right, so that X's last site is over TAP; X, Y below, so that
+       Y's first site is under TAP
+   * - X Y
+     - X, Y abutted
+     - Y, X
+   * - either, mirrored
+     - the whole arrangement mirrored about a vertical line
+     -
+
+With ten row cells that makes 400 arrangements. A TAP's implant islands span its width, so a
+hole closes only when neighbours abut on both sides, and a TAP is never placed over or under a
+TAP. The faults psdm_hole (TAP's nsdm island 0.549 um high, a 0.2635 um² hole) and tap_licon
+(TAP's n tap without its licons) are caught by this deck on n/psd.11 and licon.16.
+
+.. list-table:: ``make own-rules`` after ``make views``, 2026-12-20, one process (21.4 s)
+   :header-rows: 1
+
+   * - Layouts
+     - Result
+   * - 11 cells, 400 arrangements, inc16_arb8 routed (412)
+     - no violation; hvtp.3, hvtp.5 and hvtp.6 have nothing drawn, since the library draws no hvtp
+   * - n/psd.11 in every X TAP Y arrangement and in the routed block
+     - least hole 0.5256 um², the TAP's island 0.48 by 1.095 um, against 0.265 um²
+   * - li.6.- in CARRYN_1, PRIOB_1, CARRYN_2 and every layout holding one of them
+     - least li1 area 0.0561 um², a contact pad drawn at exactly the rule's figure
+
 Pin access and antenna views
 ----------------------------
 

@@ -34,6 +34,7 @@ def test_empty_folder(tmp_path, capsys):
 
 @pytest.mark.parametrize("flags, checks", [
     ([], ["drc", "abutment", "lvs"]),
+    (["--own"], []),
     (["--magic"], ["drc", "abutment"]),
     (["--klayout"], ["drc", "abutment"]),
     (["--netgen"], ["lvs"]),
@@ -41,11 +42,18 @@ def test_empty_folder(tmp_path, capsys):
 ])
 def test_flags_select_checks(flags, checks):
     args = cli.parser().parse_args(["check", "other", *flags])
-    chosen = check.selected(magic=args.magic, klayout=args.klayout, netgen=args.netgen)
+    chosen = check.selected(own=args.own, magic=args.magic, klayout=args.klayout, netgen=args.netgen)
     assert chosen == checks
+    if not chosen:
+        return
     arguments = check.command("other/check.toml", chosen)
     assert arguments[:3] == ["signoff", "run", "other/check.toml"]
     assert arguments[3:] == ["--only", ",".join(checks), "--out", "other/signoff/ubchain-check"]
+
+
+def test_own_takes_no_tool_flag(tmp_path, capsys):
+    assert cli.main(["check", str(tmp_path), "--own", "--netgen"]) == 1
+    assert "--own" in capsys.readouterr().err
 
 
 # sign-off runs
@@ -66,7 +74,8 @@ def test_build_then_check(project):
     present = [*BUILT, *build.ALWAYS]
     lacking = [name for name in build.CELLS if name not in present]
     assert f"check: other lacks {', '.join(lacking)}" in output.splitlines()
-    assert "own rule deck: not built yet" in output
+    assert "check: own rules: no violation" in output.splitlines()
+    assert (project / "other" / "own_rules" / "report.txt").is_file()
 
     config = (project / "other" / "check.toml").read_text()
     assert "ubchain check" in config.splitlines()[0]
@@ -92,8 +101,19 @@ def test_damaged_layout_fails(project, tmp_path):
     folder = tmp_path / "damaged"
     status, output, error = ubchain(project, "build", BUILT[0], "--out", folder)
     assert status == 0, error
-    (folder / "gds" / f"{BUILT[0]}.gds").write_bytes(b"")
+    layout = folder / "gds" / f"{BUILT[0]}.gds"
+    layout.write_bytes(b"")
 
+    # the own rule deck reads it first
     status, output, error = ubchain(project, "check", folder, "--netgen")
     assert status != 0
+    assert error.startswith("ubchain: own rules: cannot read") and layout.name in error, output + error
+
+    # a readable layout of another cell passes the deck and fails lvs
+    status, output, error = ubchain(project, "build", "INV_1", "--out", tmp_path / "other")
+    assert status == 0, error
+    layout.write_bytes((tmp_path / "other" / "gds" / "INV_1.gds").read_bytes())
+    status, output, error = ubchain(project, "check", folder, "--netgen")
+    assert status != 0
+    assert "check: own rules: no violation" in output.splitlines()
     assert last_line(output).startswith(("SIGNOFF FAIL", "SIGNOFF ERROR")), output + error

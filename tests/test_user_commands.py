@@ -55,6 +55,7 @@ def test_build_names_the_cells_built(session):
 def test_check_judges_the_cells_built(session):
     output = step(session, "check")
     assert f"check: build lacks {', '.join(LACKING)}" in output.splitlines()
+    assert "check: own rules: no violation" in output.splitlines()
     assert last_line(output).startswith("SIGNOFF PARTIAL")
 
 

@@ -5,7 +5,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from ubchain import ROOT, UbchainError
+from ubchain import ROOT, UbchainError, own_rules
 from ubchain.build import CELLS
 
 PROJECT_CONFIG = ROOT / "signoff" / "ubchain.toml"
@@ -18,8 +18,13 @@ VERDICTS = ("SIGNOFF PASS", "SIGNOFF OPEN", "SIGNOFF PARTIAL")
 TOOL_CHECKS = {"magic": ["drc", "abutment"], "klayout": ["drc", "abutment"], "netgen": ["lvs"]}
 
 
-def selected(magic=False, klayout=False, netgen=False):
+def selected(own=False, magic=False, klayout=False, netgen=False):
+    """signoff's checks to run after the own rule deck: none with --own, all with no flag."""
     chosen = {"magic": magic, "klayout": klayout, "netgen": netgen}
+    if own:
+        if any(chosen.values()):
+            raise UbchainError("check: --own runs the own rule deck alone, so it takes no tool flag")
+        return []
     if not any(chosen.values()):
         chosen = dict.fromkeys(chosen, True)
     checks = []
@@ -116,7 +121,19 @@ def run_signoff(arguments):
     return process.returncode, last
 
 
-def check(folder, magic=False, klayout=False, netgen=False):
+def own_deck(folder, given, block):
+    results, summary, report = own_rules.deck(folder, block=block)
+    for result in results:
+        if result.status == "FAIL":
+            print(f"check: {result.line()}")
+    for line in summary:
+        print(f"check: {line}")
+    print(f"check: own rule deck report in {given}/{report.relative_to(folder).as_posix()}", flush=True)
+    return 1 if any(result.status == "FAIL" for result in results) else 0
+
+
+def check(folder, own=False, magic=False, klayout=False, netgen=False, block=None):
+    checks = selected(own, magic, klayout, netgen)
     given = Path(folder)
     folder = given.resolve()
     if not folder.is_dir():
@@ -130,12 +147,16 @@ def check(folder, magic=False, klayout=False, netgen=False):
                            f"NAME in {' '.join(CELLS)})")
     missing = [name for name in CELLS if name not in found]
     print(f"check: {given} lacks {', '.join(missing) if missing else 'no library cell'}")
-    print("check: own rule deck: not built yet, so not run")
+    if block is None:
+        print("check: own rule deck: no --block given, so no routed block is judged")
+    own_status = own_deck(folder, given, block)
+    if not checks:
+        return own_status
 
     if shutil.which("signoff") is None:
         raise UbchainError("check: the signoff command is not on PATH")
     config = write_config(folder, found)
-    arguments = command(from_root(config), selected(magic, klayout, netgen))
+    arguments = command(from_root(config), checks)
     print(f"check: {' '.join(arguments)}", flush=True)
 
     status, last = run_signoff(arguments)
@@ -145,4 +166,4 @@ def check(folder, magic=False, klayout=False, netgen=False):
         # a clean exit with no verdict is still no pass
         print("check: signoff ended without a verdict")
         return 1
-    return status
+    return status or own_status

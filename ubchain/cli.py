@@ -20,7 +20,8 @@ def build_command(args):
 
 def check_command(args):
     from ubchain import check
-    return check.check(args.folder, magic=args.magic, klayout=args.klayout, netgen=args.netgen)
+    return check.check(args.folder, own=args.own, magic=args.magic, klayout=args.klayout, netgen=args.netgen,
+                       block=args.block)
 
 
 def char_command(args):
@@ -71,10 +72,14 @@ def parser():
     build_parser.set_defaults(run=build_command)
 
     check_parser = commands.add_parser(
-        "check", help="run sign-off's drawn checks on the cells of a build folder",
-        description="Judge the library cells in DIR/gds with signoff's drc, abutment and lvs. "
+        "check", help="run the own rule deck and sign-off's drawn checks on the cells of a build folder",
+        description="Judge the library cells in DIR/gds with the own rule deck (each cell, the row arrangements "
+                    "and, with --block, a routed block), then with signoff's drc, abutment and lvs. "
                     "A tool's flag selects its checks, and with no flag all three are run.")
     check_parser.add_argument("folder", metavar="DIR", help="a folder written by ubchain build --out")
+    check_parser.add_argument("--own", action="store_true",
+                              help="the own rule deck alone (its report goes to DIR/own_rules/report.txt)")
+    check_parser.add_argument("--block", metavar="GDS", help="a routed block's GDS for the own rule deck too")
     check_parser.add_argument("--magic", action="store_true",
                               help="drc and abutment (Magic's and KLayout's decks)")
     check_parser.add_argument("--klayout", action="store_true",

@@ -10,6 +10,7 @@ from ubchain import rules as rule_tables
 # kit layer numbers, from SKY130 Design Rules, GDS layers
 LAYERS = {
     "nwell": (64, 20),
+    "hvtp": (78, 44),
     "nwell.label": (64, 5),
     "nwell.pin": (64, 16),
     "pwell.label": (64, 59),

@@ -26,14 +26,16 @@ Cells can also be built, judged and characterised in a folder of their own. Afte
 
     ubchain rules load rules/sky130_cells.csv --list         # the kit rules that the generators read
     ubchain build CARRYN_1 PRIOB_1 --out build/              # TAP and FILL_1 are always built too
-    ubchain check build/ --magic --klayout --netgen          # signoff's drc, abutment and lvs on build/'s cells
+    ubchain check build/ --magic --klayout --netgen          # the own rule deck, then signoff's drc, abutment and lvs
     ubchain char build/ --corner tt_025C --corner ss_125C    # Liberty and Verilog of build/'s cells
     ubchain block inc16_arb8                                 # builds the cells the block lacks, then the flow
     ubchain margins build/                                   # settling and rest levels at ss_n40C and ss_125C
 
-`ubchain check` and `ubchain char` name every library cell that the folder lacks. `check` writes
-DIR/check.toml and ends with signoff's last line and exit status. `char` extracts with `signoff
-extract` each netlist that DIR/extracted lacks or that is older than its layout, and writes
+`ubchain check` and `ubchain char` name every library cell that the folder lacks. `check` runs the
+own rule deck on the folder's cells and row arrangements (report in DIR/own_rules/report.txt;
+`--own` runs it alone, `--block GDS` adds a routed block), then writes DIR/check.toml and ends
+with signoff's last line and exit status; a FAIL of the deck fails it too. `char` extracts with
+`signoff extract` each netlist that DIR/extracted lacks or that is older than its layout, and writes
 DIR/lib/ and DIR/verilog/; a Liberty file of part of the library says so in its second line, and
 the committed views in lib/ and cells/ are only written by `make` from a build of every cell.
 `margins` simulates every input vector and every single-input transition of each logic cell in
