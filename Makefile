@@ -14,7 +14,7 @@ stage = start=$$(date +%s); $(2) || exit 1; echo "stage $(1): $$(( $$(date +%s) 
 COMPARE_RUNS = sky130hs-abc sky130hd-abc sky130hs-adders sky130hd-adders
 TEST_COMPARE_RUNS = sky130hs-abc sky130hd-abc
 
-.PHONY: all layout char corners margins views extract block own-rules compare compare-abc pins pytest signoff test pending clean
+.PHONY: all layout char corners datasheet margins views extract block own-rules compare compare-abc pins pytest signoff test pending clean
 
 all: views extract block own-rules signoff
 
@@ -22,10 +22,11 @@ layout:
 	@$(call stage,layout,$(UBCHAIN) build --all --out $(OUT))
 
 # committed views are copied from a fresh build
-views: layout char corners
+views: layout char corners datasheet
 	@for cell in $(CELLS); do cp $(OUT)/lef/$$cell.lef $(OUT)/verilog/$$cell.v cells/$$cell/; done
 	@cp $(OUT)/site/*.lef lef/
 	@cp $(OUT)/lib/*.lib lib/
+	@cp $(OUT)/datasheets/*.rst $(OUT)/datasheets/*.svg doc/datasheets/
 
 extract: layout
 	@$(call stage,extract,signoff extract $(CONFIG) $(CELLS) $(KIT_CELLS) > $(OUT)/extract.log)
@@ -36,6 +37,10 @@ char: extract
 # the other three corners write Liberty only: the Verilog's specify delays stay from tt_025C_1v80
 corners: extract
 	@$(call stage,corners,$(UBCHAIN) char $(OUT) --corner ss_n40C --corner ff_n40C --corner ff_125C --no-verilog)
+
+# one page a cell beside the kit's cell, from the Liberty of all five corners
+datasheet: layout char corners
+	@$(call stage,datasheet,$(UBCHAIN) datasheet $(OUT) --out $(OUT)/datasheets)
 
 # settling and rest levels of every logic cell at both slow corners
 margins: extract
@@ -69,7 +74,7 @@ signoff:
 pending:
 	@echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending | sed 's/^/  /'
 
-test: layout extract char corners block own-rules compare-abc pins margins pytest
+test: layout extract char corners datasheet block own-rules compare-abc pins margins pytest
 	@$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:

@@ -655,6 +655,99 @@ TAP. The faults psdm_hole (TAP's nsdm island 0.549 um high, a 0.2635 um² hole) 
    * - li.6.- in CARRYN_1, PRIOB_1, CARRYN_2 and every layout holding one of them
      - least li1 area 0.0561 um², a contact pad drawn at exactly the rule's figure
 
+Datasheets
+----------
+
+Each cell has a page beside the comparable cell of sky130_fd_sc_hd, and each cell with a timing
+arc a plot of delay against load at tt_025C_1v80 beside the kit's hd and hs cells:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Page
+     - Kit cell
+     - Plot
+   * - `INV_1 <datasheets/INV_1.rst>`_
+     - inv_1
+     - A to Y
+   * - `CARRYN_1 <datasheets/CARRYN_1.rst>`_
+     - maj3_1
+     - CI to CON
+   * - `INCB_1 <datasheets/INCB_1.rst>`_
+     - ha_1
+     - CI to CO
+   * - `PRIOB_1 <datasheets/PRIOB_1.rst>`_
+     - and2_1 (GRANT), and2b_1 (EN_OUT)
+     - EN_IN to EN_OUT
+   * - `GPC_1 <datasheets/GPC_1.rst>`_
+     - a21o_1 (G; P has no kit arc)
+     - GL to G
+   * - `CARRYN_2 <datasheets/CARRYN_2.rst>`_
+     - maj3_2
+     - CI to CON
+   * - `INV_4 <datasheets/INV_4.rst>`_
+     - inv_4
+     - A to Y
+   * - `TIEHL <datasheets/TIEHL.rst>`_
+     - conb_1
+     -
+   * - `BUF_2 <datasheets/BUF_2.rst>`_
+     - buf_2
+     - A to X
+   * - `TAP <datasheets/TAP.rst>`_
+     - tapvpwrvgnd_1, which has no Liberty entry
+     -
+   * - `FILL_1 <datasheets/FILL_1.rst>`_
+     - fill_1, which has no Liberty entry
+     -
+
+``ubchain datasheet DIR`` reads the Liberty of all five corners in DIR/lib with the liberty-parser
+package, the area (lvs) and extracted wiring (pex) of a ``signoff run --only lvs,pex`` on DIR's
+cells, and the kit's Liberty of sky130_fd_sc_hd at the corners it ships (tt_025C_1v80,
+ss_n40C_1v60 and ff_n40C_1v95) and of sky130_fd_sc_hs at tt_025C_1v80. Every figure is read at the
+middle point of the tables, 100 ps input slew and 5 fF, and the kit's tables are interpolated to
+that point as a timer reads them. A kit delay is that of the same input edge, a delay ratio
+compares the slower edges of ubchain and the kit, and energy is the internal energy of a rising and
+a falling output together. Where an arc has no when-less table, the worst of its state tables is
+taken.
+
+The pages end with the misses against the spread limit: at tt_025C_1v80, the rise and fall
+delays of an arc must not differ by more than 25% of the larger. Every cell with a miss stands in
+signoff/pending as brief:spread:CELL, and the command fails on a miss that is not listed or on a
+listed cell without one. The misses of ``make views`` on 2026-12-20:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Arc
+     - Rise (ps)
+     - Fall (ps)
+     - Spread
+   * - CARRYN_1
+     - A, B and CI to CON
+     - 144, 150, 129
+     - 94.8, 91.0, 87.0
+     - 34.2%, 39.4%, 32.5%
+   * - CARRYN_2
+     - A, B and CI to CON
+     - 142, 150, 127
+     - 94.4, 91.1, 86.2
+     - 33.6%, 39.2%, 32.4%
+   * - GPC_1
+     - GH to G
+     - 134
+     - 180
+     - 25.2%
+   * - INV_4
+     - A to Y
+     - 72.6
+     - 54.3
+     - 25.2%
+
+``make views`` writes the pages and plots into doc/datasheets/, and ``make test`` writes them into
+build/datasheets/, where signoff's rebuilt check compares them with the committed ones.
+
 Pin access and antenna views
 ----------------------------
 

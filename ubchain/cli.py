@@ -45,6 +45,11 @@ def margins_command(args):
     return margins.margins(args.folder, jobs=args.jobs)
 
 
+def datasheet_command(args):
+    from ubchain import datasheet
+    datasheet.datasheet(args.folder, out=args.out, jobs=args.jobs)
+
+
 def pins_command(args):
     from ubchain import access, block
     from ubchain.build import CELLS
@@ -120,6 +125,16 @@ def parser():
                                 help="sky130hs-abc, sky130hd-abc, sky130hs-adders or sky130hd-adders")
     compare_parser.add_argument("--out", default="build")
     compare_parser.set_defaults(run=compare_command)
+
+    datasheet_parser = commands.add_parser(
+        "datasheet", help="one page and plot for every cell beside the kit's comparable cell",
+        description="Write NAME.rst and, for a logic cell, NAME.svg from the Liberty of every corner in DIR/lib, "
+                    "signoff's lvs and pex on DIR's cells and the kit's Liberty of sky130_fd_sc_hd and "
+                    "sky130_fd_sc_hs.")
+    datasheet_parser.add_argument("folder", metavar="DIR", help="a folder that make has built, with all five corners")
+    datasheet_parser.add_argument("--out", default="doc/datasheets", help="where the pages go (default: doc/datasheets)")
+    datasheet_parser.add_argument("--jobs", type=int, help="Liberty files read at a time (default: up to 4)")
+    datasheet_parser.set_defaults(run=datasheet_command)
 
     pins_parser = commands.add_parser(
         "pins", help="the router's access points on every signal pin",

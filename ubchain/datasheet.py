@@ -1,0 +1,590 @@
+import json
+import math
+import os
+import shutil
+import subprocess
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ubchain import ROOT, UbchainError, pending
+from ubchain.build import CELLS
+from ubchain.compare import TYPICAL, corners
+from ubchain.layout import Template, load_rules
+
+PAGES = ROOT / "doc" / "datasheets"
+CONFIG = "signoff/ubchain.toml"
+SPREAD_LIMIT = 0.25
+HD = "sky130_fd_sc_hd"
+HS = "sky130_fd_sc_hs"
+
+# comparable kit cell and the pin each ubchain pin plays in it
+KIT = {
+    "INV_1": [("inv_1", {"A": "A", "Y": "Y"})],
+    "CARRYN_1": [("maj3_1", {"A": "A", "B": "B", "CI": "C", "CON": "X"})],
+    "INCB_1": [("ha_1", {"A": "A", "CI": "B", "S": "SUM", "CO": "COUT"})],
+    "PRIOB_1": [("and2_1", {"REQ": "A", "EN_IN": "B", "GRANT": "X"}),
+                ("and2b_1", {"REQ": "A_N", "EN_IN": "B", "EN_OUT": "X"})],
+    "GPC_1": [("a21o_1", {"PH": "A1", "GL": "A2", "GH": "B1", "G": "X"})],
+    "CARRYN_2": [("maj3_2", {"A": "A", "B": "B", "CI": "C", "CON": "X"})],
+    "INV_4": [("inv_4", {"A": "A", "Y": "Y"})],
+    "TIEHL": [("conb_1", {"HI": "HI", "LO": "LO"})],
+    "BUF_2": [("buf_2", {"A": "A", "X": "X"})],
+    "TAP": [("tapvpwrvgnd_1", {})],
+    "FILL_1": [("fill_1", {})],
+}
+
+# the arc each plot draws: the one the cell's chain or block path runs through
+PLOTTED = {"INV_1": ("A", "Y"), "CARRYN_1": ("CI", "CON"), "INCB_1": ("CI", "CO"), "PRIOB_1": ("EN_IN", "EN_OUT"),
+           "GPC_1": ("GL", "G"), "CARRYN_2": ("CI", "CON"), "INV_4": ("A", "Y"), "BUF_2": ("A", "X")}
+
+ROLE = {
+    "INV_1": "an inverter",
+    "CARRYN_1": "an inverting majority gate, the carry of a full adder in one stage",
+    "INCB_1": "a half adder for incrementers: sum and carry of A and CI",
+    "PRIOB_1": "one bit of a priority chain: GRANT to the first request, EN_OUT to the bits after it",
+    "GPC_1": "a group generate and propagate cell for carry look-ahead",
+    "CARRYN_2": "the inverting majority gate at twice CARRYN_1's drive",
+    "INV_4": "an inverter at four times INV_1's drive",
+    "TIEHL": "a tie cell with a high and a low output",
+    "BUF_2": "a buffer at twice the unit drive",
+    "TAP": "the well tap: it ties the n-well to VPWR and the substrate to VGND",
+    "FILL_1": "a filler of one site",
+}
+
+UNITS = {"time": {"1ns": 1000.0, "1ps": 1.0}, "leakage": {"1nW": 1.0, "1uW": 1000.0, "1mW": 1e6, "1pW": 0.001},
+         "capacitance": {"pf": 1000.0, "ff": 1.0}, "voltage": {"1V": 1.0}}
+
+
+# liberty
+
+def text(value):
+    """An attribute as plain text, without the quotes that the parser keeps."""
+    value = getattr(value, "value", value)
+    return str(value).strip().strip('"')
+
+
+@dataclass
+class Table:
+    slews: list
+    loads: list
+    values: list
+
+    def at(self, slew, load):
+        """Bilinear interpolation inside the table, as a timer reads it."""
+        def bracket(axis, point):
+            if not axis[0] <= point <= axis[-1]:
+                raise UbchainError(f"datasheet: {point} lies outside the table's index {axis[0]} to {axis[-1]}")
+            for index in range(len(axis) - 1):
+                if axis[index] <= point <= axis[index + 1]:
+                    return index, (point - axis[index]) / (axis[index + 1] - axis[index])
+            return 0, 0.0
+        row, s = bracket(self.slews, slew)
+        if len(self.loads) == 1:
+            values = [line[0] for line in self.values]
+            return values[row] + s * (values[row + 1] - values[row])
+        column, c = bracket(self.loads, load)
+        corner = lambda i, j: self.values[row + i][column + j]
+        return ((1 - s) * (1 - c) * corner(0, 0) + s * (1 - c) * corner(1, 0)
+                + (1 - s) * c * corner(0, 1) + s * c * corner(1, 1))
+
+
+@dataclass
+class Arc:
+    related: str
+    output: str
+    sense: str
+    tables: dict = field(default_factory=dict)
+
+
+@dataclass
+class CellData:
+    name: str
+    area: float
+    leakage: float
+    pins: dict
+    arcs: dict
+
+
+def table_of(group, templates, scale, time, farads):
+    """A table in ps and fF, whatever the library's units."""
+    template = templates.get(group.args[0] if group.args else "", ("input_net_transition", "total_output_net_capacitance"))
+    slews = [float(value) * time for value in group.get_array("index_1")[0]]
+    values = [[float(value) * scale for value in row] for row in group.get_array("values")]
+    if group["index_2"] is not None:
+        loads = [float(value) * farads for value in group.get_array("index_2")[0]]
+    else:
+        loads = [0.0]
+    if template[0] != "input_net_transition" and template[0] != "input_transition_time":
+        # transposed template: loads first
+        slews, loads = loads, slews
+        values = [list(row) for row in zip(*values)]
+    return Table(slews, loads, values)
+
+
+def combined(groups, kind, templates, scale, time, farads):
+    """The when-less table of an arc, or the worst of its state tables where it has none."""
+    tables = [(group, child) for group in groups for child in group.get_groups(kind)]
+    if not tables:
+        return None
+    plain = [child for group, child in tables if group["when"] is None]
+    if plain:
+        return table_of(plain[0], templates, scale, time, farads)
+    found = [table_of(child, templates, scale, time, farads) for group, child in tables]
+    first = found[0]
+    if any(table.slews != first.slews or table.loads != first.loads for table in found):
+        raise UbchainError(f"datasheet: the state tables of one arc have different indices")
+    values = [[max(table.values[i][j] for table in found) for j in range(len(first.loads))]
+              for i in range(len(first.slews))]
+    return Table(first.slews, first.loads, values)
+
+
+def read_library(path, names):
+    """The figures of the named cells in one Liberty file, in ps, fF, fJ and nW."""
+    from liberty.parser import parse_liberty
+
+    try:
+        library = parse_liberty(Path(path).read_text())
+    except OSError as error:
+        raise UbchainError(f"datasheet: cannot read {path}: {error.strerror}") from None
+    except Exception as error:
+        raise UbchainError(f"datasheet: {path} is not Liberty that the parser reads: "
+                           f"{str(error).splitlines()[0] if str(error) else type(error).__name__}") from None
+
+    def unit(kind, value):
+        key = text(value)
+        if key not in UNITS[kind]:
+            raise UbchainError(f"datasheet: {path} gives the {kind} unit {key}, which is not read")
+        return UNITS[kind][key]
+
+    capacitance = library["capacitive_load_unit"]
+    if not isinstance(capacitance, list) or len(capacitance) != 2:
+        raise UbchainError(f"datasheet: {path} has no capacitive_load_unit")
+    farads = float(capacitance[0]) * unit("capacitance", capacitance[1])
+    time = unit("time", library["time_unit"])
+    leakage = unit("leakage", library["leakage_power_unit"])
+    volts = unit("voltage", library["voltage_unit"])
+    # internal energy tables are in the load unit times the voltage unit squared: fF V^2 is fJ
+    energy = farads * volts * volts
+
+    templates = {}
+    for kind in ("lu_table_template", "power_lut_template"):
+        for group in library.get_groups(kind):
+            templates[text(group.args[0])] = (text(group["variable_1"]), text(group["variable_2"]))
+
+    cells = {}
+    for cell in library.get_groups("cell"):
+        name = text(cell.args[0])
+        if name not in names:
+            continue
+        pins, arcs = {}, {}
+        for pin in cell.get_groups("pin"):
+            pin_name = text(pin.args[0])
+            direction = text(pin["direction"])
+            load = pin["capacitance"]
+            function = pin["function"]
+            pins[pin_name] = (direction, None if load is None else float(load) * farads,
+                              None if function is None else text(function))
+            if direction != "output":
+                continue
+            related = {}
+            for group in pin.get_groups("timing"):
+                related.setdefault(("timing", text(group["related_pin"])), []).append(group)
+            for group in pin.get_groups("internal_power"):
+                related.setdefault(("power", text(group["related_pin"])), []).append(group)
+            for (kind, source), groups in sorted(related.items()):
+                arc = arcs.setdefault((source, pin_name), Arc(source, pin_name, ""))
+                if kind == "timing":
+                    arc.sense = text(groups[0]["timing_sense"])
+                    for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                        arc.tables[table] = combined(groups, table, templates, time, time, farads)
+                else:
+                    for table in ("rise_power", "fall_power"):
+                        arc.tables[table] = combined(groups, table, templates, energy, time, farads)
+        area = cell["area"]
+        leak = cell["cell_leakage_power"]
+        if area is None:
+            raise UbchainError(f"datasheet: {path} gives {name} no area")
+        # a cell without logic may state no leakage
+        cells[name] = CellData(name, float(area), None if leak is None else float(leak) * leakage, pins, arcs)
+    return cells
+
+
+# figures
+
+def middle(cell):
+    """The middle point of the cell's first delay table: the slew and load every figure is read at."""
+    for arc in cell.arcs.values():
+        table = arc.tables.get("cell_rise")
+        if table:
+            return table.slews[len(table.slews) // 2], table.loads[len(table.loads) // 2]
+    return None
+
+
+def figure(arc, kind, point):
+    table = arc.tables.get(kind) if arc else None
+    if table is None:
+        return None
+    return table.at(*point)
+
+
+def input_edge(sense, output_edge):
+    if sense == "positive_unate":
+        return output_edge
+    if sense == "negative_unate":
+        return "fall" if output_edge == "rise" else "rise"
+    return None
+
+
+def kit_edge(arc, kit_arc, edge):
+    """The kit's output edge for the same input edge, or the same output edge for a non-unate arc."""
+    given = input_edge(arc.sense, edge)
+    if given is None or kit_arc.sense not in ("positive_unate", "negative_unate"):
+        return edge
+    return given if kit_arc.sense == "positive_unate" else ("fall" if given == "rise" else "rise")
+
+
+def arc_figures(arc, beside, point):
+    """Delays and slews in the order rise, fall of beside's output (of arc's own without it), and the cycle energy."""
+    edges = [kit_edge(beside, arc, edge) for edge in ("rise", "fall")] if beside else ["rise", "fall"]
+    energy = [figure(arc, f"{edge}_power", point) for edge in ("rise", "fall")]
+    return {"delay": [figure(arc, f"cell_{edge}", point) for edge in edges],
+            "slew": [figure(arc, f"{edge}_transition", point) for edge in edges],
+            "energy": None if None in energy else sum(energy)}
+
+
+def pair(values):
+    return " / ".join(number(value) for value in values)
+
+
+def spread_misses(arcs, limit=SPREAD_LIMIT):
+    """Arcs whose rise and fall delays differ by more than the limit of the larger: (arc, rise, fall, spread)."""
+    misses = []
+    for name, rise, fall in arcs:
+        if rise is None or fall is None:
+            raise UbchainError(f"datasheet: {name} lacks its {'rise' if rise is None else 'fall'} delay")
+        larger = max(rise, fall)
+        if larger <= 0:
+            raise UbchainError(f"datasheet: {name} has no positive delay")
+        spread = abs(rise - fall) / larger
+        if spread > limit:
+            misses.append((name, rise, fall, spread))
+    return misses
+
+
+def number(value, digits=3):
+    if value is None:
+        return "n/a"
+    if value == 0:
+        return "0"
+    places = max(0, digits - 1 - int(math.floor(math.log10(abs(value)))))
+    return f"{value:.{places}f}"
+
+
+def ratio(ours, theirs):
+    if ours is None or theirs is None or theirs == 0:
+        return "n/a"
+    return number(ours / theirs)
+
+
+# pages
+
+def rst_table(title, header, rows, widths=None):
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
+    for row in [header, *rows]:
+        for index, cell in enumerate(row):
+            lines.append(f"   {'*' if index == 0 else ' '} - {cell}")
+    return lines + [""]
+
+
+def kit_arc_for(name, arc, kit_cells):
+    for kit_name, pins in KIT[name]:
+        if arc.related in pins and arc.output in pins:
+            kit = kit_cells.get(kit_name)
+            if kit is None:
+                return kit_name, None
+            return kit_name, kit.arcs.get((pins[arc.related], pins[arc.output]))
+    return None, None
+
+
+def beside(kit_name, kit_arc, arc, ours, point, absent):
+    """The kit's columns of an arc row: cell, delays, slower-edge ratio, energy and its ratio."""
+    if kit_arc is None:
+        return (absent, "n/a", "n/a", "n/a", "n/a")
+    theirs = arc_figures(kit_arc, arc, point)
+    return (kit_name, pair(theirs["delay"]), ratio(max(ours["delay"]), max(theirs["delay"])),
+            number(theirs["energy"]), ratio(ours["energy"], theirs["energy"]))
+
+
+def page(name, ours, hd, hs, signoff_figures, corner_names, plot):
+    """ours: {corner: CellData}; hd: {corner: {kit name: CellData}} at the corners the kit ships; hs: {kit: CellData}."""
+    typical = ours[TYPICAL]
+    point = middle(typical)
+    kit_names = [kit_name for kit_name, pins in KIT[name]]
+    lines = [f".. written by ubchain datasheet from ubchain's Liberty, signoff's lvs and pex report and the "
+             "kit's Liberty; do not edit", "", name, "=" * len(name), ""]
+
+    area = signoff_figures.get(f"{name}.area_um2")
+    wiring = signoff_figures.get(f"{name}.wiring_fF")
+    if area is None:
+        raise UbchainError(f"datasheet: signoff's report gives no {name}.area_um2")
+    template = Template(load_rules())
+    sites = round(area / template.height / template.site)
+    functions = [f"{pin} = {function}" for pin, (direction, load, function) in typical.pins.items()
+                 if direction == "output" and function]
+    lines += [f"{name} is {ROLE[name]}." + (f" Its function is {', '.join(functions)}." if functions else ""),
+              "", f"It is {sites} site{'s' if sites != 1 else ''} wide, {area:.4f} um² (signoff lvs), with "
+              f"{number(wiring)} fF of extracted wiring (signoff pex)."]
+    kit_line = []
+    for kit_name in kit_names:
+        kit = hd.get(TYPICAL, {}).get(kit_name)
+        if kit is None:
+            kit_line.append(f"{HD}__{kit_name} has no Liberty entry, so it is compared by name only")
+        else:
+            kit_line.append(f"{HD}__{kit_name} is {kit.area:.4f} um², and {name} is {ratio(area, kit.area)} of it")
+    lines += ["The comparable kit cell " + "; ".join(kit_line) + ".", ""]
+
+    pins = [(pin, direction, number(load) if load is not None else "", function or "")
+            for pin, (direction, load, function) in typical.pins.items()]
+    if pins:
+        lines += rst_table("Pins at tt_025C_1v80", ["Pin", "Direction", "Capacitance (fF)", "Function"],
+                           [list(row) for row in pins])
+
+    arcs = [arc for arc in typical.arcs.values() if arc.tables.get("cell_rise")]
+    if point and arcs:
+        slew, load = point
+        lines += [f"Every figure below comes from the Liberty of ubchain char and of the kit, read at the middle "
+                  f"point of the tables, {number(slew)} ps input slew "
+                  f"(20 to 80%) and {number(load)} fF load. Energy is the internal energy of a rising and a "
+                  "falling output together, from the Liberty's internal_power tables. The kit's delays are those "
+                  "of the same input edges, and a delay ratio compares the slower edges.", ""]
+        rows = []
+        for corner in corner_names:
+            kit_cells = hd.get(corner, {})
+            for arc in arcs:
+                mine = ours[corner].arcs.get((arc.related, arc.output))
+                ours_figures = arc_figures(mine, None, point)
+                kit_name, kit_arc = kit_arc_for(name, arc, kit_cells)
+                kit = beside(kit_name, kit_arc, mine, ours_figures, point,
+                             "no comparable arc" if corner in hd else "no kit Liberty")
+                rows.append([corner, f"{arc.related} to {arc.output}", pair(ours_figures["delay"]),
+                             pair(ours_figures["slew"]), number(ours_figures["energy"]), *kit])
+        lines += rst_table(f"Arcs beside {HD} (ratio: ubchain over the kit)",
+                           ["Corner", "Arc", "Delay rise / fall (ps)", "Slew rise / fall (ps)", "Energy (fJ)",
+                            "Kit cell", "Kit delay (ps)", "Delay ratio", "Kit energy (fJ)", "Energy ratio"], rows)
+        missing = [corner for corner in corner_names if corner not in hd]
+        if missing:
+            lines += [f"The kit ships no Liberty of {HD} at {' and '.join(missing)}, so those rows have no kit "
+                      "figure.", ""]
+
+        rows = []
+        for arc in arcs:
+            ours_figures = arc_figures(arc, None, point)
+            kit_name, kit_arc = kit_arc_for(name, arc, hs)
+            kit = beside(kit_name, kit_arc, arc, ours_figures, point, "no comparable arc")
+            rows.append([f"{arc.related} to {arc.output}", pair(ours_figures["delay"]), number(ours_figures["energy"]),
+                         *kit])
+        lines += rst_table(f"Arcs beside {HS} at tt_025C_1v80, its only full-voltage corner",
+                           ["Arc", "Delay rise / fall (ps)", "Energy (fJ)", "Kit cell", "Kit delay (ps)",
+                            "Delay ratio", "Kit energy (fJ)", "Energy ratio"], rows)
+
+    rows = []
+    for corner in corner_names:
+        leak = ours[corner].leakage
+        if leak is None:
+            continue
+        for kit_name in kit_names:
+            kit = hd.get(corner, {}).get(kit_name) if corner in hd else None
+            hs_kit = hs.get(kit_name) if corner == TYPICAL else None
+            rows.append([corner, number(leak), f"{kit_name}",
+                         number(kit.leakage) if kit else ("no kit Liberty" if corner not in hd else "no entry"),
+                         ratio(leak, kit.leakage) if kit else "n/a",
+                         number(hs_kit.leakage) if hs_kit else "n/a",
+                         ratio(leak, hs_kit.leakage) if hs_kit else "n/a"])
+    if rows:
+        lines += rst_table("Leakage, the Liberty's cell_leakage_power",
+                           ["Corner", "Leakage (nW)", "Kit cell", f"{HD} (nW)", "Ratio", f"{HS} (nW)", "Ratio"], rows)
+        lines += [f"The pull-up devices of {HD} are pfet_01v8_hvt, while {HS} and ubchain use pfet_01v8, so "
+                  f"leakage and pull-up speed compare like for like only with {HS}.", ""]
+    else:
+        current = signoff_figures.get(f"spec.{name.lower().split('_')[0]}_current")
+        lines += [f"{name} has no logic and states no leakage in the Liberty."
+                  + (f" signoff's bench {name.lower().split('_')[0]}_current measures {number(current)} A between "
+                     "VPWR and VGND." if current is not None else ""), ""]
+
+    if plot:
+        lines += [f".. image:: {name}.svg", f"   :alt: delay of {plot} against load at tt_025C_1v80", ""]
+
+    lines += ["Spread", "------", "",
+              f"The rise and fall delays of every arc must not differ by more than {SPREAD_LIMIT:.0%} of the "
+              "larger one at the middle table point at tt_025C_1v80.", ""]
+    misses = spread_misses([(f"{arc.related} to {arc.output}", figure(arc, "cell_rise", point),
+                             figure(arc, "cell_fall", point)) for arc in arcs]) if arcs else []
+    if not arcs:
+        lines += [f"{name} has no timing arc, so it has no spread.", ""]
+    elif not misses:
+        lines += ["No arc misses the limit.", ""]
+    else:
+        lines += rst_table("Misses", ["Arc", "Rise (ps)", "Fall (ps)", "Spread"],
+                           [[arc, number(rise), number(fall), f"{spread:.1%}"] for arc, rise, fall, spread in misses])
+    return "\n".join(lines).rstrip() + "\n", misses
+
+
+# plots
+
+def svg_plot(name, series, loads):
+    """Delay (ps) against load (fF, log scale) for each named series."""
+    width, height, left, right, top, bottom = 480, 300, 60, 150, 20, 50
+    low, high = math.log10(loads[0]), math.log10(loads[-1])
+    peak = max(value for _, values in series for value in values)
+    step = 10 ** math.floor(math.log10(peak / 4))
+    step *= 2 if peak / step > 8 else 1
+    ceiling = math.ceil(peak / step) * step
+    x = lambda load: left + (math.log10(load) - low) / (high - low) * (width - left - right)
+    y = lambda value: height - bottom - value / ceiling * (height - top - bottom)
+    out = [f"<!-- written by ubchain datasheet: {name}, delay against load at tt_025C_1v80 -->",
+           f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" '
+           f'viewBox="0 0 {width} {height}" font-family="sans-serif" font-size="11">',
+           f'<rect x="0" y="0" width="{width}" height="{height}" fill="white"/>',
+           f'<line x1="{left}" y1="{height - bottom}" x2="{width - right}" y2="{height - bottom}" stroke="black"/>',
+           f'<line x1="{left}" y1="{top}" x2="{left}" y2="{height - bottom}" stroke="black"/>']
+    for load in loads:
+        out.append(f'<line x1="{x(load):.1f}" y1="{height - bottom}" x2="{x(load):.1f}" y2="{height - bottom + 4}" '
+                   'stroke="black"/>')
+        out.append(f'<text x="{x(load):.1f}" y="{height - bottom + 16}" text-anchor="middle">{number(load, 2)}</text>')
+    value = 0.0
+    while value <= ceiling + step / 2:
+        out.append(f'<line x1="{left - 4}" y1="{y(value):.1f}" x2="{left}" y2="{y(value):.1f}" stroke="black"/>')
+        out.append(f'<text x="{left - 6}" y="{y(value) + 4:.1f}" text-anchor="end">{value:g}</text>')
+        value += step
+    out.append(f'<text x="{(left + width - right) / 2:.1f}" y="{height - 12}" text-anchor="middle">load (fF)</text>')
+    out.append(f'<text x="14" y="{(top + height - bottom) / 2:.1f}" text-anchor="middle" '
+               f'transform="rotate(-90 14 {(top + height - bottom) / 2:.1f})">delay, slower edge (ps)</text>')
+    dashes = ["", ' stroke-dasharray="6 3"', ' stroke-dasharray="2 3"']
+    colours = ["black", "#1f5fa8", "#b0401a"]
+    for index, (label, values) in enumerate(series):
+        points = " ".join(f"{x(load):.1f},{y(value):.1f}" for load, value in zip(loads, values))
+        out.append(f'<polyline points="{points}" fill="none" stroke="{colours[index]}" stroke-width="1.5"'
+                   f'{dashes[index]}/>')
+        legend = top + 14 + 18 * index
+        out.append(f'<line x1="{width - right + 10}" y1="{legend}" x2="{width - right + 34}" y2="{legend}" '
+                   f'stroke="{colours[index]}" stroke-width="1.5"{dashes[index]}/>')
+        out.append(f'<text x="{width - right + 38}" y="{legend + 4}">{label}</text>')
+    out.append("</svg>")
+    return "\n".join(out) + "\n"
+
+
+def plot_series(name, ours, hd_cells, hs_cells):
+    related, output = PLOTTED[name]
+    arc = ours.arcs.get((related, output))
+    if arc is None:
+        raise UbchainError(f"datasheet: {name} has no arc {related} to {output}")
+    point = middle(ours)
+    table = arc.tables["cell_rise"]
+    loads = table.loads
+    slower = lambda candidate: [max(candidate.tables["cell_rise"].at(point[0], load),
+                                    candidate.tables["cell_fall"].at(point[0], load)) for load in loads]
+    series = [(name, slower(arc))]
+    for prefix, cells in ((HD, hd_cells), (HS, hs_cells)):
+        kit_name, kit_arc = kit_arc_for(name, arc, cells)
+        if kit_arc is not None:
+            series.append((f"{prefix.split('_')[-1]} {kit_name}", slower(kit_arc)))
+    return series, loads, f"{related} to {output}"
+
+
+# command
+
+def kit_paths():
+    pdk = os.environ.get("PDK_ROOT")
+    flow = os.environ.get("FLOW_HOME")
+    if not pdk or not (Path(pdk) / "sky130A").is_dir():
+        raise UbchainError("datasheet: PDK_ROOT does not hold sky130A")
+    if not flow or not (Path(flow) / "platforms" / "sky130hs").is_dir():
+        raise UbchainError("datasheet: FLOW_HOME does not hold the sky130hs platform")
+    hd = Path(pdk) / "sky130A" / "libs.ref" / HD / "lib"
+    hs = Path(flow) / "platforms" / "sky130hs" / "lib" / f"{HS}__{TYPICAL}.lib"
+    return hd, hs
+
+
+def signoff_figures(folder):
+    """Area (lvs) and wiring (pex) of every cell, from a signoff run on DIR's build."""
+    if shutil.which("signoff") is None:
+        raise UbchainError("datasheet: the signoff command is not on PATH")
+    logs = folder / "signoff" / "ubchain-datasheet"
+    relative = os.path.relpath(folder, ROOT)
+    arguments = ["signoff", "run", CONFIG, "--only", "lvs,pex", "-D", f"out={relative}", "--out",
+                 os.path.relpath(logs, ROOT)]
+    print(f"datasheet: {' '.join(arguments)}", flush=True)
+    done = subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True)
+    lines = [line for line in done.stdout.splitlines() if line.strip()]
+    if done.returncode or not lines or not lines[-1].startswith(("SIGNOFF PASS", "SIGNOFF PARTIAL", "SIGNOFF OPEN")):
+        raise UbchainError(f"datasheet: signoff's lvs and pex did not pass on {folder}: "
+                           f"{lines[-1] if lines else done.stderr.strip()[-300:]}")
+    try:
+        report = json.loads((logs / "report.json").read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise UbchainError(f"datasheet: cannot read signoff's {logs / 'report.json'}: {error}") from None
+    for check in ("lvs", "pex"):
+        if report.get("checks", {}).get(check, {}).get("status") != "pass":
+            raise UbchainError(f"datasheet: signoff's {check} did not pass on {folder}")
+    return report.get("figures", {})
+
+
+def datasheet(folder, out=PAGES, jobs=None, figures=None):
+    folder = Path(folder)
+    out = Path(out)
+    corner_names = corners()
+    libs = {corner: folder / "lib" / f"ubchain__{corner}.lib" for corner in corner_names}
+    missing = [str(path) for path in libs.values() if not path.is_file()]
+    if missing:
+        raise UbchainError(f"datasheet: {', '.join(missing)} missing; make char and make corners write them")
+    absent = [name for name in CELLS if not (folder / "gds" / f"{name}.gds").is_file()]
+    if absent:
+        raise UbchainError(f"datasheet: {folder} lacks {', '.join(absent)}; every cell has a page")
+    hd_folder, hs_path = kit_paths()
+    if not hs_path.is_file():
+        raise UbchainError(f"datasheet: {hs_path} is missing")
+    hd_libs = {corner: hd_folder / f"{HD}__{corner}.lib" for corner in corner_names
+               if (hd_folder / f"{HD}__{corner}.lib").is_file()}
+
+    if figures is None:
+        figures = signoff_figures(folder)
+    kit_names = sorted({kit_name for entries in KIT.values() for kit_name, pins in entries})
+    jobs = jobs or min(4, os.cpu_count() or 1)
+    print(f"datasheet: reading {len(libs)} ubchain, {len(hd_libs)} {HD} and 1 {HS} Liberty files "
+          f"({jobs} at a time)", flush=True)
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        ours_jobs = {corner: pool.submit(read_library, path, set(CELLS)) for corner, path in libs.items()}
+        hd_jobs = {corner: pool.submit(read_library, path, {f"{HD}__{kit}" for kit in kit_names})
+                   for corner, path in hd_libs.items()}
+        hs_job = pool.submit(read_library, hs_path, {f"{HS}__{kit}" for kit in kit_names})
+        ours = {corner: job.result() for corner, job in ours_jobs.items()}
+        strip = lambda cells, prefix: {name.removeprefix(f"{prefix}__"): cell for name, cell in cells.items()}
+        hd = {corner: strip(job.result(), HD) for corner, job in hd_jobs.items()}
+        hs = strip(hs_job.result(), HS)
+
+    out.mkdir(parents=True, exist_ok=True)
+    all_misses = {}
+    for name in CELLS:
+        cells = {}
+        for corner in corner_names:
+            if name not in ours[corner]:
+                raise UbchainError(f"datasheet: {libs[corner]} has no cell {name}")
+            cells[corner] = ours[corner][name]
+        plot = None
+        if name in PLOTTED:
+            series, loads, plot = plot_series(name, cells[TYPICAL], hd.get(TYPICAL, {}), hs)
+            (out / f"{name}.svg").write_text(svg_plot(name, series, loads))
+        text_page, misses = page(name, cells, hd, hs, figures, corner_names, plot)
+        (out / f"{name}.rst").write_text(text_page)
+        all_misses[name] = misses
+        written = f"{out / name}.rst" + (" and .svg" if plot else "")
+        print(f"datasheet: {written}, {len(misses)} spread misses", flush=True)
+    # every cell that misses the spread limit stands in signoff/pending, and no other
+    listed = pending.keys()
+    errors = [error for name in CELLS
+              if (error := pending.disagreement(f"brief:spread:{name}", bool(all_misses[name]), listed,
+                                                f"spread: {name}"))]
+    if errors:
+        raise UbchainError("datasheet: " + "; ".join(errors))
+    return all_misses

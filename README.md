@@ -42,6 +42,10 @@ the committed views in lib/ and cells/ are only written by `make` from a build o
 DIR, writes DIR/margins/report.txt, names each cell's worst corner and fails on a functional
 failure. `python3 -m ubchain` is the same command as `ubchain`.
 
+After `make`, `ubchain datasheet build/` writes one page a cell (doc/datasheets/NAME.rst, with a plot
+NAME.svg for every cell with a timing arc) beside the kit's comparable cell; it needs all five
+corners in build/lib/.
+
 `make corners` characterises ss_n40C_1v60, ff_n40C_1v95 and ff_125C_1v95 into build/lib/ (Liberty
 only: the Verilog's specify delays stay from tt_025C_1v80); `make` and `make test` run it after the
 first two corners.
