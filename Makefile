@@ -38,8 +38,10 @@ char: extract
 corners: extract
 	@$(call stage,corners,$(UBCHAIN) char $(OUT) --corner ss_n40C --corner ff_n40C --corner ff_125C --no-verilog)
 
-# one page a cell beside the kit's cell, from the Liberty of all five corners
+# one page a cell beside the kit's cell, from the Liberty of all five corners; a fresh machine may lack
+# the Liberty parser, which the package's dependencies bring
 datasheet: layout char corners
+	@$(PYTHON) -c "import liberty.parser" 2> /dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check -e .
 	@$(call stage,datasheet,$(UBCHAIN) datasheet $(OUT) --out $(OUT)/datasheets)
 
 # settling and rest levels of every logic cell at both slow corners
