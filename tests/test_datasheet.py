@@ -1,5 +1,3 @@
-import re
-
 import pytest
 from spice import extracted, kit_library, measured, run_deck
 

@@ -133,7 +133,7 @@ def combined(groups, kind, templates, scale, time, farads):
     found = [table_of(child, templates, scale, time, farads) for group, child in tables]
     first = found[0]
     if any(table.slews != first.slews or table.loads != first.loads for table in found):
-        raise UbchainError(f"datasheet: the state tables of one arc have different indices")
+        raise UbchainError("datasheet: the state tables of one arc have different indices")
     values = [[max(table.values[i][j] for table in found) for j in range(len(first.loads))]
               for i in range(len(first.slews))]
     return Table(first.slews, first.loads, values)
