@@ -9,11 +9,11 @@ from pathlib import Path
 
 from ubchain import ROOT, UbchainError, pending
 from ubchain.build import CELLS
+from ubchain.check import PROJECT_CONFIG, VERDICTS, from_root
 from ubchain.compare import TYPICAL, corners
 from ubchain.layout import Template, load_rules
 
 PAGES = ROOT / "doc" / "datasheets"
-CONFIG = "signoff/ubchain.toml"
 SPREAD_LIMIT = 0.25
 HD = "sky130_fd_sc_hd"
 HS = "sky130_fd_sc_hs"
@@ -511,13 +511,12 @@ def signoff_figures(folder):
     if shutil.which("signoff") is None:
         raise UbchainError("datasheet: the signoff command is not on PATH")
     logs = folder / "signoff" / "ubchain-datasheet"
-    relative = os.path.relpath(folder, ROOT)
-    arguments = ["signoff", "run", CONFIG, "--only", "lvs,pex", "-D", f"out={relative}", "--out",
-                 os.path.relpath(logs, ROOT)]
+    arguments = ["signoff", "run", from_root(PROJECT_CONFIG), "--only", "lvs,pex", "-D", f"out={from_root(folder)}",
+                 "--out", from_root(logs)]
     print(f"datasheet: {' '.join(arguments)}", flush=True)
     done = subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True)
     lines = [line for line in done.stdout.splitlines() if line.strip()]
-    if done.returncode or not lines or not lines[-1].startswith(("SIGNOFF PASS", "SIGNOFF PARTIAL", "SIGNOFF OPEN")):
+    if done.returncode or not lines or not lines[-1].startswith(VERDICTS):
         raise UbchainError(f"datasheet: signoff's lvs and pex did not pass on {folder}: "
                            f"{lines[-1] if lines else done.stderr.strip()[-300:]}")
     try:

@@ -38,6 +38,22 @@ DBU = 0.001
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 
 
+def read_top(path):
+    """A GDS file's layout and its one top cell."""
+    path = Path(path)
+    if not path.is_file():
+        raise UbchainError(f"{path} is missing")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise UbchainError(f"cannot read {path}: {str(error).splitlines()[0]}") from None
+    tops = list(layout.top_cells())
+    if len(tops) != 1:
+        raise UbchainError(f"{path} has {len(tops)} top cells, where one is expected")
+    return layout, tops[0]
+
+
 def nm(value):
     return int(round(value / DBU))
 

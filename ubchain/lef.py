@@ -3,7 +3,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ubchain import UbchainError
-from ubchain.layout import LAYERS, um
+from ubchain.layout import LAYERS, read_top, um
 
 CLASSES = {"TAP": "CORE WELLTAP", "FILL_1": "CORE SPACER"}
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "P": "INOUT", "G": "INOUT"}
@@ -85,12 +85,7 @@ def antenna_areas(layout, cell, ports):
 
 
 def write_lef(gds_path, cdl_path, lef_path, site_name, height):
-    layout = db.Layout()
-    layout.read(str(gds_path))
-    cells = [cell for cell in layout.each_cell() if cell.is_top()]
-    if len(cells) != 1:
-        raise UbchainError(f"{gds_path}: expected one top cell, found {len(cells)}")
-    cell = cells[0]
+    layout, cell = read_top(gds_path)
     name = cell.name
     outline = db.Region(cell.shapes(layout.layer(*LAYERS["prBndry"]))).bbox()
     if outline.empty():

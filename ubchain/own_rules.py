@@ -7,7 +7,7 @@ import klayout.db as db
 from ubchain import ROOT, UbchainError
 from ubchain import rules as rule_tables
 from ubchain.build import CELLS
-from ubchain.layout import LAYERS
+from ubchain.layout import LAYERS, read_top
 
 TABLE = ROOT / "rules" / "sky130_cells.csv"
 TAP = "TAP"
@@ -342,18 +342,10 @@ def run_rules(sample, values):
 # layouts
 
 def read_gds(path):
-    path = Path(path)
-    if not path.is_file():
-        raise UbchainError(f"own rules: {path} is missing")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise UbchainError(f"own rules: cannot read {path}: {str(error).splitlines()[0]}") from None
-    tops = list(layout.top_cells())
-    if len(tops) != 1:
-        raise UbchainError(f"own rules: {path} has {len(tops)} top cells, where one is expected")
-    return layout, tops[0]
+        return read_top(path)
+    except UbchainError as error:
+        raise UbchainError(f"own rules: {error}") from None
 
 
 class Library:

@@ -125,12 +125,12 @@ def lef_area(path):
 def gds_area(path):
     import klayout.db as db
 
-    layout = db.Layout()
-    layout.read(str(path))
-    tops = [cell for cell in layout.each_cell() if cell.is_top()]
-    outline = db.Region(tops[0].shapes(layout.layer(235, 4))).bbox() if len(tops) == 1 else db.Box()
+    from ubchain.layout import LAYERS, read_top
+
+    layout, top = read_top(path)
+    outline = db.Region(top.shapes(layout.layer(*LAYERS["prBndry"]))).bbox()
     if outline.empty():
-        raise UbchainError(f"{path}: no single top cell with a prBndry outline (235/4)")
+        raise UbchainError(f"{path}: no prBndry outline")
     return outline.width() * layout.dbu * outline.height() * layout.dbu
 
 
