@@ -58,8 +58,7 @@ ripples through the CO outputs of the sum cells.
    * - TIEHL
      - the ties of the NAND2, NOR2 and GPC_1 inputs
 
-The structure and its review are in doc/design_review.rst (Block structure for speed), with the
-measured trades that set it. A floorplan hook (block/inc16_arb8/dont_touch.tcl) sets dont_touch on
+The structure and its review are in doc/design_review.rst (Block structure for speed). A floorplan hook (block/inc16_arb8/dont_touch.tcl) sets dont_touch on
 every instance, so that the routed block holds exactly the RTL's 42 logic cells, counted in
 6_final.odb by tests/test_block.py. The testbench compares the block with the behavioural model
 over every A with INC and CI and every request pattern with EN (262,656 vectors), on the model,
@@ -166,9 +165,6 @@ Targets
 
 ``ubchain compare`` fails when a missed target is not in signoff/pending, or when a met one still
 is. Both misses stand there with their measured reasons. The worst path is set by the cells:
-INCB_1's sum follows its own CO through a nor, and each CO ripple step and each two-input AND,
-GPC_1 or a tied CARRYN_1, takes 0.09 to 0.15 ns. INCB_1's earlier sum gate, an oai21 on carry_bar,
-gave 1.069 ns, but it missed inc_energy at every corner; the present one meets it and costs the
-block about 0.07 ns. Looking ahead inside the upper groups reached 0.961 ns before wiring for 783 um², and
-no structure under 599 um² was faster than 1.313 ns before wiring. Single-stage NAND2 and NOR2
-prefix cells and a faster XOR, which the next release adds, would remove the limit.
+INCB_1's sum follows its own CO through a nor, and every cell on the path but the tied CARRYN_1
+(the CO ripple steps and the GPC_1 ANDs) has two stages. Single-stage NAND2 and NOR2
+prefix cells and a faster XOR, which the next release adds, are the way to a faster block.

@@ -31,8 +31,9 @@ whose test is not built yet says so, and its part stands in signoff/pending.
        stages.
      - blocks the release
      - inc8 and prio8 limits at 0.65 of the kit's figure, carry8 at 0.5; all rounded down.
-     - signoff's spec rows. carry8 runs now (benches/carry8.sp); inc8 and prio8 are not built
-       yet (brief:bench:inc8, brief:bench:prio8).
+     - signoff's spec rows carry8, inc8 and prio8 (benches/carry8.sp, inc8.sp, prio8.sp) at
+       every corner in ``make test``. prio8 misses at ff_n40C_1v95 and ff_125C_1v95 and stands
+       in signoff/pending.
    * - 3
      - TAP with four supply ports fails LVS, because its taps extract as wires.
      - blocks the release
@@ -112,23 +113,24 @@ neither energy nor the delays of the sum, grant and prefix outputs.
      - Each carry, increment and priority cell has a row in signoff/ubchain.toml: its supply
        energy a cycle, over that of the comparable extracted kit cell at the same 5 fF load and
        100 ps ramp, must stay below 1 at every corner.
-     - carry_energy (CARRYN_1 against maj3_1) is met at every corner. inc_energy, prio_energy and
-       gpc_energy (INCB_1 against ha_1, PRIOB_1 against and2b_1, GPC_1 against a21o_1 and
-       and2_1) are missed and stand in signoff/pending.
+     - carry_energy (CARRYN_1 against maj3_1), inc_energy (INCB_1 against ha_1) and gpc_energy
+       (GPC_1 against a21o_1 and and2_1) are met at every corner in ``make test``. prio_energy
+       (PRIOB_1 against and2b_1) is missed at every corner and stands in signoff/pending.
    * - 2
      - The chain rows time only CI to CO and EN_IN to EN_OUT, so shrinking the sum or grant gate
        speeds the chain while S and GRANT get slower; GPC_1 has no delay row.
      - Rows inc_sum, prio_grant, prio_request, gpc_generate and gpc_propagate time CI to S,
        EN_IN to GRANT, REQ to EN_OUT, G and P at 5 fF against the extracted kit cells, and must
        stay below 1 at every corner.
-     - All five are met at every corner in ``make test`` (worst 0.870, gpc_generate at
-       ff_n40C_1v95).
+     - All five are met at every corner in ``make test``. The largest ratio in signoff's report
+       of that run is 0.906, prio_grant at tt_025C_1v80.
 
 Repairs after the first landing
 -------------------------------
 
-The first landing was run as a new user would run it and loaded with rule tables that were not
-written here. Four parts failed, and each was repaired at its cause.
+The README's commands were run in order on a fresh clone of the first landing, and the loader
+was given rule tables in shapes that the committed tables do not use. Four parts failed, and each
+was repaired at its cause.
 
 .. list-table::
    :header-rows: 1
@@ -148,7 +150,7 @@ written here. Four parts failed, and each was repaired at its cause.
        one line, extracts with ``signoff extract`` each netlist that DIR/extracted lacks or that
        is older than its layout, and marks a Liberty file of part of the library in its second
        line. It refuses to write lib/ from part of the library.
-     - tests/test_user_commands.py runs the README's five commands in order in a copy of the
+     - tests/test_user_commands.py runs the README's user commands in order in a copy of the
        project; tests/test_char_views.py covers the cell choice, the guard on lib/ and the
        netlist freshness.
    * - 2
@@ -172,8 +174,7 @@ written here. Four parts failed, and each was repaired at its cause.
        tables loaded.
    * - 4
      - The energy window closed 2 ns after the edge and took the supply power there as leakage,
-       while stack nodes still charged at 23 to 62 nW; EN_IN to GRANT rise energy of PRIOB_1
-       read about 12% low.
+       while stack nodes still charged; EN_IN to GRANT rise energy of PRIOB_1 read low.
      - wrong result
      - Static power comes from the operating point of the edge's final input state. The window
        ends at the first point of a 2 ns grid, after the ramp and the settling estimate, at
@@ -181,7 +182,7 @@ written here. Four parts failed, and each was repaired at its cause.
        current and every output is within 2% of its rail, extended at most 100 times; a window
        that does not close is an error. Internal nodes are not waited for.
      - tests/test_char.py compares EN_IN to GRANT rise energy with a plain deck integrated over
-       200 ns (within 5%, where the old window reads 12% low), and shows that the window of
+       200 ns (within 5%, where the old window reads more than 10% low), and shows that the window of
        EN_IN falling with REQ low closes while grant_stack still drifts; tests/test_char_views.py
        tests the bound and the rails just inside and just past each limit. Since PRIOB_1's redraw
        both test_char.py cases miss (5.5% low on the energy; the node 0.214 V from rest where the
@@ -191,8 +192,8 @@ Block structure for speed
 -------------------------
 
 inc16_arb8 is restructured for speed with every row cell. The structure below was written before
-the RTL and given to one reviewer together with the specification and the locked limits; the
-reviewer ran no tool. The findings follow it.
+the RTL. The findings that follow it come from a reading of the structure against the
+specification and the locked limits, for which no tool was run.
 
 **Incrementer.** Only bit 0 sees three operands. S[0] = A[0] ^ INC ^ CI takes two INCB_1. The
 carry into bit 1 is the majority of A[0], INC and CI, which CARRYN_2 gives inverted in one stage
@@ -228,38 +229,13 @@ is the carry out, which BUF_2 drives to the COUT port.
 
 **Arbiter.** Eight PRIOB_1 ripple the enable from EN upwards; GRANT[i] = REQ[i] & en[i].
 
-**Figures before drawing.** OpenSTA at tt_025C_1v80 on the structural netlist, with the
-project's SDC and no wiring, gives 1.016 ns for the worst path (A[2] to S[12]: two CARRYN_1,
-GPC_1 P twice, three INCB_1 CO, INCB_1 S) and 0.77 ns for the arbiter (REQ[0] to GRANT[7]); at
-ss_125C_1v60 the worst path is 1.475 ns. The block has 42 logic cells (17 INCB_1, 9 CARRYN_1,
-8 PRIOB_1, 3 GPC_1 and one each of CARRYN_2, INV_4, INV_1, BUF_2 and TIEHL), 642.6 um². The
-testbench passes on this netlist.
-
-**Trades measured before drawing.** With the same method:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Structure
-     - Worst path (ns)
-     - Area (um²)
-   * - this one
-     - 1.016
-     - 642.6
-   * - as this one, with the carries of the two upper groups looked ahead bit by bit (GPC_1 pairs
-       sharing the group carry) in place of the ripple
-     - 0.961
-     - 783.2
-   * - the fastest of all partitions of bits 1 to 15 into two to five groups, skip or look-ahead,
-       under 600 um² (groups 4, 4, 7)
-     - 1.313
-     - 585.0
-   * - arbiter alone, ripple
-     - 0.769
-     - 158.2
-   * - arbiter alone, enables of requests 2, 4 and 6 looked ahead (three NOR2, three GPC_1)
-     - 0.589
-     - 254.1
+The structure has 42 logic cells: 17 INCB_1, 9 CARRYN_1, 8 PRIOB_1, 3 GPC_1 and one each of
+CARRYN_2, INV_4, INV_1, BUF_2 and TIEHL. Its figures and those of the variants below were taken
+with OpenSTA on structural netlists before drawing, but the netlists and scripts of that run were
+not kept, so no figure of it is quoted here. The variants were: the carries of the two upper groups
+looked ahead bit by bit in place of the ripple, every partition of bits 1 to 15 into two to five
+groups, and an arbiter whose enables of requests 2, 4 and 6 are looked ahead. The routed block is
+timed by ``ubchain compare`` in every ``make test`` (doc/block.rst).
 
 Findings
 ~~~~~~~~
@@ -274,32 +250,34 @@ Findings
      - Fix
      - Done
    * - 1
-     - REQ[0] to GRANT[7] (0.77 ns) alone misses the delay target of 0.744 ns.
+     - REQ[0] to GRANT[7] alone misses the delay target.
      - blocks the release
      - Look ahead the enables.
-     - Not taken now. The look-ahead was measured (0.589 ns for 96 um² more, table above), but
-       the incrementer sets the worst path 0.3 ns higher, so it would buy area cost and no speed.
-       It is the arbiter's structure once the incrementer falls under about 0.75 ns.
+     - Not taken now. The incrementer sets the worst path (A[3] to S[12] in the routed block), so
+       the look-ahead would cost area and buy no speed. It is the arbiter's structure once the
+       incrementer is faster than the arbiter's ripple.
    * - 2
      - The reason first given for keeping the ripple did not follow from the arcs quoted.
      - costly rework
      - Name the look-ahead's worst path.
      - The first look-ahead's worst path is REQ[1] through a NOR2, GPC_1 G and P and three
-       PRIOB_1 EN_OUT to GRANT[7]; the text now quotes the measured variants only.
+       PRIOB_1 EN_OUT to GRANT[7]. No figure of the variants is quoted, since their run was not
+       kept.
    * - 3
      - The incrementer's floor was claimed for the cells, while 0.2 to 0.3 ns of it is the
        group ripple, a choice; the worst path starts at A[2], not at c1.
      - blocks the release
      - Look ahead inside the upper groups, and show the area cost.
-     - Measured: 0.961 ns for 783.2 um² (table above). The ripple is kept for area. The
-       wording now says the group ANDs are formed in parallel with c1.
+     - The ripple is kept for area. The look-ahead inside the upper groups costs about a GPC_1
+       pair a bit. The wording now says the group ANDs are formed in parallel with c1.
    * - 4
-     - 642.6 um² misses 1.15 x 521.1 = 599.3 um², and 425 um² of forced cells does not explain
+     - The block's area misses 1.15 of sky130hs with ABC, and the forced cells do not explain
        it.
      - blocks the release
      - Cut 43 um² or give a measured reason.
-     - Measured over every partition into two to five groups: the fastest structure under
-       600 um² takes 1.313 ns. The speed is kept; the miss stands in signoff/pending.
+     - The speed is kept, and the miss stands in signoff/pending as brief:block:area_ratio with
+       the figures of ``ubchain compare``. The single-stage prefix cells of the next release are
+       the way to a smaller block.
    * - 5
      - INV_4 drives one GPC_1 pin and BUF_2 only the COUT port, not nodes of high fan-out.
      - costly rework
@@ -311,7 +289,7 @@ Findings
      - Repair steps may add, split or remove cells in spite of dont_touch on instances.
      - costly rework
      - dont_touch on nets, or check the order of steps.
-     - The routed block holds exactly the 42 cells of the RTL, and one TIEHL, counted in
+     - The routed block holds exactly the 42 cells of the RTL, TIEHL among them, counted in
        6_final.odb by tests/test_block.py.
    * - 7
      - No figure at ss_n40C_1v60, and the arbiter, EN, COUT and S[0] paths are not given.

@@ -309,7 +309,7 @@ ff_125C_1v95.
    :header-rows: 1
 
    * - Cell
-     - 1.109 (missed at ff_125C_1v95 only)
+     - Area (um²)
      - Kit cell
      - Kit area (um²)
      - Ratio
@@ -351,8 +351,8 @@ transient.
    * - Input
      - a straight full-swing ramp whose 20% to 80% time is the table's slew
    * - Tables
-     - slews 0.01, 0.02, 0.05, 0.1, 0.2, 0.5 and 1 ns by loads 0.0005 to 0.05 pF (doubled for
-       BUF_2); both output edges from one transient, the second edge after the longest energy
+     - slews 0.01, 0.02, 0.05, 0.1, 0.2, 0.5 and 1 ns by loads 0.0005 to 0.05 pF a unit of
+       drive (doubled for BUF_2 and CARRYN_2, four times for INV_4); both output edges from one transient, the second edge after the longest energy
        window of the first
    * - Side states
      - every state of the other inputs of the output's function under which the input
@@ -376,7 +376,8 @@ transient.
 
 Each corner's Liberty is written to DIR/lib/ubchain__CORNER.lib and copied to lib/ by ``make``.
 The Verilog models (cells/NAME/NAME.v) are always written from tt_025C_1v80: their specify
-delays are the default tables' entries at slew 0.1 ns and load 0.005 pF (0.01 pF for BUF_2). A
+delays are the default tables' entries at slew 0.1 ns and load 0.005 pF a unit of drive (0.01 pF
+for BUF_2 and CARRYN_2, 0.02 pF for INV_4). A
 run without tt_025C writes no Verilog.
 
 ``make corners`` characterises ss_n40C_1v60, ff_n40C_1v95 and ff_125C_1v95 the same way with
@@ -705,8 +706,9 @@ arc a plot of delay against load at tt_025C_1v80 beside the kit's hd and hs cell
 package, the area (lvs) and extracted wiring (pex) of a ``signoff run --only lvs,pex`` on DIR's
 cells, and the kit's Liberty of sky130_fd_sc_hd at the corners it ships (tt_025C_1v80,
 ss_n40C_1v60 and ff_n40C_1v95) and of sky130_fd_sc_hs at tt_025C_1v80. Every figure is read at the
-middle point of the tables, 100 ps input slew and 5 fF, and the kit's tables are interpolated to
-that point as a timer reads them. A kit delay is that of the same input edge, a delay ratio
+middle point of the cell's tables, 100 ps input slew and 5 fF a unit of drive (10 fF for BUF_2
+and CARRYN_2, 20 fF for INV_4), and the kit's tables are interpolated to that point as a timer
+reads them. A kit delay is that of the same input edge, a delay ratio
 compares the slower edges of ubchain and the kit, and energy is the internal energy of a rising and
 a falling output together. Where an arc has no when-less table, the worst of its state tables is
 taken.
