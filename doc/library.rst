@@ -362,8 +362,9 @@ transient.
      - charge over swing on the input, each edge, at slew 0.05 ns and the lightest load
    * - Energy
      - supply charge over the window times the supply, less the static power of the edge's
-       final input state (from its operating point) over the window and the load's CV²; two
-       outputs that switch together share it evenly
+       final input state (from its operating point) over the window and half the load's CV² on
+       each output edge, rising or falling, as the kit's tables state it; two outputs that switch
+       together share it evenly
    * - Energy window
      - ends at the first point of a 2 ns grid, after the ramp and the settling estimate, at
        which the supply current is within 1 nA for each unit of drive plus 2% of the final
@@ -373,6 +374,12 @@ transient.
        between two off devices, drifts for microseconds.
    * - Leakage
      - operating point in every input state, and their mean
+
+The energy tables follow the kit's convention, so that one edge can be set beside the kit's
+table: the rise_power of an output sums to the supply energy of the rising edge less CV²/2, and
+the fall_power to that of the falling edge less CV²/2. A cycle's two entries together are the
+supply energy less CV², which is what signoff's arcs check compares, and a tool that adds CV²/2 for
+each toggle counts the load once.
 
 Each corner's Liberty is written to DIR/lib/ubchain__CORNER.lib and copied to lib/ by ``make``.
 The Verilog models (cells/NAME/NAME.v) are always written from tt_025C_1v80: their specify
@@ -768,7 +775,7 @@ more. The cells that failed before were redrawn without internal met1 bars on th
 tracks, which had blocked them: a bar over a pad takes its track, and a bar on the next track
 leaves 0.125 um beside an M1M2_PR pad, under m1.2.
 
-.. list-table:: Access points of the redrawn cells' inputs (x, y in um)
+.. list-table:: Access points of the redrawn cells' inputs (x, y in um), as ``python3 -m ubchain pins`` prints them from the committed LEF
    :header-rows: 1
 
    * - Cell
