@@ -525,8 +525,8 @@ A functional failure fails the command. The report is written to DIR/margins/rep
      - 0.003 / 11.891
      - ss_n40C_1v60
 
-Every cell with an input settles slowest at ss_n40C_1v60, as the kit's hd chains do. Every settled
-distance is under 0.3 mV; the largest are in the mirror carries, whose outputs still creep towards
+In that run every cell with an input settles slowest at ss_n40C_1v60, as the kit's hd chains do,
+and every settled distance is under 0.3 mV; the largest are in the mirror carries, whose outputs still creep towards
 the rail at the end of the window after A or B moves. TIEHL has no input, so only its distances
 rank it, and they are equal at both corners.
 
