@@ -1,3 +1,4 @@
+import io
 from pathlib import Path
 
 import pytest
@@ -47,10 +48,45 @@ def test_the_vias_of_the_platform(technology):
     assert vias["M1M2_PR"]["met1"] == pytest.approx((-0.16, -0.13, 0.16, 0.13))
 
 
+# pins without a USE line
+
+def test_a_pin_without_use_is_judged_as_a_signal_pin(technology, tmp_path):
+    case = CASES / "no_use.lef"
+    verdicts = judged("no_use.lef", technology)
+    assert list(verdicts) == ["A", "Y"]
+
+    # the same pin with its USE line back in has the same access points
+    text = case.read_text()
+    given = text.replace("  PIN A\n    DIRECTION INPUT ;\n", "  PIN A\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n")
+    assert given != text
+    (tmp_path / "use.lef").write_text(given)
+    grid = access.Grid(access.rule_tables.load_all(access.RULE_FILES))
+    with_use = access.judge_cell(access.read_lef(tmp_path / "use.lef"), access.read_vias(technology), grid)
+    assert verdicts["A"] == with_use["A"]
+    assert verdicts["A"][0]
+
+
+def test_a_failing_pin_without_use_fails_the_cell(technology, capsys):
+    printed = io.StringIO()
+    assert access.check([CASES / "one_track_no_use.lef"], technology, stream=printed, pending_text="") == 1
+    assert "CASE_NO_USE A       FAIL  1 points on 1 tracks" in printed.getvalue()
+    assert "brief:pins:CASE_NO_USE is not in signoff/pending" in capsys.readouterr().err
+
+
+def test_supply_pins_are_not_judged():
+    macro = access.read_lef(CASES / "no_use.lef")
+    assert access.signal_pins(macro) == ["A", "Y"]
+    assert {pin: macro.uses[pin] for pin in macro.pins if pin not in ("A", "Y")} == {
+        "VPWR": "POWER", "VGND": "GROUND", "VPB": "POWER", "VNB": "GROUND"}
+
+
 @pytest.mark.parametrize("case, message", [
     ("garbled.lef", "garbled.lef:9: expected 4 numbers"),
     ("unfinished.lef", "no whole MACRO"),
     ("absent.lef", "cannot read"),
+    ("unknown_use.lef", "unknown_use.lef:8: pin A's USE is SIGNL, not one of"),
+    ("empty_use.lef", "empty_use.lef:8: pin A's USE is empty"),
+    ("second_pin.lef", "second_pin.lef:14: a second PIN A"),
 ])
 def test_broken_lef_fails(case, message):
     with pytest.raises(UbchainError, match=message):

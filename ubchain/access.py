@@ -11,6 +11,9 @@ from ubchain import rules as rule_tables
 
 RULE_FILES = [ROOT / "rules" / "sky130_cells.csv", ROOT / "rules" / "ubchain_template.csv"]
 VIAS = ("L1M1_PR", "M1M2_PR")
+# LEF's pin uses; a pin without a USE line is a signal pin, as the LEF reference defaults it
+USES = ("SIGNAL", "ANALOG", "POWER", "GROUND", "CLOCK")
+SUPPLIES = ("POWER", "GROUND")
 # what a macro may hold besides pins and obstructions
 IGNORED = {"CLASS", "FOREIGN", "ORIGIN", "SYMMETRY", "SITE", "SHAPE", "ANTENNAGATEAREA", "ANTENNADIFFAREA"}
 
@@ -68,9 +71,18 @@ def read_lef(path):
                 raise UbchainError(f"{where}: SIZE is not 'SIZE width BY height'")
             macro.width, macro.height = numbers([words[1], words[3]], 2, where)
         elif head == "PIN":
+            if len(words) != 2:
+                raise UbchainError(f"{where}: PIN is not 'PIN name'")
             pin, block, layer = words[1], "pin", None
-            macro.pins.setdefault(pin, {})
+            if pin in macro.pins:
+                raise UbchainError(f"{where}: a second PIN {pin}")
+            macro.pins[pin] = {}
         elif head == "USE" and block == "pin":
+            if len(words) != 2 or words[1] not in USES:
+                given = " ".join(words[1:]) or "empty"
+                raise UbchainError(f"{where}: pin {pin}'s USE is {given}, not one of {', '.join(USES)}")
+            if pin in macro.uses:
+                raise UbchainError(f"{where}: a second USE for pin {pin}")
             macro.uses[pin] = words[1]
         elif head == "DIRECTION" or head == "PORT" or head in IGNORED:
             continue
@@ -212,12 +224,15 @@ def along(macro, x, y, columns, up, others, grid):
     return ""
 
 
+def signal_pins(macro):
+    """Every pin but the POWER and GROUND ones (the rails and, as ubchain's LEF writes them, the wells)."""
+    return [pin for pin in macro.pins if macro.uses.get(pin, "SIGNAL") not in SUPPLIES]
+
+
 def judge_cell(macro, vias, grid):
     """{pin: (points, passes)}: a signal pin passes with access points on two different tracks."""
     found = {}
-    for pin, use in macro.uses.items():
-        if use != "SIGNAL":
-            continue
+    for pin in signal_pins(macro):
         points = access_points(macro, pin, vias, grid)
         found[pin] = (points, len({point.y for point in points}) >= 2)
     return found
