@@ -1,4 +1,7 @@
+import io
+import shutil
 import tomllib
+from pathlib import Path
 
 import pytest
 from spice import extracted, kit_library, measured, run_deck
@@ -11,6 +14,7 @@ from ubchain.functions import Expression
 VDD = 1.6
 CROSSING = margins.START + margins.RAMP / 2
 SLOW, COLD = "ss_125C_1v60", "ss_n40C_1v60"
+CASES = Path(__file__).resolve().parent / "cases" / "margins"
 
 
 def figures(settling, distance):
@@ -120,7 +124,7 @@ def inverter_deck():
     return margins.Deck(cell, corner, "INV_1.spice", "sky130.lib.spice")
 
 
-def printed(deck, rows=None, levels=None, drop_table=None, garble=None):
+def printed(deck, rows=None, levels=None, drop_table=None, garble=None, wrong_rail=None):
     lines = []
     for number, state in enumerate(deck.states):
         for port in deck.cell.outputs:
@@ -131,8 +135,9 @@ def printed(deck, rows=None, levels=None, drop_table=None, garble=None):
         if move.number == drop_table:
             continue
         lines += [f"TABLE {move.number}", "Index   time            v(y)"]
+        target = 1 - move.targets["Y"] if move.number == wrong_rail else move.targets["Y"]
         for at in range(count):
-            value = VDD * move.targets["Y"]
+            value = VDD * target
             text = f"{at}\t{at * margins.GRID:.6e}\t{value:.6e}"
             if garble == (move.number, at):
                 text = f"{at}\t{at * margins.GRID:.6e}\tnan"
@@ -165,6 +170,80 @@ def test_a_missing_level_fails(inverter_deck):
 def test_a_failed_run_fails(inverter_deck):
     with pytest.raises(UbchainError, match="status 1"):
         margins.parse(printed(inverter_deck), 1, inverter_deck, "case")
+
+
+# a simulation that stops is named as such, not as a functional failure
+
+ABORTED = ('doAnalyses: TRAN:  Timestep too small; time = 1.2e-10, timestep = 1.25e-22: trouble with node "y"\n'
+           "tran simulation(s) aborted")
+
+
+def stopped(deck, tail):
+    """The output of a run that stops 100 rows into the table of the second transition."""
+    lines = printed(deck).splitlines()
+    cut = lines.index("TABLE 1") + 102
+    return "\n".join(lines[:cut] + tail.splitlines())
+
+
+@pytest.mark.parametrize("tail, status", [("", 0), (ABORTED, 0), ("", 1), (ABORTED, 1)])
+def test_a_stopped_simulation_is_not_a_functional_failure(inverter_deck, tail, status):
+    where = f"margins: INV_1 at {SLOW}"
+    found = margins.outcome(stopped(inverter_deck, tail), status, inverter_deck, where)
+    assert isinstance(found, margins.Failure) and found.crashed, found
+    results = {"INV_1": {COLD: figures(300e-12, 1e-6), SLOW: found}}
+    lines = margins.report_lines(results, [COLD, SLOW])
+    assert lines[1].startswith(f"INV_1     {SLOW:<13} FAIL the simulation failed to run: {where}")
+    assert lines[2] == "INV_1     worst corner not named: the simulation failed to run"
+    assert margins.closing(results, [COLD, SLOW]) == [
+        f"margins: the simulation failed to run for INV_1 at {SLOW}, so these are not judged"]
+    assert not any("functional" in line for line in lines)
+
+
+def test_a_wrong_rail_is_a_functional_failure(inverter_deck):
+    found = margins.outcome(printed(inverter_deck, wrong_rail=1), 0, inverter_deck, "case")
+    assert isinstance(found, margins.Failure) and not found.crashed, found
+    assert "the wrong rail" in found.text
+    results = {"INV_1": {COLD: figures(300e-12, 1e-6), SLOW: found}}
+    lines = margins.report_lines(results, [COLD, SLOW])
+    assert lines[1].startswith(f"INV_1     {SLOW:<13} FAIL functional failure: case")
+    assert lines[2] == "INV_1     worst corner not named: a functional failure"
+    assert margins.closing(results, [COLD, SLOW]) == [f"margins: functional failure in INV_1 at {SLOW}"]
+
+
+def test_crashes_and_functional_failures_are_named_apart():
+    crash = margins.Failure("stopped", crashed=True)
+    wrong = margins.Failure("wrong rail", crashed=False)
+    good = figures(300e-12, 1e-6)
+    results = {"INV_1": {COLD: crash, SLOW: wrong}, "INV_4": {COLD: good, SLOW: good}, "BUF_2": {COLD: good}}
+    assert margins.closing(results, [COLD, SLOW]) == [
+        f"margins: the simulation failed to run for INV_1 at {COLD}, BUF_2 at {SLOW}, so these are not judged",
+        f"margins: functional failure in INV_1 at {SLOW}"]
+    lines = margins.report_lines(results, [COLD, SLOW])
+    assert "INV_1     worst corner not named: the simulation failed to run" in lines
+    assert f"BUF_2     {SLOW:<13} FAIL the simulation failed to run: margins: BUF_2 at {SLOW}: no result came back" \
+        in lines
+
+
+def test_the_command_names_a_netlist_that_stops_ngspice(tmp_path):
+    # an extracted netlist whose nfet is a subcircuit that no file defines: ngspice stops at every corner
+    (tmp_path / "gds").mkdir()
+    (tmp_path / "extracted").mkdir()
+    built = ROOT / "build" / "gds" / "INV_1.gds"
+    if not built.is_file():
+        pytest.fail("build/gds/INV_1.gds is missing; make cells writes it")
+    shutil.copy(built, tmp_path / "gds" / "INV_1.gds")
+    shutil.copy(CASES / "INV_1_unknown_subckt.spice", tmp_path / "extracted" / "INV_1.spice")
+
+    output = io.StringIO()
+    assert margins.margins(tmp_path, jobs=1, stream=output) == 1
+    lines = output.getvalue().splitlines()
+    for corner in (COLD, SLOW):
+        assert any(line.startswith(f"margins: INV_1     {corner:<13} FAIL the simulation failed to run: ")
+                   and "unknown subckt" in line for line in lines), lines
+    assert "margins: INV_1     worst corner not named: the simulation failed to run" in lines
+    assert lines[-1] == f"margins: the simulation failed to run for INV_1 at {COLD}, INV_1 at {SLOW}, " \
+                        "so these are not judged"
+    assert not any("functional" in line.lower() for line in lines), lines
 
 
 # one figure against a plain deck

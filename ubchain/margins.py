@@ -24,6 +24,19 @@ TIE_SECONDS = 1e-12
 TIE_VOLTS = 1e-9
 
 
+class SimulationFailed(UbchainError):
+    """ngspice stopped, reported an error or printed less than the deck asks for, so the cell is not judged."""
+
+
+@dataclasses.dataclass
+class Failure:
+    text: str
+    crashed: bool
+
+    def describe(self):
+        return f"the simulation failed to run: {self.text}" if self.crashed else f"functional failure: {self.text}"
+
+
 @dataclasses.dataclass
 class Transition:
     number: int
@@ -139,9 +152,9 @@ def parse(text, status, deck, where):
                 table["rows"].append(line.split())
     if status:
         first = next(iter(said.values()), "no error line")
-        raise UbchainError(f"{where}: ngspice stopped with status {status} ({first})")
+        raise SimulationFailed(f"{where}: ngspice stopped with status {status} ({first})")
     if said:
-        raise UbchainError(f"{where}: ngspice failed ({next(iter(said.values()))})")
+        raise SimulationFailed(f"{where}: ngspice failed ({next(iter(said.values()))})")
 
     at_rest = {}
     for number, state in enumerate(deck.states):
@@ -150,8 +163,8 @@ def parse(text, status, deck, where):
         for port in deck.cell.outputs:
             raw = found.get(port)
             if raw is None or not session.NUMBER.fullmatch(raw or "") or not math.isfinite(float(raw)):
-                raise UbchainError(f"{where}, {describe(state)}: the level of {port} is "
-                                   f"{'missing' if raw is None else repr(raw)}")
+                raise SimulationFailed(f"{where}, {describe(state)}: the level of {port} is "
+                                       f"{'missing' if raw is None else repr(raw)}")
             at_rest[number][port] = float(raw)
 
     rows = {}
@@ -161,8 +174,11 @@ def parse(text, status, deck, where):
         place = f"{where}, {move.describe()}"
         table = tables.get(move.number)
         if table is None or not table["closed"]:
-            raise UbchainError(f"{place}: the table of the outputs is missing")
-        rows[move.number] = session.table_rows(table, columns, count, GRID, place)
+            raise SimulationFailed(f"{place}: the table of the outputs is missing")
+        try:
+            rows[move.number] = session.table_rows(table, columns, count, GRID, place)
+        except UbchainError as error:
+            raise SimulationFailed(str(error)) from None
     return at_rest, rows
 
 
@@ -237,27 +253,61 @@ def job(task):
     path.write_text(deck.text(f"written by ubchain margins: {cell.name} at {corner['name']}"))
     text, status, seconds = session.run(path)
     (folder / "margins.log").write_text(text)
+    return cell.name, corner["name"], outcome(text, status, deck, where), seconds
+
+
+def outcome(text, status, deck, where):
+    """The cell's figures at one corner, or the Failure that stands in for them."""
     try:
         at_rest, rows = parse(text, status, deck, where)
-        return cell.name, corner["name"], judge(deck, at_rest, rows, where), None, seconds
+    except SimulationFailed as error:
+        return Failure(str(error), crashed=True)
+    try:
+        return judge(deck, at_rest, rows, where)
     except UbchainError as error:
-        return cell.name, corner["name"], None, str(error), seconds
+        return Failure(str(error), crashed=False)
 
 
 def report_lines(results, corners):
     lines = []
     for name, found in results.items():
-        for corner in corners:
-            figures = found.get(corner)
-            if isinstance(figures, str):
-                lines.append(f"{name:<9} {corner:<13} FAIL {figures}")
+        values = {corner: corner_result(found, name, corner) for corner in corners}
+        for corner, figures in values.items():
+            if isinstance(figures, Failure):
+                lines.append(f"{name:<9} {corner:<13} FAIL {figures.describe()}")
                 continue
             lines.append(f"{name:<9} {corner:<13} settling {figures.settling * 1e12:8.1f} ps ({figures.settling_at})"
                          f"  distance {figures.distance * 1e6:9.3f} uV ({figures.distance_at})")
-        if all(isinstance(found.get(corner), Figures) for corner in corners):
-            lines.append(f"{name:<9} worst corner {' and '.join(worst({corner: found[corner] for corner in corners}))}")
+        failures = [value for value in values.values() if isinstance(value, Failure)]
+        if not failures:
+            lines.append(f"{name:<9} worst corner {' and '.join(worst(values))}")
+        elif any(failure.crashed for failure in failures):
+            lines.append(f"{name:<9} worst corner not named: the simulation failed to run")
         else:
             lines.append(f"{name:<9} worst corner not named: a functional failure")
+    return lines
+
+
+def corner_result(found, name, corner):
+    value = found.get(corner)
+    if isinstance(value, (Figures, Failure)):
+        return value
+    return Failure(f"margins: {name} at {corner}: no result came back", crashed=True)
+
+
+def closing(results, corners):
+    """The command's last lines: cells whose simulation failed to run, then cells that failed functionally."""
+    crashed, failed = [], []
+    for name, found in results.items():
+        for corner in corners:
+            value = corner_result(found, name, corner)
+            if isinstance(value, Failure):
+                (crashed if value.crashed else failed).append(f"{name} at {corner}")
+    lines = []
+    if crashed:
+        lines.append(f"margins: the simulation failed to run for {', '.join(crashed)}, so these are not judged")
+    if failed:
+        lines.append(f"margins: functional failure in {', '.join(failed)}")
     return lines
 
 
@@ -283,10 +333,12 @@ def margins(folder, jobs=None, stream=sys.stdout):
     results = {cell.name: {} for cell in logic}
     begin = time.monotonic()
     with multiprocessing.get_context("fork").Pool(workers, initializer=char_run.worker_start) as pool:
-        for name, corner_name, figures, error, seconds in pool.imap_unordered(job, tasks):
-            results[name][corner_name] = figures if error is None else error
-            print(f"margins: {name:<9} {corner_name:<13} {seconds:5.1f} s{'  FAIL' if error else ''}",
-                  file=stream, flush=True)
+        for name, corner_name, found, seconds in pool.imap_unordered(job, tasks):
+            results[name][corner_name] = found
+            verdict = ""
+            if isinstance(found, Failure):
+                verdict = "  SIMULATION FAILED" if found.crashed else "  FUNCTIONAL FAILURE"
+            print(f"margins: {name:<9} {corner_name:<13} {seconds:5.1f} s{verdict}", file=stream, flush=True)
         pool.close()
         pool.join()
 
@@ -299,8 +351,7 @@ def margins(folder, jobs=None, stream=sys.stdout):
     for line in lines:
         print(f"margins: {line}", file=stream)
     print(f"margins: {time.monotonic() - begin:.0f} s on {workers} workers; wrote {path}", file=stream)
-    failed = [name for name, found in results.items() if any(isinstance(value, str) for value in found.values())]
-    if failed:
-        print(f"margins: functional failure in {', '.join(failed)}", file=stream)
-        return 1
-    return 0
+    ending = closing(results, corners)
+    for line in ending:
+        print(line, file=stream)
+    return 1 if ending else 0
