@@ -329,6 +329,42 @@ def test_nothing_drawn_is_not_a_pass(limits):
         assert result.detail == "0 hvtp shapes"
 
 
+# a rule that no layout measures is named in the summary
+
+def passed_everywhere(but=()):
+    return [own_rules.Result(rule, "case", "PASS", "1 shape") for rule in own_rules.RULES if rule not in but]
+
+
+def test_every_rule_measured_is_no_violation():
+    assert own_rules.summarise(passed_everywhere(), 1, 0, False, 0.0)[1:] == ["own rules: no violation"]
+
+
+def test_a_rule_checked_against_no_layout_is_named():
+    summary = own_rules.summarise(passed_everywhere(but=("npc.4",)), 1, 0, False, 0.0)
+    assert "own rules: npc.4 was checked against no layout, so it is not passed" in summary
+    assert summary[-1] == "own rules: FAIL"
+
+
+def test_a_rule_measured_on_no_layout_is_named():
+    results = passed_everywhere(but=("n/psd.10a", "hvtp.5")) + [
+        own_rules.Result("n/psd.10a", "one", "not measured", "no closed nsdm shapes in 1 nsdm shapes"),
+        own_rules.Result("n/psd.10a", "other", "not measured", "no closed nsdm shapes in 2 nsdm shapes"),
+        own_rules.Result("hvtp.5", "one", "nothing drawn", "0 hvtp shapes"),
+        own_rules.Result("hvtp.5", "other", "not measured", "no closed hvtp shapes in 1 hvtp shapes")]
+    summary = own_rules.summarise(results, 2, 0, False, 0.0)
+    assert summary[1:] == [
+        "own rules: hvtp.5 was measured on no layout (1 not measured, 1 nothing drawn), so it is not passed",
+        "own rules: n/psd.10a was measured on no layout (2 not measured), so it is not passed",
+        "own rules: no violation"]
+
+
+def test_a_rule_measured_on_one_layout_is_not_named():
+    results = passed_everywhere(but=("n/psd.10a",)) + [
+        own_rules.Result("n/psd.10a", "one", "not measured", "no closed nsdm shapes in 1 nsdm shapes"),
+        own_rules.Result("n/psd.10a", "other", "PASS", "least 0.3000 um2 of 1 closed nsdm shapes")]
+    assert own_rules.summarise(results, 2, 0, False, 0.0)[1:] == ["own rules: no violation"]
+
+
 def test_missing_layer_fails(limits):
     result = judged("ct.4", limits, ("mcon", (0, 0, 0.17, 0.17)))
     assert_fails(result)
@@ -369,6 +405,21 @@ def test_missing_tap(built, tmp_path):
     (folder / "gds" / "FILL_1.gds").write_bytes((built / "gds" / "FILL_1.gds").read_bytes())
     with pytest.raises(UbchainError, match="TAP"):
         own_rules.deck(folder)
+
+
+def test_a_deck_that_skips_a_rule_fails(built, tmp_path, monkeypatch):
+    folder = tmp_path / "skipped"
+    (folder / "gds").mkdir(parents=True)
+    for name in ("TAP", "FILL_1"):
+        (folder / "gds" / f"{name}.gds").write_bytes((built / "gds" / f"{name}.gds").read_bytes())
+    every = own_rules.run_rules
+    monkeypatch.setattr(own_rules, "run_rules", lambda sample, values: [
+        result for result in every(sample, values) if result.rule != "licon.18"])
+    with pytest.raises(UbchainError, match=r"no layout was checked against licon\.18"):
+        own_rules.deck(folder)
+    summary = (folder / own_rules.REPORT).read_text().splitlines()
+    assert "own rules: licon.18 was checked against no layout, so it is not passed" in summary
+    assert summary[-1] == "own rules: FAIL"
 
 
 def test_missing_block(built, tmp_path):

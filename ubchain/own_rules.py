@@ -456,6 +456,9 @@ def deck(folder, block=None, table_path=TABLE, report=None):
     width = max(len(result.layout) for result in results)
     path.write_text("\n".join([f"# ubchain check wrote this report from {Path(table_path).name}"]
                               + [result.line(width) for result in results] + summary) + "\n")
+    unchecked = [rule for rule in RULES if not any(result.rule == rule for result in results)]
+    if unchecked:
+        raise UbchainError(f"own rules: no layout was checked against {', '.join(unchecked)} (report in {path})")
     return results, summary, path
 
 
@@ -470,9 +473,18 @@ def summarise(results, cells, arrangement_count, block, elapsed):
     for rule in RULES:
         if rule in failing:
             lines.append(f"own rules: {rule} fails on {len(failing[rule])} of {layouts} layouts")
-    nothing = sorted({result.rule for result in results if result.status == "nothing drawn"
-                      and all(other.status == "nothing drawn" for other in results if other.rule == result.rule)})
-    for rule in nothing:
-        lines.append(f"own rules: {rule} has nothing drawn on any layout, so it is not passed")
-    lines.append("own rules: FAIL" if failing else "own rules: no violation")
+
+    # a rule passes only where some layout measured it
+    unchecked = []
+    for rule in RULES:
+        statuses = [result.status for result in results if result.rule == rule]
+        if not statuses:
+            unchecked.append(rule)
+            lines.append(f"own rules: {rule} was checked against no layout, so it is not passed")
+        elif all(status == "nothing drawn" for status in statuses):
+            lines.append(f"own rules: {rule} has nothing drawn on any layout, so it is not passed")
+        elif not any(status in ("PASS", "FAIL") for status in statuses):
+            counts = ", ".join(f"{statuses.count(status)} {status}" for status in sorted(set(statuses)))
+            lines.append(f"own rules: {rule} was measured on no layout ({counts}), so it is not passed")
+    lines.append("own rules: FAIL" if failing or unchecked else "own rules: no violation")
     return lines
