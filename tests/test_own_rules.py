@@ -5,7 +5,7 @@ import pytest
 
 from ubchain import UbchainError, build, own_rules
 from ubchain import rules as rule_tables
-from ubchain.layout import LAYERS, Template, load_rules
+from ubchain.layout import LAYERS, load_rules
 
 STEP = 0.005
 
@@ -449,12 +449,13 @@ def test_arrangements(built):
 
 
 def test_hole_against_the_tap(built, limits, tmp_path):
-    # the tap's nsdm island, by hand from its generator: a site wide, between the n/psd.1 strips
+    # each of the tap's implant islands is site.width (0.48) wide; the nsdm one runs from implant.edge
+    # plus n/psd.1 (1.665 + 0.38) to row.height plus implant.overhang less n/psd.1 (3.33 + 0.19 - 0.38),
+    # which is 1.095 high, and the psdm one the same below the edge
+    hand = 0.5256
     table = load_rules()
-    template = Template(table)
-    strip = table.value("n/psd.1")
-    height = template.height + template.implant_overhang - strip - (template.implant_edge + strip)
-    hand = round(template.site * height, 6)
+    assert [table.value(name) for name in ("site.width", "implant.edge", "n/psd.1", "row.height",
+                                           "implant.overhang")] == [0.48, 1.665, 0.38, 3.33, 0.19]
 
     folder = tmp_path / "tap"
     (folder / "gds").mkdir(parents=True)
