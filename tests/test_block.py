@@ -1,3 +1,4 @@
+import fnmatch
 import shutil
 import subprocess
 from pathlib import Path
@@ -59,8 +60,14 @@ def test_testbench_catches_a_wrong_design(source, right, wrong, tmp_path):
 
 # the routed block keeps every row cell
 
-# row cells that signoff/pending lists as not yet placed in the routed block
-PENDING = {key.split("/", 1)[1] for key in pending.keys() if key.startswith("ubchain:routed:uses/")}
+def listed_as_unused(name, keys):
+    """Whether signoff/pending holds signoff's routed item uses/NAME, whose key may hold * in NAME and ITEM."""
+    for key in keys:
+        parts = key.split(":")
+        if len(parts) == 3 and parts[1] == "routed" and fnmatch.fnmatchcase("ubchain", parts[0]) \
+                and fnmatch.fnmatchcase(f"uses/{name}", parts[2]):
+            return True
+    return False
 
 
 @pytest.fixture(scope="module")
@@ -87,12 +94,27 @@ exit
     return counts
 
 
-# a cell that the block does not use yet stays listed in signoff/pending, and its case is expected to fail
-@pytest.mark.parametrize("name", [
-    pytest.param(name, marks=pytest.mark.xfail(strict=True, reason="listed in signoff/pending"))
-    if name in PENDING else name for name in CELLS])
+# a cell under ubchain:routed:uses/NAME in signoff/pending must really be absent, so that a stale row fails too
+@pytest.mark.parametrize("name", CELLS)
 def test_row_cell_is_placed(name, placed):
-    assert placed.get(name), f"6_final.odb does not use {name}; it holds {placed}"
+    if listed_as_unused(name, pending.keys()):
+        assert not placed.get(name), (f"6_final.odb holds {placed[name]} instances of {name}, yet a row of "
+                                      f"signoff/pending lists ubchain:routed:uses/{name}")
+    else:
+        assert placed.get(name), f"6_final.odb does not use {name}; it holds {placed}"
+
+
+@pytest.mark.parametrize("key, listed", [
+    ("ubchain:routed:uses/INV_4", ["INV_4"]),
+    ("ubchain:routed:uses/CARRYN_*", ["CARRYN_1", "CARRYN_2"]),
+    ("*:routed:uses/TIEHL", ["TIEHL"]),
+    ("ubchain:routed:drc/Magic", []),
+    ("ubchain:routed", []),
+    ("nokit:routed:uses/INV_4", []),
+    ("brief:test:uses/INV_4", []),
+])
+def test_rows_that_list_a_cell_as_unused(key, listed):
+    assert [name for name in CELLS if listed_as_unused(name, {key})] == listed
 
 
 def test_only_library_cells_are_placed(placed):
