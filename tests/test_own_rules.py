@@ -5,7 +5,7 @@ import pytest
 
 from ubchain import UbchainError, build, own_rules
 from ubchain import rules as rule_tables
-from ubchain.layout import LAYERS, Template, load_rules
+from ubchain.layout import LAYERS, load_rules
 
 STEP = 0.005
 
@@ -329,6 +329,42 @@ def test_nothing_drawn_is_not_a_pass(limits):
         assert result.detail == "0 hvtp shapes"
 
 
+# a rule that no layout measures is named in the summary
+
+def passed_everywhere(but=()):
+    return [own_rules.Result(rule, "case", "PASS", "1 shape") for rule in own_rules.RULES if rule not in but]
+
+
+def test_every_rule_measured_is_no_violation():
+    assert own_rules.summarise(passed_everywhere(), 1, 0, False, 0.0)[1:] == ["own rules: no violation"]
+
+
+def test_a_rule_checked_against_no_layout_is_named():
+    summary = own_rules.summarise(passed_everywhere(but=("npc.4",)), 1, 0, False, 0.0)
+    assert "own rules: npc.4 was checked against no layout, so it is not passed" in summary
+    assert summary[-1] == "own rules: FAIL"
+
+
+def test_a_rule_measured_on_no_layout_is_named():
+    results = passed_everywhere(but=("n/psd.10a", "hvtp.5")) + [
+        own_rules.Result("n/psd.10a", "one", "not measured", "no closed nsdm shapes in 1 nsdm shapes"),
+        own_rules.Result("n/psd.10a", "other", "not measured", "no closed nsdm shapes in 2 nsdm shapes"),
+        own_rules.Result("hvtp.5", "one", "nothing drawn", "0 hvtp shapes"),
+        own_rules.Result("hvtp.5", "other", "not measured", "no closed hvtp shapes in 1 hvtp shapes")]
+    summary = own_rules.summarise(results, 2, 0, False, 0.0)
+    assert summary[1:] == [
+        "own rules: hvtp.5 was measured on no layout (1 not measured, 1 nothing drawn), so it is not passed",
+        "own rules: n/psd.10a was measured on no layout (2 not measured), so it is not passed",
+        "own rules: no violation"]
+
+
+def test_a_rule_measured_on_one_layout_is_not_named():
+    results = passed_everywhere(but=("n/psd.10a",)) + [
+        own_rules.Result("n/psd.10a", "one", "not measured", "no closed nsdm shapes in 1 nsdm shapes"),
+        own_rules.Result("n/psd.10a", "other", "PASS", "least 0.3000 um2 of 1 closed nsdm shapes")]
+    assert own_rules.summarise(results, 2, 0, False, 0.0)[1:] == ["own rules: no violation"]
+
+
 def test_missing_layer_fails(limits):
     result = judged("ct.4", limits, ("mcon", (0, 0, 0.17, 0.17)))
     assert_fails(result)
@@ -371,6 +407,21 @@ def test_missing_tap(built, tmp_path):
         own_rules.deck(folder)
 
 
+def test_a_deck_that_skips_a_rule_fails(built, tmp_path, monkeypatch):
+    folder = tmp_path / "skipped"
+    (folder / "gds").mkdir(parents=True)
+    for name in ("TAP", "FILL_1"):
+        (folder / "gds" / f"{name}.gds").write_bytes((built / "gds" / f"{name}.gds").read_bytes())
+    every = own_rules.run_rules
+    monkeypatch.setattr(own_rules, "run_rules", lambda sample, values: [
+        result for result in every(sample, values) if result.rule != "licon.18"])
+    with pytest.raises(UbchainError, match=r"no layout was checked against licon\.18"):
+        own_rules.deck(folder)
+    summary = (folder / own_rules.REPORT).read_text().splitlines()
+    assert "own rules: licon.18 was checked against no layout, so it is not passed" in summary
+    assert summary[-1] == "own rules: FAIL"
+
+
 def test_missing_block(built, tmp_path):
     with pytest.raises(UbchainError, match="missing"):
         own_rules.deck(built, block=tmp_path / "6_final.gds", report=tmp_path / "report.txt")
@@ -398,12 +449,13 @@ def test_arrangements(built):
 
 
 def test_hole_against_the_tap(built, limits, tmp_path):
-    # the tap's nsdm island, by hand from its generator: a site wide, between the n/psd.1 strips
+    # each of the tap's implant islands is site.width (0.48) wide; the nsdm one runs from implant.edge
+    # plus n/psd.1 (1.665 + 0.38) to row.height plus implant.overhang less n/psd.1 (3.33 + 0.19 - 0.38),
+    # which is 1.095 high, and the psdm one the same below the edge
+    hand = 0.5256
     table = load_rules()
-    template = Template(table)
-    strip = table.value("n/psd.1")
-    height = template.height + template.implant_overhang - strip - (template.implant_edge + strip)
-    hand = round(template.site * height, 6)
+    assert [table.value(name) for name in ("site.width", "implant.edge", "n/psd.1", "row.height",
+                                           "implant.overhang")] == [0.48, 1.665, 0.38, 3.33, 0.19]
 
     folder = tmp_path / "tap"
     (folder / "gds").mkdir(parents=True)
