@@ -458,7 +458,9 @@ first vector, with 5 fF a unit of drive on each output. The outputs are printed 
    * - Functional failure
      - an output that ends a window, or rests, outside its band: at the wrong rail, or not settled
 
-A functional failure fails the command. The report is written to DIR/margins/report.txt, and
+A functional failure fails the command, and so does a simulation that fails to run (a non-zero
+status, an error line, or a missing or garbled table), which the report names as such rather than
+as a functional failure. The report is written to DIR/margins/report.txt, and
 ``make test`` runs it on build/ and prints it.
 
 .. list-table:: ``ubchain margins build`` after ``make views``, 2026-12-20, 6 workers (42 s)
@@ -622,8 +624,9 @@ layer that the rule measures against and that is absent fails. On a single cell 
 arrangement, an area is measured only for a shape that stays inside the outline of the prBndry
 shapes, since a shape that reaches the outline continues in the neighbour; such a rule reads
 "not measured" where every shape reaches it. The routed block is measured whole. Neither
-"nothing drawn" nor "not measured" is a pass, and the summary names every rule that has nothing
-drawn on any layout. The report goes to DIR/own_rules/report.txt, and a FAIL on any layout fails
+"nothing drawn" nor "not measured" is a pass. The summary names every rule that has nothing
+drawn on any layout and every rule that no layout measured, and a rule that was checked against no
+layout at all fails the command. The report goes to DIR/own_rules/report.txt, and a FAIL on any layout fails
 the command.
 
 The arrangements hold three rows that share rails: an upright middle row between two flipped
@@ -766,7 +769,9 @@ crossing of a li1 pin track (x = 0.24 + 0.48 k) and a free met1 track where L1M1
 inside the pin and its met1 pad keeps m1.2 from every other met1 of the cell, and from which the
 route leaves: up through M1M2_PR at the same point with m1.2 kept, or along the track at the
 width of m1.1, with m1.2 kept, to a pin track where M1M2_PR fits or to a side of the cell. Every
-signal pin needs access points on two different met1 tracks. A cell that fails stands in
+signal pin needs access points on two different met1 tracks. A pin is a signal pin unless its USE
+is POWER or GROUND, so a pin without USE is judged as LEF defaults it, and a USE that LEF does not
+define is an error. A cell that fails stands in
 signoff/pending as brief:pins:CELL, and the command fails on a failing cell that is not listed or
 on a listed cell that passes. ``make test`` runs it on every cell.
 
