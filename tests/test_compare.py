@@ -104,6 +104,24 @@ def test_unknown_run():
         compare.compare(["nokit-abc"], "build")
 
 
+@pytest.mark.parametrize("runs", [["sky130hd-abc"], ["sky130hs-adders", "sky130hd-adders"]])
+def test_runs_without_the_reference_fail_before_any_flow(tmp_path, monkeypatch, runs):
+    def refused(*arguments, **options):
+        raise AssertionError("a flow or report ran before the run list was judged")
+    for step in ("check_tools", "ours", "run_kit", "report"):
+        monkeypatch.setattr(compare, step, refused)
+    with pytest.raises(UbchainError, match="ratios to the run sky130hs-abc, so --runs must include it"):
+        compare.compare(runs, tmp_path)
+    assert not (tmp_path / "compare").exists()
+
+
+def test_kit_energy_note_quotes_the_study():
+    note = compare.kit_energy_figures()
+    assert note.endswith("(study/kit_energy)")
+    for value in (compare.HS_INV_SIMULATED_FJ, compare.HS_INV_LIBERTY_FJ):
+        assert f" {value} fJ" in note
+
+
 # corners the block is timed at
 
 def test_every_corner_of_the_specification_typical_first(tmp_path):

@@ -36,6 +36,11 @@ CORE_AREA = "5 5 45 45"
 TARGETS = [("brief:block:delay_ratio", "delay", 1.0), ("brief:block:area_ratio", "area", 1.15)]
 TOOLS = ["make", "yosys", "openroad", "sta"]
 
+# extracted kit inverters against their Liberty, as study/kit_energy/run.sh prints them in figures.txt
+HS_INV_SIMULATED_FJ = 6.6
+HS_INV_LIBERTY_FJ = 13.7
+HD_INV_AGREEMENT = 0.10
+
 
 @dataclasses.dataclass
 class Figures:
@@ -162,6 +167,12 @@ def ours(out, corner=TYPICAL):
                   f"report_{corner}.txt")
 
 
+def kit_energy_figures():
+    return (f"an hs inv_1 extracted from the kit's GDS takes {HS_INV_SIMULATED_FJ} fJ a cycle at {TYPICAL} "
+            f"(100 ps, 5 fF) against {HS_INV_LIBERTY_FJ} fJ in its Liberty, while hd inv_1's Liberty agrees with its "
+            f"own extraction within {HD_INV_AGREEMENT:.0%} (study/kit_energy)")
+
+
 def corners(limits=LIMITS):
     """Every corner of the specification, the typical one first."""
     names = [corner["name"] for corner in tomllib.loads(Path(limits).read_text()).get("corner", [])]
@@ -208,6 +219,9 @@ def compare(runs, out, stream=sys.stdout):
     unknown = [run for run in runs if run not in RUNS]
     if unknown:
         raise UbchainError(f"compare: {', '.join(unknown)} is not a run (runs: {' '.join(RUNS)})")
+    if REFERENCE not in runs:
+        raise UbchainError(f"compare: the block's targets are ratios to the run {REFERENCE}, so --runs must "
+                           "include it")
     check_tools()
     out = Path(out)
     rows = [ours(out)]
@@ -218,6 +232,8 @@ def compare(runs, out, stream=sys.stdout):
         rows.append(figures)
 
     lines = table(rows)
+    lines += ["power of the sky130hs runs comes from the internal energies of the sky130_fd_sc_hs Liberty, "
+              f"which simulation does not reproduce: {kit_energy_figures()}"]
     counts = ", ".join(f"{count} {name}" for name, count in sorted(rows[0].counts.items(), key=lambda item: -item[1]))
     lines += ["", f"{OURS} cells: {counts}"]
     lines += [f"{OURS} worst path at {corner}: {figures.delay:.3f} ns ({figures.start} to {figures.end})"
@@ -225,15 +241,11 @@ def compare(runs, out, stream=sys.stdout):
     lines += ["the kit's platforms ship Liberty at full voltage for tt_025C_1v80 alone, so they are compared there",
               f"worst path at {TYPICAL} from OpenSTA on 6_final.v with 6_final.spef, less the input delay; "
               f"power with every input at activity {ACTIVITY} a period of the virtual clock"]
-    status = 0
-    if REFERENCE in runs:
-        stated, errors = judge(rows, pending.keys())
-        lines += stated
-        for error in errors:
-            print(error, file=sys.stderr)
-        status = 1 if errors else 0
-    else:
-        lines.append(f"targets not judged: they are ratios to the run {REFERENCE}, which this comparison leaves out")
+    stated, errors = judge(rows, pending.keys())
+    lines += stated
+    for error in errors:
+        print(error, file=sys.stderr)
+    status = 1 if errors else 0
     (out / "compare").mkdir(parents=True, exist_ok=True)
     (out / "compare" / "table.txt").write_text("\n".join(lines) + "\n")
     for line in lines:
