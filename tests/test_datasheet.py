@@ -1,3 +1,5 @@
+import math
+
 import pytest
 from spice import extracted, kit_library, measured, run_deck
 
@@ -80,11 +82,49 @@ def test_interpolation():
         table.at(250.0, 1.0)
 
 
+@pytest.mark.parametrize("slews, loads", [
+    ([100.0, math.nan, 200.0], [1.0, 2.0]), ([100.0, 100.0, 200.0], [1.0, 2.0]), ([100.0, 150.0, 200.0], [2.0, 1.0]),
+    ([150.0], [1.0, 2.0]),
+])
+def test_table_index_that_does_not_rise_fails(slews, loads):
+    values = [[300.0, 400.0] for slew in slews]
+    with pytest.raises(UbchainError, match="index"):
+        datasheet.Table(slews, loads, values).at(150.0, 1.5)
+
+
+def test_values_that_do_not_fit_the_index_fail():
+    with pytest.raises(UbchainError, match="rows"):
+        datasheet.Table([100.0, 200.0], [1.0, 2.0], [[300.0, 400.0]])
+    with pytest.raises(UbchainError, match="ONE A to Y cell_rise has 1 rows"):
+        datasheet.read_library(CASES / "short_values.lib", {"ONE"})
+
+
 @pytest.mark.parametrize("case, message", [("garbled", "not Liberty"), ("odd_unit", "time unit 1fs"),
                                            ("absent", "cannot read")])
 def test_bad_liberty_fails(case, message):
     with pytest.raises(UbchainError, match=message):
         datasheet.read_library(CASES / f"{case}.lib", {"FIRST_HIGHER"})
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no_template", "template delay_7x7, which the library does not define"),
+    ("odd_variable", "related_pin_transition"),
+    ("falling_index", "slew index 200, 100 ps"),
+])
+def test_table_that_cannot_be_told_apart_fails(case, message):
+    with pytest.raises(UbchainError, match=message):
+        datasheet.read_library(CASES / f"{case}.lib", {"ONE"})
+
+
+@pytest.mark.parametrize("case", ["loads_first", "template_index"])
+def test_template_gives_the_order_and_the_index(case):
+    table = datasheet.read_library(CASES / f"{case}.lib", {"ONE"})["ONE"].arcs[("A", "Y")].tables["cell_rise"]
+    assert (table.slews, table.loads) == ([100.0, 200.0], [1.0, 2.0])
+    if case == "loads_first":
+        # rows are loads here, so the slew runs down each column
+        assert table.values == [[300.0, 500.0], [400.0, 600.0]]
+    else:
+        assert table.values == [[300.0, 400.0], [500.0, 600.0]]
 
 
 # pages

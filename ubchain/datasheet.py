@@ -18,6 +18,10 @@ SPREAD_LIMIT = 0.25
 HD = "sky130_fd_sc_hd"
 HS = "sky130_fd_sc_hs"
 
+# table variables read as slew and as load
+SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
+LOAD_VARIABLES = ("total_output_net_capacitance",)
+
 # comparable kit cell and the pin each ubchain pin plays in it
 KIT = {
     "INV_1": [("inv_1", {"A": "A", "Y": "Y"})],
@@ -64,29 +68,48 @@ def text(value):
     return str(value).strip().strip('"')
 
 
+def rises(axis):
+    return len(axis) >= 2 and all(math.isfinite(value) for value in axis) and all(
+        later > earlier for earlier, later in zip(axis, axis[1:]))
+
+
 @dataclass
 class Table:
     slews: list
     loads: list
     values: list
+    where: str = "a table"
+
+    def __post_init__(self):
+        for axis, what, unit in ((self.slews, "slew", "ps"), (self.loads, "load", "fF")):
+            if not rises(axis):
+                raise UbchainError(f"datasheet: {self.where} has the {what} index "
+                                   f"{', '.join(f'{value:g}' for value in axis) or '(none)'} {unit}, which must hold "
+                                   "two or more finite values, each above the one before")
+        if len(self.values) != len(self.slews) or any(len(line) != len(self.loads) for line in self.values):
+            raise UbchainError(f"datasheet: {self.where} has {len(self.values)} rows of "
+                               f"{'/'.join(str(len(line)) for line in self.values)} values for {len(self.slews)} "
+                               f"slews by {len(self.loads)} loads")
+        if not all(math.isfinite(value) for line in self.values for value in line):
+            raise UbchainError(f"datasheet: {self.where} holds a value that is not finite")
+
+    def bracket(self, axis, point, what):
+        """The index below the point and the share of the step to the next one."""
+        if not axis[0] <= point <= axis[-1]:
+            raise UbchainError(f"datasheet: {self.where}: the {what} {point:g} lies outside the table's index "
+                               f"{axis[0]:g} to {axis[-1]:g}")
+        for index in range(len(axis) - 1):
+            if axis[index] <= point <= axis[index + 1]:
+                return index, (point - axis[index]) / (axis[index + 1] - axis[index])
+        raise UbchainError(f"datasheet: {self.where}: no step of the {what} index holds {point:g}")
 
     def at(self, slew, load):
         """Bilinear interpolation inside the table, as a timer reads it."""
-        def bracket(axis, point):
-            if not axis[0] <= point <= axis[-1]:
-                raise UbchainError(f"datasheet: {point} lies outside the table's index {axis[0]} to {axis[-1]}")
-            for index in range(len(axis) - 1):
-                if axis[index] <= point <= axis[index + 1]:
-                    return index, (point - axis[index]) / (axis[index + 1] - axis[index])
-            return 0, 0.0
-        row, s = bracket(self.slews, slew)
-        if len(self.loads) == 1:
-            values = [line[0] for line in self.values]
-            return values[row] + s * (values[row + 1] - values[row])
-        column, c = bracket(self.loads, load)
-        corner = lambda i, j: self.values[row + i][column + j]
-        return ((1 - s) * (1 - c) * corner(0, 0) + s * (1 - c) * corner(1, 0)
-                + (1 - s) * c * corner(0, 1) + s * c * corner(1, 1))
+        row, s = self.bracket(self.slews, slew, "slew")
+        column, c = self.bracket(self.loads, load, "load")
+        values = self.values
+        return ((1 - s) * (1 - c) * values[row][column] + s * (1 - c) * values[row + 1][column]
+                + (1 - s) * c * values[row][column + 1] + s * c * values[row + 1][column + 1])
 
 
 @dataclass
@@ -95,6 +118,7 @@ class Arc:
     output: str
     sense: str
     tables: dict = field(default_factory=dict)
+    where: str = ""
 
 
 @dataclass
@@ -106,37 +130,66 @@ class CellData:
     arcs: dict
 
 
-def table_of(group, templates, scale, time, farads):
-    """A table in ps and fF, whatever the library's units."""
-    template = templates.get(group.args[0] if group.args else "", ("input_net_transition", "total_output_net_capacitance"))
-    slews = [float(value) * time for value in group.get_array("index_1")[0]]
-    values = [[float(value) * scale for value in row] for row in group.get_array("values")]
-    if group["index_2"] is not None:
-        loads = [float(value) * farads for value in group.get_array("index_2")[0]]
+def numbers(values, where, what):
+    try:
+        return [float(value) for value in values]
+    except (TypeError, ValueError):
+        raise UbchainError(f"datasheet: {where} has a {what} that is not a number") from None
+
+
+def table_of(group, templates, scale, time, farads, where):
+    """A table in ps and fF, whatever the library's units and the order of its template's variables."""
+    name = text(group.args[0]) if group.args else ""
+    if name not in templates:
+        raise UbchainError(f"datasheet: {where} names the template {name or '(none)'}, which the library does not "
+                           "define, so its slew and load cannot be told apart")
+    template = templates[name]
+    variables = [None if template[key] is None else text(template[key]) for key in ("variable_1", "variable_2")]
+    if variables[0] in SLEW_VARIABLES and variables[1] in LOAD_VARIABLES:
+        transposed = False
+    elif variables[0] in LOAD_VARIABLES and variables[1] in SLEW_VARIABLES:
+        transposed = True
     else:
-        loads = [0.0]
-    if template[0] != "input_net_transition" and template[0] != "input_transition_time":
-        # transposed template: loads first
-        slews, loads = loads, slews
-        values = [list(row) for row in zip(*values)]
-    return Table(slews, loads, values)
+        named = " and ".join(variable for variable in variables if variable)
+        raise UbchainError(f"datasheet: {where} uses the template {name}, whose variables are {named}; only a table "
+                           "of input slew and output load is read")
+    axes = []
+    for index in ("index_1", "index_2"):
+        if group[index] is not None:
+            axes.append(numbers(group.get_array(index)[0], where, index))
+        elif template[index] is not None:
+            axes.append(numbers(template.get_array(index)[0], f"{where}'s template {name}", index))
+        else:
+            raise UbchainError(f"datasheet: {where} and its template {name} give no {index}")
+    if group["values"] is None:
+        raise UbchainError(f"datasheet: {where} has no values")
+    values = [numbers(line, where, "value") for line in group.get_array("values")]
+    first, second = axes
+    if transposed:
+        first, second = second, first
+        if not all(len(line) == len(values) for line in values):
+            raise UbchainError(f"datasheet: {where} has rows of unequal length")
+        values = [list(line) for line in zip(*values)]
+    return Table([value * time for value in first], [value * farads for value in second],
+                 [[value * scale for value in line] for line in values], where)
 
 
-def combined(groups, kind, templates, scale, time, farads):
+def combined(groups, kind, templates, scale, time, farads, where):
     """The when-less table of an arc, or the worst of its state tables where it has none."""
     tables = [(group, child) for group in groups for child in group.get_groups(kind)]
     if not tables:
         return None
     plain = [child for group, child in tables if group["when"] is None]
     if plain:
-        return table_of(plain[0], templates, scale, time, farads)
-    found = [table_of(child, templates, scale, time, farads) for group, child in tables]
+        return table_of(plain[0], templates, scale, time, farads, f"{where} {kind}")
+    found = [table_of(child, templates, scale, time, farads, f"{where} {kind} when {text(group['when'])}")
+             for group, child in tables]
     first = found[0]
     if any(table.slews != first.slews or table.loads != first.loads for table in found):
-        raise UbchainError("datasheet: the state tables of one arc have different indices")
+        raise UbchainError(f"datasheet: the state tables of {where} {kind} have different indices")
     values = [[max(table.values[i][j] for table in found) for j in range(len(first.loads))]
               for i in range(len(first.slews))]
-    return Table(first.slews, first.loads, values)
+    return Table(first.slews, first.loads, values, f"{where} {kind}")
 
 
 def read_library(path, names):
@@ -170,7 +223,7 @@ def read_library(path, names):
     templates = {}
     for kind in ("lu_table_template", "power_lut_template"):
         for group in library.get_groups(kind):
-            templates[text(group.args[0])] = (text(group["variable_1"]), text(group["variable_2"]))
+            templates[text(group.args[0])] = group
 
     cells = {}
     for cell in library.get_groups("cell"):
@@ -188,19 +241,22 @@ def read_library(path, names):
             if direction != "output":
                 continue
             related = {}
-            for group in pin.get_groups("timing"):
-                related.setdefault(("timing", text(group["related_pin"])), []).append(group)
-            for group in pin.get_groups("internal_power"):
-                related.setdefault(("power", text(group["related_pin"])), []).append(group)
+            for kind in ("timing", "internal_power"):
+                for group in pin.get_groups(kind):
+                    if group["related_pin"] is None:
+                        raise UbchainError(f"datasheet: {path}: {name} pin {pin_name} has a {kind} group with no "
+                                           "related_pin")
+                    related.setdefault((kind, text(group["related_pin"])), []).append(group)
             for (kind, source), groups in sorted(related.items()):
-                arc = arcs.setdefault((source, pin_name), Arc(source, pin_name, ""))
+                where = f"{path}: {name} {source} to {pin_name}"
+                arc = arcs.setdefault((source, pin_name), Arc(source, pin_name, "", where=where))
                 if kind == "timing":
                     arc.sense = text(groups[0]["timing_sense"])
                     for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                        arc.tables[table] = combined(groups, table, templates, time, time, farads)
+                        arc.tables[table] = combined(groups, table, templates, time, time, farads, where)
                 else:
                     for table in ("rise_power", "fall_power"):
-                        arc.tables[table] = combined(groups, table, templates, energy, time, farads)
+                        arc.tables[table] = combined(groups, table, templates, energy, time, farads, where)
         area = cell["area"]
         leak = cell["cell_leakage_power"]
         if area is None:
