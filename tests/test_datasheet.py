@@ -3,7 +3,7 @@ import math
 import pytest
 from spice import extracted, kit_library, measured, run_deck
 
-from ubchain import ROOT, UbchainError, datasheet, pending
+from ubchain import ROOT, UbchainError, compare, datasheet, pending
 from ubchain.build import CELLS
 
 PAGES = ROOT / "doc" / "datasheets"
@@ -200,32 +200,228 @@ def test_delay_against_a_plain_transient(inverter_row, tmp_path):
     assert abs(simulated_rise / simulated_fall - 1) > 0.1
 
 
+# sky130_fd_sc_hd__inv_1 at tt_025C_1v80, pin Y, related pin A: the four entries around 100 ps and
+# 5 fF, copied from the kit's Liberty (index_1 0.0531329 and 0.1224740 ns, index_2 0.00356533 and
+# 0.00952062 pF)
+KIT_SLEWS, KIT_LOADS = (0.0531329, 0.1224740), (0.00356533, 0.00952062)
+KIT_RISE = ((0.0566328, 0.0903158), (0.0847049, 0.1211221))
+KIT_FALL = ((0.0410519, 0.0615784), (0.0579953, 0.0872580))
+
+
+def by_hand(table):
+    """The kit's table at 100 ps and 5 fF, in ps."""
+    s = (0.1 - KIT_SLEWS[0]) / (KIT_SLEWS[1] - KIT_SLEWS[0])
+    c = (0.005 - KIT_LOADS[0]) / (KIT_LOADS[1] - KIT_LOADS[0])
+    return 1000 * ((1 - s) * (1 - c) * table[0][0] + (1 - s) * c * table[0][1]
+                   + s * (1 - c) * table[1][0] + s * c * table[1][1])
+
+
 def test_kit_delay_against_the_kit_table(inverter_row):
-    # sky130_fd_sc_hd__inv_1 at tt_025C_1v80, pin Y, related pin A: the four entries around 100 ps and
-    # 5 fF, copied from the kit's Liberty (index_1 0.0531329 and 0.1224740 ns, index_2 0.00356533 and
-    # 0.00952062 pF)
-    slews, loads = (0.0531329, 0.1224740), (0.00356533, 0.00952062)
-    cell_rise = ((0.0566328, 0.0903158), (0.0847049, 0.1211221))
-    cell_fall = ((0.0410519, 0.0615784), (0.0579953, 0.0872580))
-    s = (0.1 - slews[0]) / (slews[1] - slews[0])
-    c = (0.005 - loads[0]) / (loads[1] - loads[0])
-
-    def by_hand(table):
-        return 1000 * ((1 - s) * (1 - c) * table[0][0] + (1 - s) * c * table[0][1]
-                       + s * (1 - c) * table[1][0] + s * c * table[1][1])
-
     rise, fall = (float(value) for value in inverter_row["Kit delay (ps)"].split(" / "))
     # inv_1 and INV_1 both invert, so the same input edge gives the same output edge
-    assert rise == pytest.approx(by_hand(cell_rise), rel=0.005, abs=0)
-    assert fall == pytest.approx(by_hand(cell_fall), rel=0.005, abs=0)
-    assert by_hand(cell_rise) / by_hand(cell_fall) > 1.2
+    assert rise == pytest.approx(by_hand(KIT_RISE), rel=0.005, abs=0)
+    assert fall == pytest.approx(by_hand(KIT_FALL), rel=0.005, abs=0)
+    assert by_hand(KIT_RISE) / by_hand(KIT_FALL) > 1.2
 
 
-def test_folder_without_corners_fails(tmp_path):
+def test_kit_spread_against_the_kit_table():
+    rows = table_rows(page("INV_1"), "Spread at tt_025C_1v80, 100 ps and 5.00 fF")
+    (row,) = [dict(zip(rows[0], row)) for row in rows[1:] if row[0] == "A to Y"]
+    spread, kit_name = row["sky130_fd_sc_hd"].split()
+    assert kit_name == "(inv_1)"
+    rise, fall = by_hand(KIT_RISE), by_hand(KIT_FALL)
+    assert float(spread.rstrip("%")) == pytest.approx(100 * (rise - fall) / rise, abs=0.05)
+
+
+# a folder that lacks a view
+
+def no_signoff_run(monkeypatch):
+    def refused(*arguments, **options):
+        raise AssertionError("signoff ran before the folder was judged")
+    monkeypatch.setattr(datasheet, "signoff_figures", refused)
+    monkeypatch.setattr(datasheet, "bench_figures", refused, raising=False)
+
+
+def folder_with(tmp_path, lacking_cell=None, lacking_corner=None, without=None):
+    """Every cell's GDS, and a Liberty of every cell at every corner but the one named."""
+    (tmp_path / "gds").mkdir()
+    for name in CELLS:
+        (tmp_path / "gds" / f"{name}.gds").write_text("")
     (tmp_path / "lib").mkdir()
-    with pytest.raises(UbchainError, match="ubchain__ff_125C_1v95.lib"):
-        datasheet.datasheet(tmp_path, out=tmp_path / "pages", figures={})
+    every = (CASES / "every_cell.lib").read_text()
+    for corner in compare.corners():
+        if corner == without:
+            continue
+        text = every
+        if corner == lacking_corner:
+            text = text.replace(f'    cell ("{lacking_cell}") {{\n        area : 1.0;\n    }}\n', "")
+            assert text != every
+        (tmp_path / "lib" / f"ubchain__{corner}.lib").write_text(text)
+    return tmp_path
+
+
+def test_folder_without_corners_fails(tmp_path, monkeypatch):
+    no_signoff_run(monkeypatch)
+    folder = folder_with(tmp_path, without="ff_125C_1v95")
+    with pytest.raises(UbchainError, match="every cell at ff_125C_1v95 .ubchain__ff_125C_1v95.lib is missing"):
+        datasheet.datasheet(folder, out=tmp_path / "pages", figures=None)
     assert not (tmp_path / "pages").exists()
+
+
+@pytest.mark.parametrize("cell, corner, command", [
+    ("TAP", "ff_125C_1v95", "--corner ff_125C --no-verilog write"),
+    ("INV_1", "tt_025C_1v80", "--corner tt_025C write"),
+])
+def test_folder_lacking_a_cell_fails_before_any_run(tmp_path, monkeypatch, cell, corner, command):
+    no_signoff_run(monkeypatch)
+    folder = folder_with(tmp_path, lacking_cell=cell, lacking_corner=corner)
+    with pytest.raises(UbchainError) as error:
+        datasheet.datasheet(folder, out=tmp_path / "pages")
+    message = str(error.value)
+    assert f"lacks {cell} at {corner};" in message
+    assert f"ubchain char {folder} {command}s them" in message
+    assert message.count("ubchain char") == 1
+    assert not (tmp_path / "pages").exists()
+
+
+def test_committed_pages_only_from_a_whole_library(tmp_path, monkeypatch):
+    no_signoff_run(monkeypatch)
+    folder = folder_with(tmp_path, lacking_cell="GPC_1", lacking_corner="ss_n40C_1v60")
+    before = sorted((path.name, path.stat().st_mtime_ns) for path in PAGES.iterdir())
+    with pytest.raises(UbchainError, match="doc/datasheets holds the committed pages.* lacks GPC_1 at ss_n40C_1v60"):
+        datasheet.datasheet(folder, out=PAGES)
+    assert sorted((path.name, path.stat().st_mtime_ns) for path in PAGES.iterdir()) == before
+
+
+def test_pages_go_into_the_folder_by_default(tmp_path, monkeypatch):
+    no_signoff_run(monkeypatch)
+    folder = folder_with(tmp_path, lacking_cell="TAP", lacking_corner="tt_025C_1v80")
+    with pytest.raises(UbchainError, match="lacks TAP"):
+        datasheet.datasheet(folder)
+    assert datasheet.destination(folder, None) == folder / "datasheets"
+    assert datasheet.destination(folder, "elsewhere") == datasheet.Path("elsewhere")
+
+
+@pytest.mark.parametrize("usable, jobs, files, size", [(1, None, 9, 1), (2, None, 9, 2), (16, None, 9, 9),
+                                                       (2, 3, 9, 3), (2, 12, 9, 9)])
+def test_liberty_files_read_on_the_cores_the_process_may_use(monkeypatch, usable, jobs, files, size):
+    monkeypatch.setattr(datasheet, "cores", lambda: usable)
+    assert datasheet.pool_size(jobs, files) == size
+
+
+# figures of signoff's runs
+
+def bench_figures_of(path=CASES / "values.csv"):
+    return datasheet.bench_values(path, datasheet.bench_rows(), compare.corners())
+
+
+def figures_of(name, keys=()):
+    """What signoff's runs give a page, less the keys named."""
+    figures = {f"{name}.area_um2": 1.5984, f"{name}.wiring_fF": 0.369}
+    figures.update({f"spec.{row}.{corner}": 0.0 for row in ("tap_current", "fill_current")
+                    for corner in compare.corners()})
+    for key in keys:
+        del figures[key]
+    return figures
+
+
+def test_bench_values_read_every_row_at_every_corner():
+    assert bench_figures_of() == figures_of("TAP", keys=["TAP.area_um2", "TAP.wiring_fF"])
+
+
+def empty_cell(name):
+    return {corner: datasheet.CellData(name, 1.5984, None, {}, {}) for corner in compare.corners()}
+
+
+@pytest.mark.parametrize("name, row", [("TAP", "tap_current"), ("FILL_1", "fill_current")])
+def test_bench_current_on_the_pages_without_logic(name, row):
+    text, misses = datasheet.page(name, empty_cell(name), {}, {}, figures_of(name), compare.corners(), None)
+    rows = table_rows(text, "DC current between VPWR and VGND")
+    assert rows[0] == ["Corner", f"{row} (pA)"]
+    assert [line[0] for line in rows[1:]] == compare.corners()
+    assert all(line[1] == "0" for line in rows[1:])
+    assert "signoff sim signoff/ubchain.toml tap fill" in text
+    assert misses == []
+
+
+@pytest.mark.parametrize("name, key", [("TAP", "spec.tap_current.ss_125C_1v60"),
+                                       ("FILL_1", "spec.fill_current.tt_025C_1v80")])
+def test_missing_bench_current_fails(name, key):
+    with pytest.raises(UbchainError, match=key.replace(".", r"\.")):
+        datasheet.page(name, empty_cell(name), {}, {}, figures_of(name, keys=[key]), compare.corners(), None)
+
+
+@pytest.mark.parametrize("key", ["TAP.wiring_fF", "TAP.area_um2"])
+def test_missing_pex_or_lvs_figure_fails(key):
+    with pytest.raises(UbchainError, match=f"gives no {key}"):
+        datasheet.page("TAP", empty_cell("TAP"), {}, {}, figures_of("TAP", keys=[key]), compare.corners(), None)
+
+
+def test_garbled_pex_figure_fails():
+    figures = {**figures_of("TAP"), "TAP.wiring_fF": "0.37 fF"}
+    with pytest.raises(UbchainError, match="not a number"):
+        datasheet.page("TAP", empty_cell("TAP"), {}, {}, figures, compare.corners(), None)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("values_missing_corner", "no fill_current at ff_n40C_1v95"),
+    ("values_schematic", "tap_current at ss_125C_1v60 was simulated on the schematic netlist"),
+    ("values_garbled", "'nan' is not a number"),
+    ("values_twice", "tap_current at tt_025C_1v80 is given twice"),
+    ("values_unit", "in nA, not pA"),
+    ("absent", "cannot read"),
+])
+def test_bad_bench_values_fail(case, message):
+    with pytest.raises(UbchainError, match=message):
+        bench_figures_of(CASES / f"{case}.csv")
+
+
+# the kit beside each arc
+
+def flat(value):
+    return datasheet.Table([50.0, 150.0], [1.0, 9.0], [[value, value], [value, value]])
+
+
+def inverter(name, rise, fall, energy=3.0, leakage=1.0):
+    tables = {"cell_rise": flat(rise), "cell_fall": flat(fall), "rise_transition": flat(40.0),
+              "fall_transition": flat(30.0), "rise_power": flat(energy), "fall_power": flat(energy)}
+    arc = datasheet.Arc("A", "Y", "negative_unate", tables)
+    pins = {"A": ("input", 2.0, None), "Y": ("output", None, "!A")}
+    return datasheet.CellData(name, 3.7536, leakage, pins, {("A", "Y"): arc})
+
+
+@pytest.mark.parametrize("hd_delays, hs_delays", [((100.0, 70.0), (60.0, 80.0)), ((70.0, 100.0), (80.0, 60.0))])
+def test_kit_spread_beside_every_arc_in_both_orders(hd_delays, hs_delays):
+    typical = [compare.TYPICAL]
+    ours = {compare.TYPICAL: inverter("INV_1", 90.0, 80.0)}
+    hd = {compare.TYPICAL: {"inv_1": inverter("inv_1", *hd_delays)}}
+    hs = {"inv_1": inverter("inv_1", *hs_delays)}
+    figures = {"INV_1.area_um2": 4.7952, "INV_1.wiring_fF": 1.5}
+    text, misses = datasheet.page("INV_1", ours, hd, hs, figures, typical, None)
+    rows = table_rows(text, "Spread at tt_025C_1v80")
+    assert rows[0] == ["Arc", "Rise (ps)", "Fall (ps)", "Spread", "sky130_fd_sc_hd", "sky130_fd_sc_hs"]
+    assert rows[1] == ["A to Y", "90.0", "80.0", "11.1%", "30.0% (inv_1)", "25.0% (inv_1)"]
+    # the kit's spreads are printed, never listed as misses
+    assert misses == [] and "No arc misses the limit." in text
+
+
+def test_hs_energy_ratio_carries_the_study_note():
+    ours = {compare.TYPICAL: inverter("INV_1", 90.0, 80.0)}
+    kit = {"inv_1": inverter("inv_1", 90.0, 80.0, energy=6.0)}
+    text, misses = datasheet.page("INV_1", ours, {compare.TYPICAL: kit}, kit,
+                                  {"INV_1.area_um2": 4.7952, "INV_1.wiring_fF": 1.5}, [compare.TYPICAL], None)
+    (row,) = table_rows(text, "Arcs beside sky130_fd_sc_hs")[1:]
+    assert row[-1] == "0.500"
+    assert f"{compare.kit_energy_figures()}." in text and "(study/kit_energy)" in text
+
+
+def test_kit_cell_without_its_arc_fails():
+    ours = {compare.TYPICAL: inverter("INV_1", 90.0, 80.0)}
+    kit = inverter("inv_1", 90.0, 80.0)
+    kit.arcs = {}
+    with pytest.raises(UbchainError, match="inv_1 of sky130_fd_sc_hs has no arc A to Y"):
+        datasheet.page("INV_1", ours, {compare.TYPICAL: {"inv_1": inverter("inv_1", 90.0, 80.0)}}, {"inv_1": kit},
+                       {"INV_1.area_um2": 4.7952, "INV_1.wiring_fF": 1.5}, [compare.TYPICAL], None)
 
 
 @pytest.mark.parametrize("ours, kit, edges", [

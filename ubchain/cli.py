@@ -129,11 +129,13 @@ def parser():
     datasheet_parser = commands.add_parser(
         "datasheet", help="one page and plot for every cell beside the kit's comparable cell",
         description="Write NAME.rst and, for a logic cell, NAME.svg from the Liberty of every corner in DIR/lib, "
-                    "signoff's lvs and pex on DIR's cells and the kit's Liberty of sky130_fd_sc_hd and "
-                    "sky130_fd_sc_hs.")
+                    "signoff's lvs and pex on DIR's cells, signoff's benches of the cells without logic, and the kit's "
+                    "Liberty of sky130_fd_sc_hd and sky130_fd_sc_hs.")
     datasheet_parser.add_argument("folder", metavar="DIR", help="a folder that make has built, with all five corners")
-    datasheet_parser.add_argument("--out", default="doc/datasheets", help="where the pages go (default: doc/datasheets)")
-    datasheet_parser.add_argument("--jobs", type=int, help="Liberty files read at a time (default: up to 4)")
+    datasheet_parser.add_argument("--out", help="where the pages go (default: DIR/datasheets); doc/datasheets, the "
+                                                "committed pages, only from a folder with every cell at every corner")
+    datasheet_parser.add_argument("--jobs", type=int,
+                                  help="Liberty files read at a time (default: one a core that the process may use)")
     datasheet_parser.set_defaults(run=datasheet_command)
 
     pins_parser = commands.add_parser(

@@ -1,22 +1,29 @@
+import csv
 import json
 import math
 import os
+import re
 import shutil
 import subprocess
+import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ubchain import ROOT, UbchainError, pending
+from ubchain import ROOT, UbchainError, cores, pending
 from ubchain.build import CELLS
-from ubchain.check import PROJECT_CONFIG, VERDICTS, from_root
-from ubchain.compare import TYPICAL, corners
+from ubchain.check import PROJECT_CONFIG, VERDICTS, from_root, project_config
+from ubchain.compare import LIMITS, TYPICAL, corners, kit_energy_figures
+from ubchain.functions import NO_LOGIC
 from ubchain.layout import Template, load_rules
 
 PAGES = ROOT / "doc" / "datasheets"
 SPREAD_LIMIT = 0.25
 HD = "sky130_fd_sc_hd"
 HS = "sky130_fd_sc_hs"
+
+# corners that make char writes, with the Verilog; make corners writes the others
+CHAR_CORNERS = ("tt_025C_1v80", "ss_125C_1v60")
 
 # table variables read as slew and as load
 SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
@@ -278,9 +285,9 @@ def middle(cell):
 
 
 def figure(arc, kind, point):
-    table = arc.tables.get(kind) if arc else None
+    table = arc.tables.get(kind)
     if table is None:
-        return None
+        raise UbchainError(f"datasheet: {arc.where or f'{arc.related} to {arc.output}'} has no {kind} table")
     return table.at(*point)
 
 
@@ -303,34 +310,38 @@ def kit_edge(arc, kit_arc, edge):
 def arc_figures(arc, beside, point):
     """Delays and slews in the order rise, fall of beside's output (of arc's own without it), and the cycle energy."""
     edges = [kit_edge(beside, arc, edge) for edge in ("rise", "fall")] if beside else ["rise", "fall"]
-    energy = [figure(arc, f"{edge}_power", point) for edge in ("rise", "fall")]
     return {"delay": [figure(arc, f"cell_{edge}", point) for edge in edges],
             "slew": [figure(arc, f"{edge}_transition", point) for edge in edges],
-            "energy": None if None in energy else sum(energy)}
+            "energy": sum(figure(arc, f"{edge}_power", point) for edge in ("rise", "fall"))}
 
 
 def pair(values):
     return " / ".join(number(value) for value in values)
 
 
+def spread(name, rise, fall):
+    """|rise - fall| over the larger delay."""
+    if rise is None or fall is None:
+        raise UbchainError(f"datasheet: {name} lacks its {'rise' if rise is None else 'fall'} delay")
+    larger = max(rise, fall)
+    if larger <= 0:
+        raise UbchainError(f"datasheet: {name} has no positive delay")
+    return abs(rise - fall) / larger
+
+
 def spread_misses(arcs, limit=SPREAD_LIMIT):
     """Arcs whose rise and fall delays differ by more than the limit of the larger: (arc, rise, fall, spread)."""
     misses = []
     for name, rise, fall in arcs:
-        if rise is None or fall is None:
-            raise UbchainError(f"datasheet: {name} lacks its {'rise' if rise is None else 'fall'} delay")
-        larger = max(rise, fall)
-        if larger <= 0:
-            raise UbchainError(f"datasheet: {name} has no positive delay")
-        spread = abs(rise - fall) / larger
-        if spread > limit:
-            misses.append((name, rise, fall, spread))
+        share = spread(name, rise, fall)
+        if share > limit:
+            misses.append((name, rise, fall, share))
     return misses
 
 
 def number(value, digits=3):
-    if value is None:
-        return "n/a"
+    if value is None or not math.isfinite(value):
+        raise UbchainError(f"datasheet: a figure to print is {value}")
     if value == 0:
         return "0"
     places = max(0, digits - 1 - int(math.floor(math.log10(abs(value)))))
@@ -338,14 +349,24 @@ def number(value, digits=3):
 
 
 def ratio(ours, theirs):
-    if ours is None or theirs is None or theirs == 0:
-        return "n/a"
+    if not theirs:
+        raise UbchainError(f"datasheet: a ratio to {theirs} cannot be printed")
     return number(ours / theirs)
+
+
+def measured(figures, key, run):
+    """One figure of a signoff run, which must be a number."""
+    value = figures.get(key)
+    if value is None:
+        raise UbchainError(f"datasheet: {run} gives no {key}")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise UbchainError(f"datasheet: {run} gives {key} as {value!r}, which is not a number")
+    return float(value)
 
 
 # pages
 
-def rst_table(title, header, rows, widths=None):
+def rst_table(title, header, rows):
     lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
     for row in [header, *rows]:
         for index, cell in enumerate(row):
@@ -353,37 +374,82 @@ def rst_table(title, header, rows, widths=None):
     return lines + [""]
 
 
-def kit_arc_for(name, arc, kit_cells):
+def kit_arc_for(name, arc, kit_cells, library):
+    """The comparable kit cell and its arc, or (None, None) where the kit cell has no pin for the arc."""
     for kit_name, pins in KIT[name]:
         if arc.related in pins and arc.output in pins:
             kit = kit_cells.get(kit_name)
             if kit is None:
-                return kit_name, None
-            return kit_name, kit.arcs.get((pins[arc.related], pins[arc.output]))
+                raise UbchainError(f"datasheet: {library} has no cell {kit_name}")
+            kit_arc = kit.arcs.get((pins[arc.related], pins[arc.output]))
+            if kit_arc is None:
+                raise UbchainError(f"datasheet: {kit_name} of {library} has no arc "
+                                   f"{pins[arc.related]} to {pins[arc.output]}")
+            return kit_name, kit_arc
     return None, None
 
 
-def beside(kit_name, kit_arc, arc, ours, point, absent):
+def beside(kit_name, kit_arc, arc, ours, point):
     """The kit's columns of an arc row: cell, delays, slower-edge ratio, energy and its ratio."""
     if kit_arc is None:
-        return (absent, "n/a", "n/a", "n/a", "n/a")
+        return ("no comparable arc", "", "", "", "")
     theirs = arc_figures(kit_arc, arc, point)
     return (kit_name, pair(theirs["delay"]), ratio(max(ours["delay"]), max(theirs["delay"])),
             number(theirs["energy"]), ratio(ours["energy"], theirs["energy"]))
 
 
+def kit_spread(name, arc, kit_cells, library, point):
+    kit_name, kit_arc = kit_arc_for(name, arc, kit_cells, library)
+    if kit_arc is None:
+        return "no comparable arc"
+    share = spread(f"{kit_name} of {library}, {kit_arc.related} to {kit_arc.output}",
+                   figure(kit_arc, "cell_rise", point), figure(kit_arc, "cell_fall", point))
+    return f"{share:.1%} ({kit_name})"
+
+
+def bench_key(row, corner):
+    return f"spec.{row}.{corner}"
+
+
+def bench_rows():
+    """Each cell that a bench stands in for: its bench, and the rows of the specification that read that bench."""
+    config = project_config()
+    try:
+        limits = tomllib.loads(LIMITS.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise UbchainError(f"datasheet: cannot read {LIMITS.relative_to(ROOT)}: {error}") from None
+    rows = limits.get("spec", []) + config.get("spec", [])
+    benches = {}
+    for entry in config.get("cell", []):
+        if "bench" not in entry:
+            continue
+        bench = entry["bench"]
+        judged = [row for row in rows if str(row.get("figure", "")).startswith(f"{bench}.")]
+        if not judged:
+            raise UbchainError(f"datasheet: no row of the specification reads {entry['name']}'s bench {bench}")
+        benches[entry["name"]] = (bench, judged)
+    lacking = [name for name in NO_LOGIC if name not in benches]
+    if lacking:
+        raise UbchainError(f"datasheet: {PROJECT_CONFIG.relative_to(ROOT)} gives {', '.join(lacking)} no bench")
+    return benches
+
+
+def bench_command(benches):
+    names = list(dict.fromkeys(bench for bench, rows in benches.values()))
+    return ["signoff", "sim", from_root(PROJECT_CONFIG), *names]
+
+
 def page(name, ours, hd, hs, signoff_figures, corner_names, plot):
-    """ours: {corner: CellData}; hd: {corner: {kit name: CellData}} at the corners the kit ships; hs: {kit: CellData}."""
+    """ours: {corner: CellData}; hd: {corner: {kit name: CellData}} at the corners the kit ships; hs: {kit: CellData};
+    signoff_figures: area and wiring from signoff's lvs and pex, and each bench row at each corner from signoff sim."""
     typical = ours[TYPICAL]
     point = middle(typical)
     kit_names = [kit_name for kit_name, pins in KIT[name]]
-    lines = [f".. written by ubchain datasheet from ubchain's Liberty, signoff's lvs and pex report and the "
+    lines = [f".. written by ubchain datasheet from ubchain's Liberty, signoff's lvs, pex and bench runs and the "
              "kit's Liberty; do not edit", "", name, "=" * len(name), ""]
 
-    area = signoff_figures.get(f"{name}.area_um2")
-    wiring = signoff_figures.get(f"{name}.wiring_fF")
-    if area is None:
-        raise UbchainError(f"datasheet: signoff's report gives no {name}.area_um2")
+    area = measured(signoff_figures, f"{name}.area_um2", "signoff's lvs report")
+    wiring = measured(signoff_figures, f"{name}.wiring_fF", "signoff's pex report")
     template = Template(load_rules())
     sites = round(area / template.height / template.site)
     functions = [f"{pin} = {function}" for pin, (direction, load, function) in typical.pins.items()
@@ -400,11 +466,13 @@ def page(name, ours, hd, hs, signoff_figures, corner_names, plot):
             kit_line.append(f"{HD}__{kit_name} is {kit.area:.4f} um², and {name} is {ratio(area, kit.area)} of it")
     lines += ["The comparable kit cell " + "; ".join(kit_line) + ".", ""]
 
-    pins = [(pin, direction, number(load) if load is not None else "", function or "")
-            for pin, (direction, load, function) in typical.pins.items()]
+    pins = []
+    for pin, (direction, load, function) in typical.pins.items():
+        if direction == "input" and load is None:
+            raise UbchainError(f"datasheet: the {TYPICAL} Liberty gives {name}'s input {pin} no capacitance")
+        pins.append([pin, direction, "" if load is None else number(load), function or ""])
     if pins:
-        lines += rst_table("Pins at tt_025C_1v80", ["Pin", "Direction", "Capacitance (fF)", "Function"],
-                           [list(row) for row in pins])
+        lines += rst_table("Pins at tt_025C_1v80", ["Pin", "Direction", "Capacitance (fF)", "Function"], pins)
 
     arcs = [arc for arc in typical.arcs.values() if arc.tables.get("cell_rise")]
     if point and arcs:
@@ -416,13 +484,17 @@ def page(name, ours, hd, hs, signoff_figures, corner_names, plot):
                   "of the same input edges, and a delay ratio compares the slower edges.", ""]
         rows = []
         for corner in corner_names:
-            kit_cells = hd.get(corner, {})
             for arc in arcs:
                 mine = ours[corner].arcs.get((arc.related, arc.output))
+                if mine is None:
+                    raise UbchainError(f"datasheet: the {corner} Liberty gives {name} no arc {arc.related} to "
+                                       f"{arc.output}")
                 ours_figures = arc_figures(mine, None, point)
-                kit_name, kit_arc = kit_arc_for(name, arc, kit_cells)
-                kit = beside(kit_name, kit_arc, mine, ours_figures, point,
-                             "no comparable arc" if corner in hd else "no kit Liberty")
+                if corner in hd:
+                    kit_name, kit_arc = kit_arc_for(name, arc, hd[corner], f"{HD} at {corner}")
+                    kit = beside(kit_name, kit_arc, mine, ours_figures, point)
+                else:
+                    kit = ("no kit Liberty", "", "", "", "")
                 rows.append([corner, f"{arc.related} to {arc.output}", pair(ours_figures["delay"]),
                              pair(ours_figures["slew"]), number(ours_figures["energy"]), *kit])
         lines += rst_table(f"Arcs beside {HD} (ratio: ubchain over the kit)",
@@ -436,53 +508,81 @@ def page(name, ours, hd, hs, signoff_figures, corner_names, plot):
         rows = []
         for arc in arcs:
             ours_figures = arc_figures(arc, None, point)
-            kit_name, kit_arc = kit_arc_for(name, arc, hs)
-            kit = beside(kit_name, kit_arc, arc, ours_figures, point, "no comparable arc")
+            kit_name, kit_arc = kit_arc_for(name, arc, hs, HS)
+            kit = beside(kit_name, kit_arc, arc, ours_figures, point)
             rows.append([f"{arc.related} to {arc.output}", pair(ours_figures["delay"]), number(ours_figures["energy"]),
                          *kit])
         lines += rst_table(f"Arcs beside {HS} at tt_025C_1v80, its only full-voltage corner",
                            ["Arc", "Delay rise / fall (ps)", "Energy (fJ)", "Kit cell", "Kit delay (ps)",
                             "Delay ratio", "Kit energy (fJ)", "Energy ratio"], rows)
+        lines += [f"The internal energies of the {HS} Liberty are not reproduced by simulation: "
+                  f"{kit_energy_figures()}. Energy is therefore judged against {HD} and against the kit circuits "
+                  f"that signoff's benches simulate, and the ratio to {HS} is given for reference only.", ""]
 
-    rows = []
-    for corner in corner_names:
-        leak = ours[corner].leakage
-        if leak is None:
-            continue
-        for kit_name in kit_names:
-            kit = hd.get(corner, {}).get(kit_name) if corner in hd else None
-            hs_kit = hs.get(kit_name) if corner == TYPICAL else None
-            rows.append([corner, number(leak), f"{kit_name}",
-                         number(kit.leakage) if kit else ("no kit Liberty" if corner not in hd else "no entry"),
-                         ratio(leak, kit.leakage) if kit else "n/a",
-                         number(hs_kit.leakage) if hs_kit else "n/a",
-                         ratio(leak, hs_kit.leakage) if hs_kit else "n/a"])
-    if rows:
+    if name in NO_LOGIC:
+        benches = bench_rows()
+        bench, rows = benches[name]
+        lines += [f"{name} has no logic, so the Liberty states no leakage for it. In its place, signoff's bench "
+                  f"{bench} is run on the extracted layout at every corner ({' '.join(bench_command(benches))}).", ""]
+        for row in rows:
+            unit = f" ({row['unit']})" if row.get("unit") else ""
+            values = [[corner, number(measured(signoff_figures, bench_key(row["name"], corner),
+                                               f"signoff sim's bench {bench}"))] for corner in corner_names]
+            lines += rst_table(row.get("about", row["name"]), ["Corner", f"{row['name']}{unit}"], values)
+    else:
+        rows = []
+        for corner in corner_names:
+            leak = ours[corner].leakage
+            if leak is None:
+                raise UbchainError(f"datasheet: the {corner} Liberty gives {name} no cell_leakage_power")
+            for kit_name in kit_names:
+                kit_figures = ["no kit Liberty", ""]
+                if corner in hd:
+                    kit = hd[corner].get(kit_name)
+                    if kit is None or kit.leakage is None:
+                        raise UbchainError(f"datasheet: {HD} at {corner} gives no leakage of {kit_name}")
+                    kit_figures = [number(kit.leakage), ratio(leak, kit.leakage)]
+                hs_figures = ["", ""]
+                if corner == TYPICAL:
+                    kit = hs.get(kit_name)
+                    if kit is None or kit.leakage is None:
+                        raise UbchainError(f"datasheet: {HS} gives no leakage of {kit_name}")
+                    hs_figures = [number(kit.leakage), ratio(leak, kit.leakage)]
+                rows.append([corner, number(leak), kit_name, *kit_figures, *hs_figures])
         lines += rst_table("Leakage, the Liberty's cell_leakage_power",
                            ["Corner", "Leakage (nW)", "Kit cell", f"{HD} (nW)", "Ratio", f"{HS} (nW)", "Ratio"], rows)
         lines += [f"The pull-up devices of {HD} are pfet_01v8_hvt, while {HS} and ubchain use pfet_01v8, so "
-                  f"leakage and pull-up speed compare like for like only with {HS}.", ""]
-    else:
-        current = signoff_figures.get(f"spec.{name.lower().split('_')[0]}_current")
-        lines += [f"{name} has no logic and states no leakage in the Liberty."
-                  + (f" signoff's bench {name.lower().split('_')[0]}_current measures {number(current)} A between "
-                     "VPWR and VGND." if current is not None else ""), ""]
+                  f"leakage and pull-up speed compare like for like only with {HS}. The kit's sky130hs "
+                  f"platform holds a Liberty of {HS} at tt_025C_1v80 alone, so the other corners have no {HS} "
+                  "figure.", ""]
 
     if plot:
         lines += [f".. image:: {name}.svg", f"   :alt: delay of {plot} against load at tt_025C_1v80", ""]
 
-    lines += ["Spread", "------", "",
-              f"The rise and fall delays of every arc must not differ by more than {SPREAD_LIMIT:.0%} of the "
-              "larger one at the middle table point at tt_025C_1v80.", ""]
-    misses = spread_misses([(f"{arc.related} to {arc.output}", figure(arc, "cell_rise", point),
-                             figure(arc, "cell_fall", point)) for arc in arcs]) if arcs else []
+    lines += ["Spread", "------", ""]
     if not arcs:
         lines += [f"{name} has no timing arc, so it has no spread.", ""]
-    elif not misses:
+        return "\n".join(lines).rstrip() + "\n", []
+    lines += [f"The rise and fall delays of every arc must not differ by more than {SPREAD_LIMIT:.0%} of the "
+              "larger one at the middle table point at tt_025C_1v80. The limit is the project's own, and holds "
+              "for ubchain's arcs only. The comparable kit cells are read at the same point.", ""]
+
+    rows, own = [], []
+    for arc in arcs:
+        label = f"{arc.related} to {arc.output}"
+        rise, fall = figure(arc, "cell_rise", point), figure(arc, "cell_fall", point)
+        own.append((label, rise, fall))
+        rows.append([label, number(rise), number(fall), f"{spread(label, rise, fall):.1%}",
+                     kit_spread(name, arc, hd[TYPICAL], f"{HD} at {TYPICAL}", point),
+                     kit_spread(name, arc, hs, HS, point)])
+    lines += rst_table(f"Spread at tt_025C_1v80, {number(point[0])} ps and {number(point[1])} fF",
+                       ["Arc", "Rise (ps)", "Fall (ps)", "Spread", HD, HS], rows)
+    misses = spread_misses(own)
+    if not misses:
         lines += ["No arc misses the limit.", ""]
     else:
         lines += rst_table("Misses", ["Arc", "Rise (ps)", "Fall (ps)", "Spread"],
-                           [[arc, number(rise), number(fall), f"{spread:.1%}"] for arc, rise, fall, spread in misses])
+                           [[arc, number(rise), number(fall), f"{share:.1%}"] for arc, rise, fall, share in misses])
     return "\n".join(lines).rstrip() + "\n", misses
 
 
@@ -536,15 +636,17 @@ def plot_series(name, ours, hd_cells, hs_cells):
     if arc is None:
         raise UbchainError(f"datasheet: {name} has no arc {related} to {output}")
     point = middle(ours)
-    table = arc.tables["cell_rise"]
-    loads = table.loads
-    slower = lambda candidate: [max(candidate.tables["cell_rise"].at(point[0], load),
-                                    candidate.tables["cell_fall"].at(point[0], load)) for load in loads]
+    loads = arc.tables["cell_rise"].loads
+
+    def slower(candidate):
+        return [max(figure(candidate, "cell_rise", (point[0], load)), figure(candidate, "cell_fall", (point[0], load)))
+                for load in loads]
+
     series = [(name, slower(arc))]
-    for prefix, cells in ((HD, hd_cells), (HS, hs_cells)):
-        kit_name, kit_arc = kit_arc_for(name, arc, cells)
+    for library, cells in ((f"{HD} at {TYPICAL}", hd_cells), (HS, hs_cells)):
+        kit_name, kit_arc = kit_arc_for(name, arc, cells, library)
         if kit_arc is not None:
-            series.append((f"{prefix.split('_')[-1]} {kit_name}", slower(kit_arc)))
+            series.append((f"{library.split()[0].split('_')[-1]} {kit_name}", slower(kit_arc)))
     return series, loads, f"{related} to {output}"
 
 
@@ -560,6 +662,50 @@ def kit_paths():
     hd = Path(pdk) / "sky130A" / "libs.ref" / HD / "lib"
     hs = Path(flow) / "platforms" / "sky130hs" / "lib" / f"{HS}__{TYPICAL}.lib"
     return hd, hs
+
+
+def short(corner):
+    """A corner as ubchain char takes it: tt_025C for tt_025C_1v80."""
+    return corner.rsplit("_", 1)[0]
+
+
+def char_commands(folder, corner_names):
+    """The ubchain char lines that write the given corners, as make char and make corners run them."""
+    groups = [([corner for corner in corner_names if corner in CHAR_CORNERS], ""),
+              ([corner for corner in corner_names if corner not in CHAR_CORNERS], " --no-verilog")]
+    return [f"ubchain char {folder} " + " ".join(f"--corner {short(corner)}" for corner in group) + flags
+            for group, flags in groups if group]
+
+
+def refuse_partial(folder, out, libs, ours):
+    """Every library cell at every corner, before any run; doc/datasheets only from such a folder."""
+    lacking = {corner: [name for name in CELLS if name not in ours.get(corner, {})] for corner in libs}
+    lacking = {corner: names for corner, names in lacking.items() if names}
+    if not lacking:
+        return
+    described = []
+    for corner, names in lacking.items():
+        if corner not in ours:
+            described.append(f"every cell at {corner} ({libs[corner].name} is missing)")
+        else:
+            described.append(f"{'every cell' if len(names) == len(CELLS) else ', '.join(names)} at {corner}")
+    commands = char_commands(folder, list(lacking))
+    reason = (f"{folder / 'lib'} lacks {'; '.join(described)}; {' and '.join(commands)} "
+              f"write{'s' if len(commands) == 1 else ''} them")
+    if out.resolve() == PAGES.resolve():
+        raise UbchainError(f"datasheet: {PAGES.relative_to(ROOT)} holds the committed pages, which only a folder "
+                           f"with every cell at every corner may write, and {reason}")
+    raise UbchainError(f"datasheet: {reason}")
+
+
+def destination(folder, out):
+    """The pages' folder: DIR/datasheets unless another is given."""
+    return Path(folder) / "datasheets" if out is None else Path(out)
+
+
+def pool_size(jobs, files):
+    """Liberty files read at a time: as asked, else one a core this process may use, and never more than the files."""
+    return max(1, min(jobs or cores(), files))
 
 
 def signoff_figures(folder):
@@ -585,50 +731,111 @@ def signoff_figures(folder):
     return report.get("figures", {})
 
 
-def datasheet(folder, out=PAGES, jobs=None, figures=None):
+def bench_values(path, benches, corner_names):
+    """Each bench row at each corner from the values.csv that signoff sim writes, on the extracted layout."""
+    wanted = {row["name"]: row for bench, rows in benches.values() for row in rows}
+    try:
+        with open(path, newline="") as stream:
+            reader = csv.DictReader(stream)
+            header = reader.fieldnames or []
+            lines = list(reader)
+    except OSError as error:
+        raise UbchainError(f"datasheet: cannot read signoff sim's {path}: {error.strerror}") from None
+    absent = [column for column in ("row", "where", "value", "unit", "netlist") if column not in header]
+    if absent:
+        raise UbchainError(f"datasheet: {path} has no column {', '.join(absent)}")
+    values = {}
+    for line_number, line in enumerate(lines, start=2):
+        name, corner = line["row"], line["where"]
+        if name not in wanted or corner not in corner_names:
+            continue
+        where = f"{path} line {line_number}, {name} at {corner}"
+        if not re.fullmatch(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?", line["value"] or ""):
+            raise UbchainError(f"datasheet: {where}: the value {line['value']!r} is not a number")
+        if line["netlist"] != "layout":
+            raise UbchainError(f"datasheet: {where} was simulated on the {line['netlist'] or 'unnamed'} netlist, "
+                               "not the extracted layout")
+        unit = wanted[name].get("unit")
+        if unit and line["unit"] != unit:
+            raise UbchainError(f"datasheet: {where} is in {line['unit'] or 'no unit'}, not {unit}")
+        key = bench_key(name, corner)
+        if key in values:
+            raise UbchainError(f"datasheet: {where} is given twice")
+        values[key] = float(line["value"])
+    for name in wanted:
+        lacking = [corner for corner in corner_names if bench_key(name, corner) not in values]
+        if lacking:
+            raise UbchainError(f"datasheet: {path} gives no {name} at {', '.join(lacking)}")
+    return values
+
+
+def bench_figures(folder, benches, corner_names):
+    """The rows of the benches that stand in for the cells without logic, from signoff sim on DIR's layouts."""
+    if shutil.which("signoff") is None:
+        raise UbchainError("datasheet: the signoff command is not on PATH")
+    logs = folder / "signoff" / "ubchain-datasheet-benches"
+    arguments = [*bench_command(benches), "-D", f"out={from_root(folder)}", "--out", from_root(logs)]
+    print(f"datasheet: {' '.join(arguments)}", flush=True)
+    done = subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True)
+    if done.returncode:
+        lines = [line for line in (done.stdout + done.stderr).splitlines() if line.strip()]
+        raise UbchainError(f"datasheet: signoff sim stopped with status {done.returncode} on {folder}: "
+                           f"{lines[-1] if lines else 'no output'}")
+    return bench_values(logs / "spec" / "values.csv", benches, corner_names)
+
+
+def datasheet(folder, out=None, jobs=None, figures=None):
     folder = Path(folder)
-    out = Path(out)
+    out = destination(folder, out)
     corner_names = corners()
-    libs = {corner: folder / "lib" / f"ubchain__{corner}.lib" for corner in corner_names}
-    missing = [str(path) for path in libs.values() if not path.is_file()]
-    if missing:
-        raise UbchainError(f"datasheet: {', '.join(missing)} missing; make char and make corners write them")
     absent = [name for name in CELLS if not (folder / "gds" / f"{name}.gds").is_file()]
     if absent:
-        raise UbchainError(f"datasheet: {folder} lacks {', '.join(absent)}; every cell has a page")
+        raise UbchainError(f"datasheet: {folder} lacks {', '.join(absent)}, and every cell has a page; "
+                           f"ubchain build {' '.join(absent)} --out {folder} draws them")
+    libs = {corner: folder / "lib" / f"ubchain__{corner}.lib" for corner in corner_names}
     hd_folder, hs_path = kit_paths()
     if not hs_path.is_file():
         raise UbchainError(f"datasheet: {hs_path} is missing")
     hd_libs = {corner: hd_folder / f"{HD}__{corner}.lib" for corner in corner_names
                if (hd_folder / f"{HD}__{corner}.lib").is_file()}
+    if TYPICAL not in hd_libs:
+        raise UbchainError(f"datasheet: {hd_folder / f'{HD}__{TYPICAL}.lib'} is missing")
+    benches = bench_rows()
 
-    if figures is None:
-        figures = signoff_figures(folder)
+    # the kit cells that have pins must be in every kit Liberty; the tap and the filler have no entry
     kit_names = sorted({kit_name for entries in KIT.values() for kit_name, pins in entries})
-    jobs = jobs or min(4, os.cpu_count() or 1)
-    print(f"datasheet: reading {len(libs)} ubchain, {len(hd_libs)} {HD} and 1 {HS} Liberty files "
-          f"({jobs} at a time)", flush=True)
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
-        ours_jobs = {corner: pool.submit(read_library, path, set(CELLS)) for corner, path in libs.items()}
+    logic_names = sorted({kit_name for entries in KIT.values() for kit_name, pins in entries if pins})
+    present = {corner: path for corner, path in libs.items() if path.is_file()}
+    workers = pool_size(jobs, len(present) + len(hd_libs) + 1)
+    print(f"datasheet: reading {len(present)} ubchain, {len(hd_libs)} {HD} and 1 {HS} Liberty files "
+          f"({workers} at a time)", flush=True)
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        ours_jobs = {corner: pool.submit(read_library, path, set(CELLS)) for corner, path in present.items()}
+        ours = {corner: job.result() for corner, job in ours_jobs.items()}
+        refuse_partial(folder, out, libs, ours)
+
+        if figures is None:
+            figures = {**bench_figures(folder, benches, corner_names), **signoff_figures(folder)}
+
         hd_jobs = {corner: pool.submit(read_library, path, {f"{HD}__{kit}" for kit in kit_names})
                    for corner, path in hd_libs.items()}
         hs_job = pool.submit(read_library, hs_path, {f"{HS}__{kit}" for kit in kit_names})
-        ours = {corner: job.result() for corner, job in ours_jobs.items()}
         strip = lambda cells, prefix: {name.removeprefix(f"{prefix}__"): cell for name, cell in cells.items()}
         hd = {corner: strip(job.result(), HD) for corner, job in hd_jobs.items()}
         hs = strip(hs_job.result(), HS)
+    for library, path, cells in [*((f"{HD} at {corner}", hd_libs[corner], hd[corner]) for corner in hd),
+                                 (HS, hs_path, hs)]:
+        lacking = [kit_name for kit_name in logic_names if kit_name not in cells]
+        if lacking:
+            raise UbchainError(f"datasheet: {path} has no cell {', '.join(lacking)}")
 
     out.mkdir(parents=True, exist_ok=True)
     all_misses = {}
     for name in CELLS:
-        cells = {}
-        for corner in corner_names:
-            if name not in ours[corner]:
-                raise UbchainError(f"datasheet: {libs[corner]} has no cell {name}")
-            cells[corner] = ours[corner][name]
+        cells = {corner: ours[corner][name] for corner in corner_names}
         plot = None
         if name in PLOTTED:
-            series, loads, plot = plot_series(name, cells[TYPICAL], hd.get(TYPICAL, {}), hs)
+            series, loads, plot = plot_series(name, cells[TYPICAL], hd[TYPICAL], hs)
             (out / f"{name}.svg").write_text(svg_plot(name, series, loads))
         text_page, misses = page(name, cells, hd, hs, figures, corner_names, plot)
         (out / f"{name}.rst").write_text(text_page)
