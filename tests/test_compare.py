@@ -115,11 +115,56 @@ def test_runs_without_the_reference_fail_before_any_flow(tmp_path, monkeypatch, 
     assert not (tmp_path / "compare").exists()
 
 
-def test_kit_energy_note_quotes_the_study():
-    note = compare.kit_energy_figures()
-    assert note.endswith("(study/kit_energy)")
-    for value in (compare.HS_INV_SIMULATED_FJ, compare.HS_INV_LIBERTY_FJ):
-        assert f" {value} fJ" in note
+# the kit energy study's figures
+
+def test_kit_energy_ratios_of_the_study():
+    ratios = compare.kit_energy_ratios()
+    assert ratios["sky130_fd_sc_hs__inv_1"] > 1.5 > ratios["sky130_fd_sc_hd__inv_1"]
+    for library in ("sky130_fd_sc_hd", "sky130_fd_sc_hs"):
+        for cell in ("inv_1", "inv_4", "maj3_1", "maj3_2", "ha_1", "and2_1", "and2b_1", "a21o_1", "buf_2"):
+            assert ratios[f"{library}__{cell}"] > 0
+
+
+def test_kit_energy_ratios_of_a_case():
+    ratios = compare.kit_energy_ratios(CASES / "kit_energy.txt")
+    assert ratios == {"sky130_fd_sc_hd__inv_1": 0.91, "sky130_fd_sc_hs__inv_1": 2.05}
+    note = compare.hs_power_note(ratios)
+    assert "2.05 to 2.05 times" in note and "0.91 to 0.91 for sky130_fd_sc_hd" in note
+
+
+def study_case(tmp_path, edit):
+    path = tmp_path / "figures.txt"
+    path.write_text(edit((CASES / "kit_energy.txt").read_text()))
+    return path
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("energy of a cycle (fJ)", "energy of an edge"), "has no section"),
+    (lambda text: text.replace("liberty/sim (supply)", "ratio"), "lacks its header line"),
+    (lambda text: text.replace(" 2.05 ", " 2,05 "), "is not a positive number"),
+    (lambda text: text.replace(" 0.91 ", " -0.91 "), "is not a positive number"),
+    (lambda text: text.replace(" 0.91 ", " nan "), "is not a positive number"),
+    (lambda text: text.replace(" 0.98\n", " 0.98 more\n"), "cannot read"),
+    (lambda text: text.replace("sky130_fd_sc_hs__inv_1", "sky130_fd_sc_hd__inv_1"), "is given twice"),
+    (lambda text: text.split("energy of a cycle")[0] + "energy of a cycle (fJ)\n" + text.splitlines()[3] + "\n",
+     "holds no cell"),
+])
+def test_garbled_kit_energy_figures_fail(tmp_path, edit, message):
+    with pytest.raises(UbchainError, match=message):
+        compare.kit_energy_ratios(study_case(tmp_path, edit))
+
+
+def test_missing_kit_energy_figures_fail(tmp_path):
+    with pytest.raises(UbchainError, match="cannot read .*study/kit_energy/run.sh writes it"):
+        compare.kit_energy_ratios(tmp_path / "figures.txt")
+
+
+def test_kit_cell_missing_from_the_study_fails():
+    ratios = compare.kit_energy_ratios(CASES / "kit_energy.txt")
+    with pytest.raises(UbchainError, match="gives no figure of sky130_fd_sc_hs__ha_1"):
+        compare.kit_energy_ratio(ratios, "sky130_fd_sc_hs__ha_1")
+    with pytest.raises(UbchainError, match="no figure of an hs or hd cell"):
+        compare.hs_power_note({"sky130_fd_sc_hd__inv_1": 0.91})
 
 
 # corners the block is timed at

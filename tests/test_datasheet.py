@@ -412,7 +412,20 @@ def test_hs_energy_ratio_carries_the_study_note():
                                   {"INV_1.area_um2": 4.7952, "INV_1.wiring_fF": 1.5}, [compare.TYPICAL], None)
     (row,) = table_rows(text, "Arcs beside sky130_fd_sc_hs")[1:]
     assert row[-1] == "0.500"
-    assert f"{compare.kit_energy_figures()}." in text and "(study/kit_energy)" in text
+    assert "(study/kit_energy)" in text
+    ratios = compare.kit_energy_ratios()
+    rows = table_rows(text, "Kit Liberty energy over simulation, a cycle")
+    assert rows == [["Kit cell", "sky130_fd_sc_hd", "sky130_fd_sc_hs"],
+                    ["inv_1", f"{ratios['sky130_fd_sc_hd__inv_1']:.2f}", f"{ratios['sky130_fd_sc_hs__inv_1']:.2f}"]]
+
+
+def test_page_without_the_study_figure_of_its_kit_cell_fails():
+    ours = {compare.TYPICAL: inverter("INV_1", 90.0, 80.0)}
+    kit = {"inv_1": inverter("inv_1", 90.0, 80.0, energy=6.0)}
+    with pytest.raises(UbchainError, match="study/kit_energy gives no figure of sky130_fd_sc_hd__inv_1"):
+        datasheet.page("INV_1", ours, {compare.TYPICAL: kit}, kit,
+                       {"INV_1.area_um2": 4.7952, "INV_1.wiring_fF": 1.5}, [compare.TYPICAL], None,
+                       {"sky130_fd_sc_hs__inv_1": 2.05})
 
 
 def test_kit_cell_without_its_arc_fails():

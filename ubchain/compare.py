@@ -1,4 +1,5 @@
 import dataclasses
+import math
 import os
 import re
 import shutil
@@ -36,10 +37,11 @@ CORE_AREA = "5 5 45 45"
 TARGETS = [("brief:block:delay_ratio", "delay", 1.0), ("brief:block:area_ratio", "area", 1.15)]
 TOOLS = ["make", "yosys", "openroad", "sta"]
 
-# extracted kit inverters against their Liberty, as study/kit_energy/run.sh prints them in figures.txt
-HS_INV_SIMULATED_FJ = 6.6
-HS_INV_LIBERTY_FJ = 13.7
-HD_INV_AGREEMENT = 0.10
+# the kit's Liberty energies against its extracted cells, as study/kit_energy/run.sh printed them
+KIT_ENERGY = ROOT / "study" / "kit_energy" / "figures.txt"
+KIT_ENERGY_SECTION = "energy of a cycle (fJ)"
+KIT_ENERGY_HEADER = ["kit", "cell", "supply", "sim", "less", "CV2", "liberty", "liberty", "plus", "CV2",
+                     "liberty/sim", "liberty/sim", "(supply)"]
 
 
 @dataclasses.dataclass
@@ -167,10 +169,54 @@ def ours(out, corner=TYPICAL):
                   f"report_{corner}.txt")
 
 
-def kit_energy_figures():
-    return (f"an hs inv_1 extracted from the kit's GDS takes {HS_INV_SIMULATED_FJ} fJ a cycle at {TYPICAL} "
-            f"(100 ps, 5 fF) against {HS_INV_LIBERTY_FJ} fJ in its Liberty, while hd inv_1's Liberty agrees with its "
-            f"own extraction within {HD_INV_AGREEMENT:.0%} (study/kit_energy)")
+def kit_energy_ratios(path=KIT_ENERGY):
+    """{kit cell: its Liberty's internal energy a cycle over the simulated one} from the study's figures."""
+    where = Path(path).relative_to(ROOT) if Path(path).is_relative_to(ROOT) else path
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise UbchainError(f"compare: cannot read {where} ({error.strerror}); study/kit_energy/run.sh writes it")
+    if KIT_ENERGY_SECTION not in lines:
+        raise UbchainError(f"compare: {where} has no section '{KIT_ENERGY_SECTION}'")
+    start = lines.index(KIT_ENERGY_SECTION) + 1
+    if start >= len(lines) or lines[start].split() != KIT_ENERGY_HEADER:
+        raise UbchainError(f"compare: {where}: the section '{KIT_ENERGY_SECTION}' lacks its header line")
+    ratios = {}
+    for number, line in enumerate(lines[start + 1:], start + 2):
+        if not line.strip():
+            break
+        words = line.split()
+        if len(words) != 7 or not words[0].startswith("sky130_fd_sc_"):
+            raise UbchainError(f"compare: {where}:{number}: cannot read {line.strip()!r}")
+        try:
+            ratio = float(words[5])
+        except ValueError:
+            ratio = math.nan
+        if not math.isfinite(ratio) or ratio <= 0:
+            raise UbchainError(f"compare: {where}:{number}: the ratio {words[5]!r} is not a positive number")
+        if words[0] in ratios:
+            raise UbchainError(f"compare: {where}:{number}: {words[0]} is given twice")
+        ratios[words[0]] = ratio
+    if not ratios:
+        raise UbchainError(f"compare: {where}: the section '{KIT_ENERGY_SECTION}' holds no cell")
+    return ratios
+
+
+def kit_energy_ratio(ratios, cell):
+    if cell not in ratios:
+        raise UbchainError(f"compare: study/kit_energy gives no figure of {cell}")
+    return ratios[cell]
+
+
+def hs_power_note(ratios):
+    """The caveat on the sky130hs runs' power, whose energies come from the sky130_fd_sc_hs Liberty."""
+    hs = sorted(ratio for cell, ratio in ratios.items() if cell.startswith("sky130_fd_sc_hs__"))
+    hd = sorted(ratio for cell, ratio in ratios.items() if cell.startswith("sky130_fd_sc_hd__"))
+    if not hs or not hd:
+        raise UbchainError("compare: study/kit_energy gives no figure of an hs or hd cell")
+    return (f"power of the sky130hs runs comes from the sky130_fd_sc_hs Liberty, whose internal energy a cycle is "
+            f"{hs[0]:.2f} to {hs[-1]:.2f} times what simulation of the kit's extracted cells gives ({len(hs)} cells, "
+            f"{hd[0]:.2f} to {hd[-1]:.2f} for sky130_fd_sc_hd; study/kit_energy)")
 
 
 def corners(limits=LIMITS):
@@ -223,6 +269,7 @@ def compare(runs, out, stream=sys.stdout):
         raise UbchainError(f"compare: the block's targets are ratios to the run {REFERENCE}, so --runs must "
                            "include it")
     check_tools()
+    ratios = kit_energy_ratios()
     out = Path(out)
     rows = [ours(out)]
     others = {corner: ours(out, corner) for corner in corners()[1:]}
@@ -232,8 +279,7 @@ def compare(runs, out, stream=sys.stdout):
         rows.append(figures)
 
     lines = table(rows)
-    lines += ["power of the sky130hs runs comes from the internal energies of the sky130_fd_sc_hs Liberty, "
-              f"which simulation does not reproduce: {kit_energy_figures()}"]
+    lines += [hs_power_note(ratios)]
     counts = ", ".join(f"{count} {name}" for name, count in sorted(rows[0].counts.items(), key=lambda item: -item[1]))
     lines += ["", f"{OURS} cells: {counts}"]
     lines += [f"{OURS} worst path at {corner}: {figures.delay:.3f} ns ({figures.start} to {figures.end})"

@@ -13,7 +13,8 @@ from pathlib import Path
 from ubchain import ROOT, UbchainError, cores, pending
 from ubchain.build import CELLS
 from ubchain.check import PROJECT_CONFIG, VERDICTS, from_root, project_config
-from ubchain.compare import LIMITS, TYPICAL, corners, kit_energy_figures
+from ubchain import compare
+from ubchain.compare import LIMITS, TYPICAL, corners
 from ubchain.functions import NO_LOGIC
 from ubchain.layout import Template, load_rules
 
@@ -439,9 +440,10 @@ def bench_command(benches):
     return ["signoff", "sim", from_root(PROJECT_CONFIG), *names]
 
 
-def page(name, ours, hd, hs, signoff_figures, corner_names, plot):
+def page(name, ours, hd, hs, signoff_figures, corner_names, plot, kit_energy=None):
     """ours: {corner: CellData}; hd: {corner: {kit name: CellData}} at the corners the kit ships; hs: {kit: CellData};
-    signoff_figures: area and wiring from signoff's lvs and pex, and each bench row at each corner from signoff sim."""
+    signoff_figures: area and wiring from signoff's lvs and pex, and each bench row at each corner from signoff sim;
+    kit_energy: study/kit_energy's ratios, read from its figures where not given."""
     typical = ours[TYPICAL]
     point = middle(typical)
     kit_names = [kit_name for kit_name, pins in KIT[name]]
@@ -515,9 +517,15 @@ def page(name, ours, hd, hs, signoff_figures, corner_names, plot):
         lines += rst_table(f"Arcs beside {HS} at tt_025C_1v80, its only full-voltage corner",
                            ["Arc", "Delay rise / fall (ps)", "Energy (fJ)", "Kit cell", "Kit delay (ps)",
                             "Delay ratio", "Kit energy (fJ)", "Energy ratio"], rows)
-        lines += [f"The internal energies of the {HS} Liberty are not reproduced by simulation: "
-                  f"{kit_energy_figures()}. Energy is therefore judged against {HD} and against the kit circuits "
-                  f"that signoff's benches simulate, and the ratio to {HS} is given for reference only.", ""]
+        ratios = compare.kit_energy_ratios() if kit_energy is None else kit_energy
+        rows = [[kit_name] + [f"{compare.kit_energy_ratio(ratios, f'{library}__{kit_name}'):.2f}"
+                              for library in (HD, HS)] for kit_name, pins in KIT[name] if pins]
+        lines += [f"The kit's Liberty energies are not all reproduced by simulation of the kit's own cells, "
+                  f"extracted from its layout, at {TYPICAL}, 100 ps and 5 fF (study/kit_energy). The table gives "
+                  "each kit Liberty's internal energy a cycle over the simulated one. An energy ratio above is "
+                  "set against the kit's Liberty, so it is only as true as that Liberty. Energy is judged by "
+                  "signoff's benches, which simulate the kit's extracted circuits.", ""]
+        lines += rst_table("Kit Liberty energy over simulation, a cycle", ["Kit cell", HD, HS], rows)
 
     if name in NO_LOGIC:
         benches = bench_rows()
@@ -801,6 +809,7 @@ def datasheet(folder, out=None, jobs=None, figures=None):
     if TYPICAL not in hd_libs:
         raise UbchainError(f"datasheet: {hd_folder / f'{HD}__{TYPICAL}.lib'} is missing")
     benches = bench_rows()
+    kit_energy = compare.kit_energy_ratios()
 
     # the kit cells that have pins must be in every kit Liberty; the tap and the filler have no entry
     kit_names = sorted({kit_name for entries in KIT.values() for kit_name, pins in entries})
@@ -837,7 +846,7 @@ def datasheet(folder, out=None, jobs=None, figures=None):
         if name in PLOTTED:
             series, loads, plot = plot_series(name, cells[TYPICAL], hd[TYPICAL], hs)
             (out / f"{name}.svg").write_text(svg_plot(name, series, loads))
-        text_page, misses = page(name, cells, hd, hs, figures, corner_names, plot)
+        text_page, misses = page(name, cells, hd, hs, figures, corner_names, plot, kit_energy)
         (out / f"{name}.rst").write_text(text_page)
         all_misses[name] = misses
         written = f"{out / name}.rst" + (" and .svg" if plot else "")
