@@ -57,7 +57,7 @@ def characterised(tmp_path_factory):
     run.characterise(folder, ["tt_025C"], ["INV_1"], jobs=1, verilog_mode="never", netlists=NETLIST.parent,
                      slews=SLEWS, loads=LOADS, stream=io.StringIO())
     library = liberty.read(folder / "lib" / "ubchain__tt_025C_1v80.lib")
-    cell = next(group for group in library.all("cell") if group.name == "INV_1")
+    cell = next(group for group in library.get_groups("cell") if liberty.name(group) == "INV_1")
     return folder, cell
 
 
@@ -106,14 +106,14 @@ def reference(tmp_path_factory):
 
 
 def pin(cell, name):
-    return next(group for group in cell.all("pin") if group.name == name)
+    return next(group for group in cell.get_groups("pin") if liberty.name(group) == name)
 
 
 def entry(cell, kind, slew=SLEW, load=LOAD):
     """One entry of the when-less table of Y, in SI units."""
-    timing = pin(cell, "Y").all("internal_power" if kind.endswith("power") else "timing")[0]
-    table = timing.all(kind)[0]
-    slews, loads, values = (table.numbers(key) for key in ("index_1", "index_2", "values"))
+    timing = pin(cell, "Y").get_groups("internal_power" if kind.endswith("power") else "timing")[0]
+    table = timing.get_groups(kind)[0]
+    slews, loads, values = (liberty.numbers(table, key) for key in ("index_1", "index_2", "values"))
     row = min(range(len(slews)), key=lambda at: abs(slews[at] - slew * 1e9))
     column = min(range(len(loads)), key=lambda at: abs(loads[at] - load * 1e12))
     scale = 1e-12 if kind.endswith("power") else 1e-9
@@ -141,7 +141,7 @@ def test_input_capacitance_against_gate_oxide(characterised):
     # 1 to 1.5 fF, so the pin lies within 0.9 to 1.5 times the oxide figure
     pin_a = pin(cell, "A")
     for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
-        farads = float(pin_a.attributes[key]) * 1e-12
+        farads = float(pin_a[key]) * 1e-12
         assert 0.9 * gate <= farads <= 1.5 * gate, f"{key} is {farads * 1e15:.3f} fF, the oxide {gate * 1e15:.3f} fF"
 
 
@@ -167,12 +167,12 @@ def test_rise_energy_against_supply_charge(characterised, reference):
 
 def test_leakage_against_operating_point(characterised, reference):
     _, cell = characterised
-    states = {group.attributes["when"]: float(group.attributes["value"]) * 1e-9 for group in cell.all("leakage_power")}
+    states = {liberty.text(group["when"]): float(group["value"]) * 1e-9 for group in cell.get_groups("leakage_power")}
     assert set(states) == {"!A", "A"}
     # the operating point of the reference deck has A low
     assert states["!A"] == pytest.approx(reference["leakage"], rel=0.05, abs=0)
     mean = sum(states.values()) / 2
-    assert float(cell.attributes["cell_leakage_power"]) * 1e-9 == pytest.approx(mean, rel=1e-3, abs=0)
+    assert float(cell["cell_leakage_power"]) * 1e-9 == pytest.approx(mean, rel=1e-3, abs=0)
 
 
 # PRIOB_1: stack nodes that charge for tens of nanoseconds, and one that never settles
@@ -193,7 +193,7 @@ def priority(tmp_path_factory):
                                netlists=PRIORITY_NETLIST.parent, slews=[PRIORITY_SLEW], loads=[PRIORITY_LOAD],
                                stream=io.StringIO())
     library = liberty.read(folder / "lib" / "ubchain__tt_025C_1v80.lib")
-    cell = next(group for group in library.all("cell") if group.name == "PRIOB_1")
+    cell = next(group for group in library.get_groups("cell") if liberty.name(group) == "PRIOB_1")
     return cell, results["tt_025C_1v80"]["PRIOB_1"]["windows"]["each"]
 
 
@@ -235,9 +235,10 @@ def plain_deck(folder, name, stimulus, control):
 
 
 def power_entry(cell, output, related, kind):
-    group = next(timing for timing in next(pin for pin in cell.all("pin") if pin.name == output).all("internal_power")
-                 if timing.attributes["related_pin"].strip('"') == related and "when" not in timing.attributes)
-    values, = (table.numbers("values") for table in group.all(kind))
+    pin = next(pin for pin in cell.get_groups("pin") if liberty.name(pin) == output)
+    group = next(timing for timing in pin.get_groups("internal_power")
+                 if liberty.text(timing["related_pin"]) == related and timing["when"] is None)
+    values, = (liberty.numbers(table, "values") for table in group.get_groups(kind))
     return values[0] * 1e-12
 
 

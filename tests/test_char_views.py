@@ -274,13 +274,63 @@ def test_liberty_is_read_back_and_repeats(tmp_path):
     text = path.read_text()
     assert text.startswith("/* written by ubchain char")
     library = liberty.read(path)
-    assert library.name == "ubchain__tt_025C_1v80"
-    assert [group.name for group in library.all("cell")] == ["INV_1", "TAP", "FILL_1"]
-    inverter = library.all("cell")[0]
-    timing = inverter.all("pin")[1].all("timing")[0]
-    assert timing.all("cell_rise")[0].numbers("values")[3 * 7 + 3] == pytest.approx(0.043)
+    assert liberty.name(library) == "ubchain__tt_025C_1v80"
+    assert [liberty.name(group) for group in library.get_groups("cell")] == ["INV_1", "TAP", "FILL_1"]
+    inverter = library.get_groups("cell")[0]
+    timing = inverter.get_groups("pin")[1].get_groups("timing")[0]
+    assert liberty.numbers(timing.get_groups("cell_rise")[0], "values")[3 * 7 + 3] == pytest.approx(0.043)
     liberty.write(path, CORNERS["tt_025C_1v80"], views, {"INV_1": fake_result(1)}, run.SLEWS, run.LOADS)
     assert path.read_text() == text
+
+
+def cut_liberty(folder):
+    """The committed tt_025C_1v80 Liberty cut just before cell INV_4, with its groups left open."""
+    whole = (ROOT / "lib" / "ubchain__tt_025C_1v80.lib").read_text()
+    if 'cell ("INV_4")' not in whole:
+        pytest.fail("lib/ubchain__tt_025C_1v80.lib has no cell INV_4; make views writes it")
+    path = Path(folder) / "cut.lib"
+    path.write_text(whole[:whole.index('cell ("INV_4")')])
+    return path
+
+
+def test_cut_liberty_is_refused(tmp_path):
+    path = cut_liberty(tmp_path)
+    lines = len(path.read_text().splitlines())
+    with pytest.raises(UbchainError) as error:
+        liberty.read(path)
+    assert str(error.value) == (f"the Liberty {path} ends after line {lines} with a group still open, "
+                                "so it is cut short")
+
+    # the Verilog reads its Liberty the same way
+    with pytest.raises(UbchainError, match="cut short"):
+        verilog.write(tmp_path, [view("INV_1")], path)
+
+
+def test_garbled_liberty_is_refused():
+    path = CASES / "inv_1_garbled.lib"
+    with pytest.raises(UbchainError) as error:
+        liberty.read(path)
+    row = '"0.02068, 0.02334"'
+    assert str(error.value) == f"the Liberty {path} is garbled at line 21: '{row}' where ',' should be"
+
+
+def test_missing_or_empty_liberty_is_refused(tmp_path):
+    with pytest.raises(UbchainError) as error:
+        liberty.read(tmp_path / "absent.lib")
+    assert str(error.value) == f"the Liberty {tmp_path / 'absent.lib'} is missing"
+    empty = tmp_path / "empty.lib"
+    empty.write_text("\n")
+    with pytest.raises(UbchainError, match="is empty"):
+        liberty.read(empty)
+
+
+def test_table_entry_that_is_no_number(tmp_path):
+    path, _ = write_library(tmp_path, "tt_025C_1v80", 1)
+    text = path.read_text()
+    path.write_text(text.replace('values ("0.01000,', 'values ("0.0l000,', 1))
+    table = liberty.read(path).get_groups("cell")[0].get_groups("pin")[1].get_groups("timing")[0]
+    with pytest.raises(UbchainError, match="the values of a cell_rise group \\(delay_7x7\\) holds '0.0l000'"):
+        liberty.numbers(table.get_groups("cell_rise")[0], "values")
 
 
 # the cells of a build folder

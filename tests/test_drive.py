@@ -23,18 +23,18 @@ PORTS = {"CARRYN_2": ["A", "B", "CI", "CON"], "INV_4": ["A", "Y"]}
 def library():
     if not LIBRARY.is_file():
         pytest.fail(f"{LIBRARY} is missing; make views writes it")
-    return {cell.name: cell for cell in liberty.read(LIBRARY).all("cell")}
+    return {liberty.name(cell): cell for cell in liberty.read(LIBRARY).get_groups("cell")}
 
 
 def entry(library, cell, related, output, kind, load):
     """One entry of the when-less timing table, in ns, at SLEW and load, which must be grid points."""
     if cell not in library:
         pytest.fail(f"{LIBRARY.name} has no cell {cell}")
-    pin = next(pin for pin in library[cell].all("pin") if pin.name == output)
-    timing = next(group for group in pin.all("timing")
-                  if group.attributes.get("related_pin", "").strip('"') == related and "when" not in group.attributes)
-    table = timing.all(kind)[0]
-    slews, loads, values = (table.numbers(key) for key in ("index_1", "index_2", "values"))
+    pin = next(pin for pin in library[cell].get_groups("pin") if liberty.name(pin) == output)
+    timing = next(group for group in pin.get_groups("timing")
+                  if liberty.text(group["related_pin"]) == related and group["when"] is None)
+    table = timing.get_groups(kind)[0]
+    slews, loads, values = (liberty.numbers(table, key) for key in ("index_1", "index_2", "values"))
     row = [at for at, value in enumerate(slews) if abs(value - SLEW) < 1e-9]
     column = [at for at, value in enumerate(loads) if abs(value - load) < 1e-9]
     if not row or not column:

@@ -1,3 +1,4 @@
+import math
 import re
 from pathlib import Path
 
@@ -193,74 +194,66 @@ def power_group(out, related, when, tables, slews, loads):
 
 # reading
 
-class Group:
-    def __init__(self, kind, names, parent=None):
-        self.kind, self.names, self.parent = kind, names, parent
-        self.attributes, self.groups = {}, []
-
-    @property
-    def name(self):
-        return self.names[0] if self.names else ""
-
-    def all(self, kind):
-        return [group for group in self.groups if group.kind == kind]
-
-    def numbers(self, key):
-        text = self.attributes.get(key, "")
-        return [float(word) for word in re.findall(r"[^\s,\"\\]+", text)]
-
-
-LEXEME = re.compile(r'\s*(?:/\*.*?\*/|//[^\n]*|\\\n|"((?:[^"\\]|\\.)*)"|([{}();:,])|([^\s{}();:,"]+))', re.S)
-
-
 def read(path):
-    """The library group of a Liberty file, with simple and complex attributes as text."""
-    text = Path(path).read_text(errors="replace")
-    words, at = [], 0
-    while at < len(text):
-        match = LEXEME.match(text, at)
-        if not match or match.end() == at:
-            if text[at:].strip():
-                raise UbchainError(f"{path}: cannot read Liberty near {text[at:at + 40]!r}")
-            break
-        at = match.end()
-        if match[1] is not None:
-            words.append(("text", match[1]))
-        elif match[2]:
-            words.append(("symbol", match[2]))
-        elif match[3]:
-            words.append(("text", match[3]))
-    top = Group("file", [])
-    group, index = top, 0
-    while index < len(words):
-        kind, word = words[index]
-        if word == "}" and kind == "symbol":
-            group, index = group.parent, index + 1
-            continue
-        following = words[index + 1][1] if index + 1 < len(words) else ""
-        if following == ":":
-            value, index = [], index + 2
-            while index < len(words) and words[index][1] != ";":
-                value.append(words[index][1])
-                index += 1
-            group.attributes[word] = " ".join(value)
-            index += 1
-        elif following == "(":
-            close = index + 2
-            while words[close][1] != ")":
-                close += 1
-            arguments = [value for kind_, value in words[index + 2:close] if value != ","]
-            after = words[close + 1][1] if close + 1 < len(words) else ";"
-            if after == "{":
-                child = Group(word, arguments, group)
-                group.groups.append(child)
-                group, index = child, close + 2
-            else:
-                group.attributes[word] = ", ".join(arguments)
-                index = close + 2 if after == ";" else close + 1
-        else:
-            raise UbchainError(f"{path}: cannot read Liberty at {word!r}")
-    libraries = top.all("library")
-    if len(libraries) != 1:
-        raise UbchainError(f"{path}: no single library group")
-    return libraries[0]
+    """The library group of a Liberty file, as liberty-parser reads it."""
+    # imported here because the parser pulls in sympy, which takes seconds to load
+    from liberty.parser import ExceptionWithLineNum, parse_multi_liberty
+    from liberty.tokenized import UnexpectedEndOfFile, UnexpectedToken
+
+    path = Path(path)
+    try:
+        source = path.read_text()
+    except FileNotFoundError:
+        raise UbchainError(f"the Liberty {path} is missing") from None
+    except UnicodeDecodeError as error:
+        raise UbchainError(f"the Liberty {path} is garbled: byte {error.start} is not text") from None
+    except OSError as error:
+        raise UbchainError(f"cannot read the Liberty {path}: {error.strerror}") from None
+    if not source.strip():
+        raise UbchainError(f"the Liberty {path} is empty")
+
+    try:
+        groups = parse_multi_liberty(source)
+    except ExceptionWithLineNum as error:
+        cause, line = error.e, error.line_num + 1
+        if isinstance(cause, UnexpectedEndOfFile) or isinstance(cause, UnexpectedToken) and cause.actual is None:
+            raise UbchainError(f"the Liberty {path} ends after line {len(source.splitlines())} with a group "
+                               "still open, so it is cut short") from None
+        if isinstance(cause, UnexpectedToken):
+            found = "".join(cause.actual) if isinstance(cause.actual, list) else str(cause.actual)
+            expected = repr("".join(cause.expected)) if isinstance(cause.expected, list) else str(cause.expected)
+            raise UbchainError(f"the Liberty {path} is garbled at line {line}: {found[:40]!r} "
+                               f"where {expected} should be") from None
+        reason = str(cause).splitlines()[0] if str(cause) else type(cause).__name__
+        raise UbchainError(f"the Liberty {path} is garbled at line {line}: {reason}") from None
+    if len(groups) != 1 or groups[0].group_name != "library":
+        kinds = ", ".join(group.group_name for group in groups)
+        raise UbchainError(f"the Liberty {path} holds {kinds}, not one library group")
+    return groups[0]
+
+
+def text(value):
+    """An attribute or argument as plain text, without its quotes."""
+    return str(getattr(value, "value", value))
+
+
+def name(group):
+    return text(group.args[0]) if group.args else ""
+
+
+def numbers(group, key):
+    """The numbers of a complex attribute such as index_1 or values, row after row."""
+    rows = group.get(key)
+    if not isinstance(rows, list):
+        raise UbchainError(f"a {group.group_name} group ({name(group)}) has no {key}")
+    found = []
+    for row in rows:
+        for word in text(row).split(","):
+            try:
+                found.append(float(word))
+            except ValueError:
+                found.append(math.nan)
+            if not math.isfinite(found[-1]):
+                raise UbchainError(f"the {key} of a {group.group_name} group ({name(group)}) holds {word.strip()!r}, "
+                                   "which is not a number")
+    return found

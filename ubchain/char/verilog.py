@@ -12,24 +12,25 @@ INDEX = (3, 3)
 def delays(group, index=INDEX):
     """[(input, output, rise, fall, slew, load)] from the when-less timing groups of a Liberty cell."""
     found = []
-    for pin in group.all("pin"):
-        for timing in pin.all("timing"):
-            if "when" in timing.attributes:
+    cell = liberty.name(group)
+    for pin in group.get_groups("pin"):
+        output = liberty.name(pin)
+        for timing in pin.get_groups("timing"):
+            if timing.get("when") is not None:
                 continue
+            related = liberty.text(timing.get("related_pin", ""))
             figures = {}
             for kind in ("cell_rise", "cell_fall"):
-                tables = timing.all(kind)
+                tables = timing.get_groups(kind)
                 if not tables:
-                    raise UbchainError(f"{group.name}: the timing of {pin.name} from "
-                                       f"{timing.attributes.get('related_pin')} has no {kind}")
-                slews, loads, values = (tables[0].numbers(key) for key in ("index_1", "index_2", "values"))
+                    raise UbchainError(f"{cell}: the timing of {output} from {related} has no {kind}")
+                slews, loads, values = (liberty.numbers(tables[0], key) for key in ("index_1", "index_2", "values"))
                 if len(values) != len(slews) * len(loads) or index[0] >= len(slews) or index[1] >= len(loads):
-                    raise UbchainError(f"{group.name}: the {kind} of {pin.name} is not a table of slews by loads "
+                    raise UbchainError(f"{cell}: the {kind} of {output} is not a table of slews by loads "
                                        f"that reaches index {index[0]}, {index[1]}")
                 figures[kind] = values[index[0] * len(loads) + index[1]]
                 point = slews[index[0]], loads[index[1]]
-            related = timing.attributes.get("related_pin", "").strip('"')
-            found.append((related, pin.name, figures["cell_rise"], figures["cell_fall"], *point))
+            found.append((related, output, figures["cell_rise"], figures["cell_fall"], *point))
     return found
 
 
@@ -41,12 +42,12 @@ def module(cell, group):
     if group is None:
         return "\n".join(lines + ["endmodule", ""])
 
-    pins = {pin.name: pin for pin in group.all("pin")}
+    pins = {liberty.name(pin): pin for pin in group.get_groups("pin")}
     assigns = []
     for port in cell.outputs:
-        if port not in pins or "function" not in pins[port].attributes:
+        if port not in pins or pins[port].get("function") is None:
             raise UbchainError(f"{cell.name}: the Liberty of {TYPICAL} has no function for {port}")
-        assigns.append(f"    assign {port} = {Expression(pins[port].attributes['function']).verilog()};")
+        assigns.append(f"    assign {port} = {Expression(liberty.text(pins[port]['function'])).verilog()};")
     lines += [""] + assigns
     paths = delays(group)
     if paths:
@@ -65,7 +66,7 @@ def write(folder, cells, path):
     if not path.is_file():
         raise UbchainError(f"the Verilog needs the Liberty of {TYPICAL}, and {path} is missing")
     library = liberty.read(path)
-    groups = {group.name: group for group in library.all("cell")}
+    groups = {liberty.name(group): group for group in library.get_groups("cell")}
     written = []
     for cell in cells:
         if cell.name not in groups:
