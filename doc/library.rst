@@ -362,8 +362,9 @@ transient.
      - charge over swing on the input, each edge, at slew 0.05 ns and the lightest load
    * - Energy
      - supply charge over the window times the supply, less the static power of the edge's
-       final input state (from its operating point) over the window and the load's CV²; two
-       outputs that switch together share it evenly
+       final input state (from its operating point) over the window and half the load's CV² for
+       every output that switches, rising or falling, as the kit's tables take it; two outputs
+       that switch together share it evenly
    * - Energy window
      - ends at the first point of a 2 ns grid, after the ramp and the settling estimate, at
        which the supply current is within 1 nA for each unit of drive plus 2% of the final

@@ -63,7 +63,8 @@ def characterised(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def reference(tmp_path_factory):
-    """A plain transient of INV_1 at the grid point SLEW, LOAD: A rises, then falls."""
+    """A plain transient of INV_1 at the grid point SLEW, LOAD: A rises, then falls. A second copy, on its own
+    supplies, is held with A high for the static power of that state."""
     folder = tmp_path_factory.mktemp("reference")
     ramp = SLEW / 0.6
     rise_at, fall_at, end = 0.1e-9, 2.1e-9, 4.1e-9
@@ -80,17 +81,25 @@ def reference(tmp_path_factory):
         f"va a 0 pwl(0 0 {rise_at} 0 {rise_at + ramp} {VDD} {fall_at} {VDD} {fall_at + ramp} 0)",
         "xdut a y vpwr vgnd vpb vnb INV_1",
         f"cload y 0 {LOAD}",
+        f"vhigh_pwr high_pwr 0 {VDD}",
+        f"vhigh_pb high_pb 0 {VDD}",
+        f"vhigh_a high_a 0 {VDD}",
+        "xhigh high_a high_y high_pwr vgnd high_pb vnb INV_1",
         ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.8e-09",
         f".meas tran fall_delay trig v(a) val={VDD / 2} rise=1 targ v(y) val={VDD / 2} fall=1",
         f".meas tran rise_delay trig v(a) val={VDD / 2} fall=1 targ v(y) val={VDD / 2} rise=1",
         f".meas tran fall_slew trig v(y) val={0.8 * VDD} fall=1 targ v(y) val={0.2 * VDD} fall=1",
         f".meas tran rise_slew trig v(y) val={0.2 * VDD} rise=1 targ v(y) val={0.8 * VDD} rise=1",
+        f".meas tran fall_charge_vpwr integ i(vvpwr) from={rise_at} to={fall_at}",
+        f".meas tran fall_charge_vpb integ i(vvpb) from={rise_at} to={fall_at}",
         f".meas tran rise_charge_vpwr integ i(vvpwr) from={fall_at} to={end}",
         f".meas tran rise_charge_vpb integ i(vvpb) from={fall_at} to={end}",
         ".control",
         "op",
         "let leakage = -(i(vvpwr) + i(vvpb)) * " + str(VDD),
         "print leakage",
+        "let high_leakage = -(i(vhigh_pwr) + i(vhigh_pb)) * " + str(VDD),
+        "print high_leakage",
         f"tran 0.1p {end} 0 1p",
         "quit",
         ".endc",
@@ -98,11 +107,11 @@ def reference(tmp_path_factory):
         "",
     ]))
     values = simulate(deck, "the reference deck")
-    wanted = ["fall_delay", "rise_delay", "fall_slew", "rise_slew", "rise_charge_vpwr", "rise_charge_vpb",
-              "leakage"]
+    wanted = ["fall_delay", "rise_delay", "fall_slew", "rise_slew", "fall_charge_vpwr", "fall_charge_vpb",
+              "rise_charge_vpwr", "rise_charge_vpb", "leakage", "high_leakage"]
     if missing := [name for name in wanted if name not in values]:
         pytest.fail(f"the reference deck printed no {', '.join(missing)}")
-    return values | {"window": end - fall_at}
+    return values | {"rise_window": end - fall_at, "fall_window": fall_at - rise_at}
 
 
 def pin(cell, name):
@@ -156,13 +165,39 @@ def test_delay_and_slew_against_a_plain_transient(characterised, reference):
     assert entry(cell, "cell_rise") != pytest.approx(reference["fall_delay"], rel=0.02, abs=0)
 
 
+def edge_energy(reference, edge, static):
+    """(the entry that the kit's convention gives for one output edge, the energy the cell spends beyond its
+    load's charge) from the plain deck's supply charge."""
+    drawn = -VDD * (reference[f"{edge}_charge_vpwr"] + reference[f"{edge}_charge_vpb"])
+    spent = drawn - reference[static] * reference[f"{edge}_window"]
+    # only a rising Y takes its load's CV2 from the supplies
+    own = spent - LOAD * VDD ** 2 if edge == "rise" else spent
+    return spent - LOAD * VDD ** 2 / 2, own
+
+
 def test_rise_energy_against_supply_charge(characterised, reference):
     _, cell = characterised
-    # as A falls, Y rises and the supplies charge the load as well; the operating point has A low, the final state
-    drawn = -VDD * (reference["rise_charge_vpwr"] + reference["rise_charge_vpb"])
-    internal = drawn - reference["leakage"] * reference["window"] - LOAD * VDD ** 2
-    assert internal > 0
-    assert entry(cell, "rise_power") == pytest.approx(internal, rel=0.05, abs=0)
+    # as A falls, Y rises and the supplies charge the load as well; A low is the final state
+    expected, own = edge_energy(reference, "rise", "leakage")
+    assert own > 0
+    # 5% of the cell's own energy is far below CV2/2, by which taking the whole CV2 off the rising edge
+    # alone would move either entry
+    tolerance = 0.05 * own
+    assert tolerance < 0.1 * LOAD * VDD ** 2 / 2
+    assert entry(cell, "rise_power") == pytest.approx(expected, rel=0, abs=tolerance)
+
+
+def test_fall_energy_against_supply_charge(characterised, reference):
+    _, cell = characterised
+    # as A rises, Y falls and its load discharges into VGND, so the supplies give only the cell's own energy;
+    # the entry is that less half the load's CV2, and A high is the final state
+    expected, own = edge_energy(reference, "fall", "high_leakage")
+    # on this edge VPWR takes back about 1.1 fC through the cell's capacitance to it and VPB gives 0.45 fC, so the
+    # own energy is below zero and its size sets the tolerance
+    assert own != 0
+    tolerance = 0.05 * abs(own)
+    assert tolerance < 0.1 * LOAD * VDD ** 2 / 2
+    assert entry(cell, "fall_power") == pytest.approx(expected, rel=0, abs=tolerance)
 
 
 def test_leakage_against_operating_point(characterised, reference):
@@ -254,12 +289,18 @@ def test_grant_energy_against_a_long_window(priority, tmp_path):
         f"meas tran short integ draw from={start} to={start + old_window}",
         f"meas tran standing find draw at={start + old_window}",
     ])
+    # the cell's own energy beyond its load's charge, over the long window and over the first window (2 ns, less
+    # the supply power at its end as if it were leakage)
     charged = PRIORITY_LOAD * VDD ** 2
     settled = values["long"] - values["static"] * long_window - charged
-    # the first window: 2 ns, less the supply power at its end as if it were leakage
     cut_short = values["short"] - values["standing"] * old_window - charged
     assert cut_short < 0.9 * settled, "the long window sees no tail, so this test cannot tell the windows apart"
-    assert power_entry(cell, "GRANT", "EN_IN", "rise_power") == pytest.approx(settled, rel=0.05, abs=0)
+    # the kit's convention leaves half the load's charge in the rising entry; the tolerance stays 5% of the cell's
+    # own energy, well under that half
+    tolerance = 0.05 * settled
+    assert tolerance < 0.1 * charged / 2
+    assert power_entry(cell, "GRANT", "EN_IN", "rise_power") == pytest.approx(settled + charged / 2, rel=0,
+                                                                               abs=tolerance)
 
 
 @listed_miss("brief:test:window_drift")

@@ -235,14 +235,17 @@ def test_energy_subtracts_the_static_power_of_the_final_state():
     state, = found["states"]
     transient = deck.transients[1]
     rows = grids[1]
-    opening = round(transient.times[1] / session.STEP)
-    end = opening + transient.base
     leakage = {entry["when"]: entry["value"] for entry in found["leakage"]}
-    load = deck.loads[1]
-    # as A falls, Y rises: the load's charge comes from the supply, and A low is the final state
-    expected = (rows[end][2] - rows[opening][2] - leakage["!A"] * (rows[end][0] - rows[opening][0])
-                - load * 1.8 ** 2)
-    assert state["tables"]["rise_power"][0][1] == pytest.approx(expected, rel=1e-9, abs=0)
+    half_charge = deck.loads[1] * 1.8 ** 2 / 2
+
+    def spent(window, final):
+        opening = round(transient.times[window] / session.STEP)
+        end = opening + transient.base
+        return rows[end][2] - rows[opening][2] - leakage[final] * (rows[end][0] - rows[opening][0])
+
+    # each edge of Y gives up half its load's CV2, as the kit's tables do; A high, then A low is the final state
+    assert state["tables"]["fall_power"][0][1] == pytest.approx(spent(0, "A") - half_charge, rel=1e-9, abs=0)
+    assert state["tables"]["rise_power"][0][1] == pytest.approx(spent(1, "!A") - half_charge, rel=1e-9, abs=0)
     assert leakage["!A"] != pytest.approx(leakage["A"], rel=0.5, abs=0)
 
 

@@ -87,8 +87,10 @@ def results(deck, values, where, grids):
                             "steps": at - opening - transient.base, "seconds": until - begin})
             energy = rows[at][2] - rows[opening][2]
             rising = [output for output in vector.toggled if vector.rising[output] != bool(window)]
-            # outputs that switch together share what is left once static power and the loads they charge are taken out
-            internal = energy - static[tuple(final.items())] * (until - begin) - len(rising) * load * vdd ** 2
+            # the kit's convention: half the load's CV2 comes off every toggled output, rising or falling, so a
+            # single edge compares with the kit's tables; outputs that switch together share what is left
+            internal = (energy - static[tuple(final.items())] * (until - begin)
+                        - len(vector.toggled) * load * vdd ** 2 / 2)
             for output in vector.toggled:
                 up = output in rising
                 tables = measured.setdefault((transient.vector, output), {
