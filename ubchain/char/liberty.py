@@ -196,7 +196,7 @@ def power_group(out, related, when, tables, slews, loads):
 
 def read(path):
     """The library group of a Liberty file, as liberty-parser reads it."""
-    # imported here because the parser pulls in sympy, which takes seconds to load
+    # imported here, since the parser pulls in sympy, which takes a second or two to load
     from liberty.parser import ExceptionWithLineNum, parse_multi_liberty
     from liberty.tokenized import UnexpectedEndOfFile, UnexpectedToken
 
