@@ -376,10 +376,9 @@ transient.
      - operating point in every input state, and their mean
 
 The energy tables follow the kit's convention, so that one edge can be set beside the kit's
-table: the rise_power of an output sums to the supply energy of the rising edge less CV²/2, and
-the fall_power to that of the falling edge less CV²/2. A cycle's two entries together are the
-supply energy less CV², which is what signoff's arcs check compares, and a tool that adds CV²/2 for
-each toggle counts the load once.
+table: the load's CV²/2 is taken off the rising and the falling entry alike. A cycle's two entries
+together are then the supply energy less static power and CV², which is what signoff's arcs check
+compares, and a tool that adds CV²/2 for each toggle counts the load once.
 
 Each corner's Liberty is written to DIR/lib/ubchain__CORNER.lib and copied to lib/ by ``make``.
 The Verilog models (cells/NAME/NAME.v) are always written from tt_025C_1v80: their specify
