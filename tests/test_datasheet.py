@@ -99,8 +99,8 @@ def test_values_that_do_not_fit_the_index_fail():
         datasheet.read_library(CASES / "short_values.lib", {"ONE"})
 
 
-@pytest.mark.parametrize("case, message", [("garbled", "not Liberty"), ("odd_unit", "time unit 1fs"),
-                                           ("absent", "cannot read")])
+@pytest.mark.parametrize("case, message", [("garbled", "is garbled at line"), ("odd_unit", "time unit 1fs"),
+                                           ("absent", "is missing")])
 def test_bad_liberty_fails(case, message):
     with pytest.raises(UbchainError, match=message):
         datasheet.read_library(CASES / f"{case}.lib", {"FIRST_HIGHER"})

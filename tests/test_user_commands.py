@@ -65,7 +65,7 @@ def test_char_characterises_the_cells_built(session):
     assert f"char: build lacks {', '.join(LACKING)}" in output.splitlines()
     for corner in ("tt_025C_1v80", "ss_125C_1v60"):
         path = project / "build" / "lib" / f"ubchain__{corner}.lib"
-        assert [cell.name for cell in liberty.read(path).all("cell")] == HELD
+        assert [liberty.name(cell) for cell in liberty.read(path).get_groups("cell")] == HELD
         assert path.read_text().splitlines()[1] == f"/* not the whole library: it lacks {', '.join(LACKING)} */"
     written = sorted(path.stem for path in (project / "build" / "verilog").glob("*.v"))
     assert written == sorted(HELD)

@@ -12,6 +12,7 @@ from pathlib import Path
 
 from ubchain import ROOT, UbchainError, cores, pending
 from ubchain.build import CELLS
+from ubchain.char import liberty
 from ubchain.check import PROJECT_CONFIG, VERDICTS, from_root, project_config
 from ubchain import compare
 from ubchain.compare import LIMITS, TYPICAL, corners
@@ -202,15 +203,10 @@ def combined(groups, kind, templates, scale, time, farads, where):
 
 def read_library(path, names):
     """The figures of the named cells in one Liberty file, in ps, fF, fJ and nW."""
-    from liberty.parser import parse_liberty
-
     try:
-        library = parse_liberty(Path(path).read_text())
-    except OSError as error:
-        raise UbchainError(f"datasheet: cannot read {path}: {error.strerror}") from None
-    except Exception as error:
-        raise UbchainError(f"datasheet: {path} is not Liberty that the parser reads: "
-                           f"{str(error).splitlines()[0] if str(error) else type(error).__name__}") from None
+        library = liberty.read(path)
+    except UbchainError as error:
+        raise UbchainError(f"datasheet: {error}") from None
 
     def unit(kind, value):
         key = text(value)
