@@ -1,3 +1,4 @@
+import codecs
 import csv
 import io
 import re
@@ -115,6 +116,12 @@ def read_records(path):
         data = Path(path).read_bytes()
     except OSError as error:
         raise RuleError(f"{path}: cannot read ({error.strerror})") from None
+    if data.startswith((codecs.BOM_UTF16_LE, codecs.BOM_UTF16_BE)):
+        raise RuleError(f"{path}:1: the file is UTF-16, not UTF-8 (it starts with a UTF-16 byte-order mark)")
+    # UTF-16 without a byte-order mark decodes as UTF-8, with a NUL beside every ASCII character
+    if b"\0" in data:
+        line = data.count(b"\n", 0, data.index(b"\0")) + 1
+        raise RuleError(f"{path}:{line}: the file is not UTF-8 text: it holds NUL bytes, as UTF-16 does")
     try:
         text = data.decode("utf-8-sig")
     except UnicodeDecodeError as error:
