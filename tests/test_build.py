@@ -45,10 +45,28 @@ def test_missing_rule(tmp_path, capsys):
     copy = tmp_path / "sky130_cells.csv"
     copy.write_text("".join(kept))
 
-    status, error = build(capsys, "INV_1", "--out", tmp_path / "out",
-                          "--rules", copy, "--rules", TEMPLATE_RULES)
+    status, error = build(capsys, "INV_1", "--out", tmp_path / "out", "--rules", copy)
     assert status == 1
     assert "licon.11a" in error
+
+
+def test_kit_rules_alone_keep_the_template(tmp_path, capsys):
+    status, error = build(capsys, "INV_1", "--out", tmp_path, "--rules", KIT_RULES)
+    assert status == 0, error
+    assert (tmp_path / "gds" / "INV_1.gds").is_file()
+
+
+def test_missing_template_rule(tmp_path, capsys):
+    lines = TEMPLATE_RULES.read_text().splitlines(keepends=True)
+    kept = [line for line in lines if not line.startswith("row.height,")]
+    assert len(kept) == len(lines) - 1, "row.height is not a single row of the template table"
+    copy = tmp_path / "template.csv"
+    copy.write_text("".join(kept))
+
+    status, error = build(capsys, "INV_1", "--out", tmp_path / "out", "--template", copy)
+    assert status == 1
+    assert error.startswith("ubchain: rule row.height is not in ")
+    assert str(copy) in error
 
 
 # outputs

@@ -19,7 +19,7 @@ def generator(name):
     return module
 
 
-def build(names, out, everything=False, rule_files=None):
+def build(names, out, everything=False, rule_files=None, template_file=None):
     names = list(CELLS) if everything else list(dict.fromkeys(names))
     if not names:
         raise UbchainError("build: name the cells, or give --all")
@@ -30,7 +30,7 @@ def build(names, out, everything=False, rule_files=None):
     names += [name for name in ALWAYS if name not in names]
     names.sort(key=CELLS.index)
 
-    table = load_rules(rule_files)
+    table = load_rules(rule_files, template_file)
     template = Template(table)
     out = Path(out)
     write_site(out / "site" / f"{template.site_name}.lef", template.site_name,

@@ -15,7 +15,7 @@ def rules_command(args):
 
 def build_command(args):
     from ubchain import build
-    build.build(args.cells, args.out, everything=args.all, rule_files=args.rules)
+    build.build(args.cells, args.out, everything=args.all, rule_files=args.rules, template_file=args.template)
 
 
 def check_command(args):
@@ -73,7 +73,10 @@ def parser():
     build_parser.add_argument("cells", nargs="*")
     build_parser.add_argument("--all", action="store_true", help="every library cell")
     build_parser.add_argument("--out", default="build")
-    build_parser.add_argument("--rules", action="append", help="rule tables in place of rules/*.csv")
+    build_parser.add_argument("--rules", action="append", metavar="FILE",
+                              help="kit rule tables in place of rules/sky130_cells.csv")
+    build_parser.add_argument("--template", metavar="FILE",
+                              help="a row template table in place of rules/ubchain_template.csv")
     build_parser.set_defaults(run=build_command)
 
     check_parser = commands.add_parser(

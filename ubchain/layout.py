@@ -33,7 +33,9 @@ LAYERS = {
     "prBndry": (235, 4),
 }
 
-RULE_FILES = [ROOT / "rules" / "sky130_cells.csv", ROOT / "rules" / "ubchain_template.csv"]
+KIT_RULES = ROOT / "rules" / "sky130_cells.csv"
+TEMPLATE_RULES = ROOT / "rules" / "ubchain_template.csv"
+RULE_FILES = [KIT_RULES, TEMPLATE_RULES]
 DBU = 0.001
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 
@@ -185,8 +187,9 @@ class Template:
         return [self.track_y(index) for index in range(count)]
 
 
-def load_rules(files=None):
-    return rule_tables.load_all(files or RULE_FILES)
+def load_rules(files=None, template=None):
+    """The kit tables (default rules/sky130_cells.csv) with the row template's (default rules/ubchain_template.csv)."""
+    return rule_tables.load_all([*(files or [KIT_RULES]), template or TEMPLATE_RULES])
 
 
 class Cell:
