@@ -375,6 +375,10 @@ transient.
      - operating point in every input state, and their mean
 
 Each corner's Liberty is written to DIR/lib/ubchain__CORNER.lib and copied to lib/ by ``make``.
+Each session leaves its figures in DIR/char/CORNER/NAME/result.json, and the Liberty holds every
+cell of DIR whose figures are current: newer than the cell's netlist and layout, and taken on the
+same slews and loads. A run over some cells therefore keeps the cells characterised before it, and
+a file that still lacks a library cell names it in its second line.
 The Verilog models (cells/NAME/NAME.v) are always written from tt_025C_1v80: their specify
 delays are the default tables' entries at slew 0.1 ns and load 0.005 pF (0.01 pF for BUF_2). A
 run without tt_025C writes no Verilog.

@@ -1,10 +1,12 @@
 import importlib.util
 import io
+import json
 import os
 import re
 from pathlib import Path
 
 import pytest
+from liberty.parser import parse_liberty
 
 from ubchain import ROOT, UbchainError, build
 from ubchain.char import cells, liberty, run, session, tables, verilog
@@ -327,6 +329,91 @@ def test_fresh_netlists_are_not_extracted_again(tmp_path, monkeypatch):
     os.utime(layout, (1000, 1000))
     with pytest.raises(UbchainError, match="signoff command is not on PATH"):
         run.netlist_folder(tmp_path, ["INV_1"], ["INV_1"], None, io.StringIO())
+
+
+# a run over some cells keeps the current sessions of the others
+
+def fake_session(scale, name="INV_1"):
+    drive = cells.drive(name)
+    return fake_result(scale) | {
+        "cell": name, "loads": [load * drive for load in run.LOADS],
+        "windows": {"count": 2, "extended": 0, "longest": 0},
+        "session": {"transients": 1, "seconds": 1.0, "load_seconds": 0.5, "per_transient": 0.5}}
+
+
+def fake_job(task):
+    cell, corner, folder, _, _, _ = task
+    folder.mkdir(parents=True, exist_ok=True)
+    found = fake_session(2, cell.name)
+    (folder / "result.json").write_text(json.dumps(found))
+    return cell.name, corner["name"], found
+
+
+def held_folder(folder):
+    """INV_1 and INV_4 built, with netlists from 2000; INV_4's session at tt_025C_1v80 is from 3000."""
+    build.build(["INV_1", "INV_4"], folder)
+    for name in ("INV_1", "INV_4"):
+        netlist = folder / "extracted" / f"{name}.spice"
+        netlist.parent.mkdir(exist_ok=True)
+        netlist.write_text(f"* {name}\n")
+        os.utime(folder / "gds" / f"{name}.gds", (1000, 1000))
+        os.utime(netlist, (2000, 2000))
+    result = folder / "char" / "tt_025C_1v80" / "INV_4" / "result.json"
+    result.parent.mkdir(parents=True)
+    result.write_text(json.dumps(fake_session(1, "INV_4")))
+    os.utime(result, (3000, 3000))
+    return result
+
+
+def library_cells(path):
+    return [str(group.args[0]).strip('"') for group in parse_liberty(path.read_text()).get_groups("cell")]
+
+
+def test_current_sessions_are_held(tmp_path):
+    result = held_folder(tmp_path)
+    views = [cells.load(name, tmp_path) for name in ("INV_1", "INV_4", "TAP")]
+    netlists = tmp_path / "extracted"
+    assert list(run.held_results(tmp_path, "tt_025C_1v80", views, netlists)) == ["INV_4"]
+    assert run.held_results(tmp_path, "ss_125C_1v60", views, netlists) == {}
+
+    # older than its netlist, or than its layout, it is stale
+    os.utime(result, (1999, 1999))
+    assert run.held_results(tmp_path, "tt_025C_1v80", views, netlists) == {}
+    os.utime(result, (3000, 3000))
+    os.utime(tmp_path / "gds" / "INV_4.gds", (3001, 3001))
+    assert run.held_results(tmp_path, "tt_025C_1v80", views, netlists) == {}
+    os.utime(tmp_path / "gds" / "INV_4.gds", (1000, 1000))
+    assert list(run.held_results(tmp_path, "tt_025C_1v80", views, netlists)) == ["INV_4"]
+
+    # another grid, another cell's figures or a garbled file are not held
+    assert run.held_results(tmp_path, "tt_025C_1v80", views, netlists, slews=run.SLEWS[1:]) == {}
+    assert run.held_results(tmp_path, "tt_025C_1v80", views, netlists, loads=run.LOADS[1:]) == {}
+    text = result.read_text()
+    result.write_text(text.replace('"INV_4"', '"INV_1"'))
+    os.utime(result, (3000, 3000))
+    assert run.held_results(tmp_path, "tt_025C_1v80", views, netlists) == {}
+    result.write_text(text[:-40])
+    os.utime(result, (3000, 3000))
+    assert run.held_results(tmp_path, "tt_025C_1v80", views, netlists) == {}
+
+
+def test_run_over_some_cells_keeps_the_others(tmp_path, monkeypatch):
+    result = held_folder(tmp_path)
+    monkeypatch.setattr(run, "job", fake_job)
+    arguments = dict(jobs=1, verilog_mode="never", netlists=tmp_path / "extracted", stream=io.StringIO())
+    run.characterise(tmp_path, ["tt_025C"], ["INV_1"], **arguments)
+    path = tmp_path / "lib" / "ubchain__tt_025C_1v80.lib"
+    assert library_cells(path) == ["INV_1", "INV_4", "TAP", "FILL_1"]
+    lacking = ", ".join(name for name in build.CELLS if name not in ("INV_1", "INV_4", "TAP", "FILL_1"))
+    assert path.read_text().splitlines()[1] == f"/* not the whole library: it lacks {lacking} */"
+    assert "char: tt_025C_1v80: INV_4 kept from earlier sessions" in arguments["stream"].getvalue()
+
+    # a stale session is left out, and the second line names its cell
+    os.utime(result, (1500, 1500))
+    run.characterise(tmp_path, ["tt_025C"], ["INV_1"], **arguments)
+    assert library_cells(path) == ["INV_1", "TAP", "FILL_1"]
+    lacking = ", ".join(name for name in build.CELLS if name not in ("INV_1", "TAP", "FILL_1"))
+    assert path.read_text().splitlines()[1] == f"/* not the whole library: it lacks {lacking} */"
 
 
 def test_no_verilog_without_the_typical_corner(tmp_path):

@@ -105,6 +105,29 @@ def verilog_source(corner_names, folder, mode, repository=ROOT / "lib"):
     return path
 
 
+def held_results(folder, corner_name, views, netlists, slews=SLEWS, loads=LOADS):
+    """{cell: figures} of the logic cells whose session in DIR/char/CORNER/NAME is current: its result.json is
+    newer than the cell's netlist and layout, and was taken on the same slews and loads."""
+    found = {}
+    for cell in views:
+        if not cell.logic:
+            continue
+        path = Path(folder) / "char" / corner_name / cell.name / "result.json"
+        sources = [Path(netlists) / f"{cell.name}.spice", Path(folder) / "gds" / f"{cell.name}.gds"]
+        if not path.is_file() or not all(source.is_file() for source in sources):
+            continue
+        if any(path.stat().st_mtime < source.stat().st_mtime for source in sources):
+            continue
+        try:
+            figures = json.loads(path.read_text())
+        except (OSError, ValueError):
+            continue
+        grid = figures.get("slews") == list(slews) and figures.get("loads") == [load * cell.drive for load in loads]
+        if figures.get("cell") == cell.name and grid:
+            found[cell.name] = figures
+    return found
+
+
 def stop_on_terminate(*_):
     raise SystemExit(1)
 
@@ -190,14 +213,24 @@ def characterise(folder, corner_texts, names=None, jobs=None, verilog_mode="auto
         pool.join()
     wall = time.monotonic() - begin
 
+    # a run over some cells keeps the current sessions of the others, so the Liberty holds the whole folder
+    every_view = sorted(views + [cell_views.load(name, folder) for name in held if name not in names],
+                        key=lambda view: CELLS.index(view.name))
     written = []
     for corner in chosen_corners:
-        found = {cell.name: results[corner["name"]][cell.name] for cell in logic}
+        fresh = {cell.name: results[corner["name"]][cell.name] for cell in logic}
+        kept = held_results(folder, corner["name"], [view for view in every_view if view.name not in fresh],
+                            netlists, slews, loads)
+        found = kept | fresh
+        library = [view for view in every_view if not view.logic or view.name in found]
         path = folder / "lib" / f"ubchain__{corner['name']}.lib"
-        liberty.write(path, corner, views, found, slews, loads,
-                      lacking=[name for name in CELLS if name not in names])
+        liberty.write(path, corner, library, found, slews, loads,
+                      lacking=[name for name in CELLS if name not in [view.name for view in library]])
         written.append(path)
-        sessions = [figures["session"] for figures in found.values()]
+        if kept:
+            print(f"char: {corner['name']}: {', '.join(kept)} kept from earlier sessions in {folder / 'char'}",
+                  file=stream)
+        sessions = [figures["session"] for figures in fresh.values()]
         count = sum(figures["transients"] for figures in sessions)
         loading = [figures["load_seconds"] for figures in sessions]
         busy = [figures["seconds"] - figures["load_seconds"] for figures in sessions]
