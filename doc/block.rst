@@ -65,6 +65,18 @@ every instance, so that the routed block holds exactly the RTL's 42 logic cells,
 over every A with INC and CI and every request pattern with EN (262,656 vectors), on the model,
 the RTL, the mapped netlist and the routed netlist.
 
+Flow
+----
+
+``ubchain block inc16_arb8 --out DIR`` writes an OpenROAD-flow-scripts platform into
+DIR/platform/ubchain/ from DIR's own views, so that they match its GDS: the LEF and site LEF that
+``ubchain build`` wrote into DIR/lef/ and DIR/site/, the Liberty of DIR/lib/ at tt_025C_1v80 and
+ss_125C_1v60, and DIR/gds/. The technology LEF is a run-time copy of sky130hs's with the site
+added. A cell that DIR lacks is built first, and a cell that DIR/lib/ lacks at either corner, or
+whose figures there are older than its layout or netlist, is characterised first. The flow runs
+from $FLOW_HOME in DIR/block/inc16_arb8/, which receives 6_final.gds, 6_final.odb, 6_final.v and
+6_final.spef.
+
 Against the kit
 ---------------
 

@@ -1,3 +1,5 @@
+import json
+import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -5,7 +7,9 @@ from pathlib import Path
 import pytest
 
 from ubchain import UbchainError, block, pending
-from ubchain.build import CELLS
+from ubchain.build import CELLS, build
+from ubchain.char import cells as cell_views
+from ubchain.char import run as char_run
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "block" / "inc16_arb8"
@@ -144,6 +148,7 @@ def test_lacking_cells_are_built_first(monkeypatch, tmp_path, capsys):
     (out / "gds" / "CARRYN_1.gds").write_bytes(b"kept as it is")
     seen = {}
     monkeypatch.setattr(block, "check_tools", lambda: None)
+    monkeypatch.setattr(block, "characterise", lambda folder: None)
     monkeypatch.setattr(block, "write_platform", lambda folder: seen.setdefault("gds", sorted(
         path.stem for path in (folder / "gds").glob("*.gds"))))
     monkeypatch.setattr(block, "run_flow", lambda name, folder, platform: folder)
@@ -153,6 +158,97 @@ def test_lacking_cells_are_built_first(monkeypatch, tmp_path, capsys):
     assert (out / "gds" / "CARRYN_1.gds").read_bytes() == b"kept as it is"
     lacking = ", ".join(name for name in CELLS if name != "CARRYN_1")
     assert f"block: {out} lacks {lacking}, so they are built first" in capsys.readouterr().out
+
+
+# the block on its folder's own views
+
+def built_folder(folder):
+    """Every cell built into the folder, with Liberty at the block's corners holding the named cells."""
+    build(CELLS, folder)
+    return folder
+
+
+def liberty_text(names):
+    groups = "".join(f'  cell ("{name}") {{\n    area : 1.0;\n  }}\n' for name in names)
+    return f'library ("ubchain") {{\n{groups}}}\n'
+
+
+def test_platform_takes_the_folder_views(tmp_path):
+    out = built_folder(tmp_path / "out")
+    lef = out / "lef" / "INV_1.lef"
+    lef.write_text(lef.read_text().replace("MACRO INV_1\n", "MACRO INV_1\n  # drawn in this folder\n", 1))
+    site = out / "site" / "ubchain_site.lef"
+    site.write_text(site.read_text().replace("SITE ubchain_site\n", "SITE ubchain_site\n  # this folder's site\n", 1))
+    (out / "lib").mkdir()
+    for corner in block.CORNERS:
+        (out / "lib" / f"ubchain__{corner}.lib").write_text(f"/* {corner} of this folder */\n")
+
+    platform = block.write_platform(out)
+    assert "# drawn in this folder" in (platform / "lef" / "ubchain_cells.lef").read_text()
+    assert "# this folder's site" in (platform / "lef" / "ubchain.tlef").read_text()
+    for corner in block.CORNERS:
+        assert (platform / "lib" / f"ubchain__{corner}.lib").read_text() == f"/* {corner} of this folder */\n"
+
+
+def test_platform_names_a_missing_view(tmp_path):
+    out = built_folder(tmp_path / "out")
+    with pytest.raises(UbchainError, match=r"ubchain__tt_025C_1v80.lib is missing; ubchain char .* --corner tt_025C"):
+        block.write_platform(out)
+    (out / "lef" / "GPC_1.lef").unlink()
+    with pytest.raises(UbchainError, match=r"GPC_1.lef is missing; ubchain build --all"):
+        block.write_platform(out)
+
+
+def session_result(out, corner, name, when, slews=char_run.SLEWS):
+    """A session's figures in out/char, written at when; the layout and netlist are from 1000 and 2000."""
+    netlist = out / "extracted" / f"{name}.spice"
+    netlist.parent.mkdir(exist_ok=True)
+    netlist.write_text(f"* {name}\n")
+    path = out / "char" / corner / name / "result.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    drive = cell_views.drive(name)
+    path.write_text(json.dumps({"cell": name, "slews": slews, "loads": [load * drive for load in char_run.LOADS]}))
+    os.utime(out / "gds" / f"{name}.gds", (1000, 1000))
+    os.utime(netlist, (2000, 2000))
+    os.utime(path, (when, when))
+
+
+def test_lacking_cells_of_the_folder_liberty(tmp_path):
+    out = built_folder(tmp_path / "out")
+    corner = "tt_025C_1v80"
+    assert block.lacking_cells(out, corner) == CELLS
+
+    (out / "lib").mkdir()
+    listed = ["INV_1", "CARRYN_1", "INCB_1", "PRIOB_1", "TAP", "FILL_1"]
+    (out / "lib" / f"ubchain__{corner}.lib").write_text(liberty_text(listed))
+    session_result(out, corner, "INV_1", 3000)
+    session_result(out, corner, "CARRYN_1", 1500)
+    session_result(out, corner, "GPC_1", 3000)
+    session_result(out, corner, "PRIOB_1", 3000, slews=char_run.SLEWS[1:])
+    # INV_1 is listed and current; CARRYN_1 is older than its netlist, PRIOB_1 on another grid, INCB_1 without
+    # figures, and GPC_1 current but not listed
+    assert block.lacking_cells(out, corner) == [name for name in CELLS if name not in ("INV_1", "TAP", "FILL_1")]
+
+
+def test_lacking_cells_are_characterised_first(monkeypatch, tmp_path, capsys):
+    answers = {"tt_025C_1v80": [["INV_1", "GPC_1"], []], "ss_125C_1v60": [["INV_1", "GPC_1"], []]}
+    calls = []
+    monkeypatch.setattr(block, "lacking_cells", lambda out, corner: answers[corner].pop(0))
+    monkeypatch.setattr(char_run, "characterise", lambda out, corners, names: calls.append((corners, names)))
+    block.characterise(tmp_path)
+    assert calls == [(["tt_025C_1v80", "ss_125C_1v60"], ["INV_1", "GPC_1"])]
+    assert f"block: {tmp_path}/lib lacks INV_1, GPC_1 at ss_125C_1v60, so ubchain char characterises them" in \
+        capsys.readouterr().out.splitlines()
+
+    # corners that lack different cells are characterised apart
+    answers = {"tt_025C_1v80": [["INV_1"], []], "ss_125C_1v60": [["INV_1", "GPC_1"], []]}
+    calls.clear()
+    block.characterise(tmp_path)
+    assert sorted(calls) == [(["ss_125C_1v60"], ["INV_1", "GPC_1"]), (["tt_025C_1v80"], ["INV_1"])]
+
+    answers = {"tt_025C_1v80": [[], []], "ss_125C_1v60": [["GPC_1"], ["GPC_1"]]}
+    with pytest.raises(UbchainError, match="ubchain__ss_125C_1v60.lib still lacks GPC_1"):
+        block.characterise(tmp_path)
 
 
 # the routed block's antenna check

@@ -7,8 +7,12 @@ from pathlib import Path
 
 from ubchain import ROOT, UbchainError, cores, pending
 from ubchain.build import CELLS, build
+from ubchain.char import cells as cell_views
+from ubchain.char import run as char_run
 
 BLOCKS = ["inc16_arb8"]
+# the corners of the platform's Liberty
+CORNERS = ["tt_025C_1v80", "ss_125C_1v60"]
 STAGES = ["synth", "floorplan", "place", "cts", "route", "finish"]
 TOOLS = ["make", "yosys", "openroad", "klayout"]
 
@@ -68,26 +72,68 @@ def cell_lef(paths):
     return "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n" + "\n".join(macros) + "\nEND LIBRARY\n"
 
 
+def library_cells(path):
+    """The cell names of a Liberty file, or none where the file is missing."""
+    from liberty.parser import parse_liberty
+
+    if not path.is_file():
+        return []
+    try:
+        library = parse_liberty(path.read_text())
+    except Exception as error:
+        reason = str(error).strip().splitlines() or [type(error).__name__]
+        raise UbchainError(f"block: cannot read {path}: {reason[0]}") from None
+    return [str(group.args[0]).strip('"') for group in library.get_groups("cell")]
+
+
+def lacking_cells(out, corner_name):
+    """The library cells that out/lib lacks at a corner, or whose figures there are older than their layout or
+    netlist, or were taken on another grid."""
+    listed = library_cells(out / "lib" / f"ubchain__{corner_name}.lib")
+    views = [cell_views.load(name, out) for name in CELLS]
+    current = char_run.held_results(out, corner_name, views, out / "extracted")
+    return [view.name for view in views if view.name not in listed or view.logic and view.name not in current]
+
+
+def characterise(out):
+    """Characterise at the block's corners every cell that out/lib lacks; the characteriser extracts the netlists
+    that are missing or stale first."""
+    lacking = {corner: lacking_cells(out, corner) for corner in CORNERS}
+    for corner, names in lacking.items():
+        if names:
+            print(f"block: {out}/lib lacks {', '.join(names)} at {corner}, so ubchain char characterises them",
+                  flush=True)
+    for names in sorted({tuple(names) for names in lacking.values() if names}):
+        char_run.characterise(out, [corner for corner in CORNERS if tuple(lacking[corner]) == names], list(names))
+    for corner in CORNERS:
+        still = lacking_cells(out, corner)
+        if still:
+            raise UbchainError(f"block: {out}/lib/ubchain__{corner}.lib still lacks {', '.join(still)}")
+
+
+def folder_file(path, command):
+    if not path.is_file():
+        raise UbchainError(f"block: {path} is missing; {command} writes it")
+    return path
+
+
 def write_platform(out):
     platform = out / "platform" / "ubchain"
     kit = flow_home() / "platforms" / KIT_PLATFORM
     for folder in ("lef", "lib", "gds"):
         (platform / folder).mkdir(parents=True, exist_ok=True)
 
-    (platform / "lef" / "ubchain.tlef").write_text(
-        technology_lef(kit / KIT_TECH_LEF, ROOT / "lef" / "ubchain_site.lef"))
-    lefs = [ROOT / "cells" / name / f"{name}.lef" for name in CELLS]
+    # the folder's own views, so that they match its GDS
+    build_command = f"ubchain build --all --out {out}"
+    site = folder_file(out / "site" / "ubchain_site.lef", build_command)
+    (platform / "lef" / "ubchain.tlef").write_text(technology_lef(kit / KIT_TECH_LEF, site))
+    lefs = [folder_file(out / "lef" / f"{name}.lef", build_command) for name in CELLS]
     (platform / "lef" / "ubchain_cells.lef").write_text(cell_lef(lefs))
-
-    for name in ("ubchain__tt_025C_1v80.lib", "ubchain__ss_125C_1v60.lib"):
-        source = ROOT / "lib" / name
-        if not source.is_file():
-            raise UbchainError(f"block: lib/{name} is missing; make views writes it")
-        shutil.copy(source, platform / "lib" / name)
+    for corner in CORNERS:
+        source = folder_file(out / "lib" / f"ubchain__{corner}.lib", f"ubchain char {out} --corner {corner}")
+        shutil.copy(source, platform / "lib" / source.name)
     for name in CELLS:
-        source = out / "gds" / f"{name}.gds"
-        if not source.is_file():
-            raise UbchainError(f"block: {source} is missing; ubchain build writes it")
+        source = folder_file(out / "gds" / f"{name}.gds", build_command)
         shutil.copy(source, platform / "gds" / source.name)
 
     for path in (ROOT / "block" / "platform").iterdir():
@@ -106,6 +152,7 @@ def run_stages(label, work, settings):
     with log.open("w") as stream:
         for stage in STAGES:
             start = time.monotonic()
+            # Yosys's abc hangs where TERM is unset or dumb and TMPDIR is long, so TMPDIR is kept short
             result = subprocess.run(["make", "-f", str(flow_home() / "Makefile"), *settings, stage],
                                     cwd=work, stdout=stream, stderr=subprocess.STDOUT,
                                     env={**os.environ, "TMPDIR": "/tmp"})
@@ -168,6 +215,7 @@ def block(name, out):
     if missing:
         print(f"block: {out} lacks {', '.join(missing)}, so they are built first", flush=True)
         build(missing, out)
+    characterise(out)
     platform = write_platform(out)
     work = run_flow(name, out, platform)
 
@@ -178,4 +226,5 @@ def block(name, out):
                                  f"block: {name}'s antenna check")
     if error:
         raise UbchainError(error)
+    print(f"block: {name} results in {work}: 6_final.gds, 6_final.odb, 6_final.v, 6_final.spef, flow.log")
     return work

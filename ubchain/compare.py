@@ -155,9 +155,10 @@ def ours(out, corner=TYPICAL):
     work = (out / "block" / "inc16_arb8").resolve()
     if not (work / "6_final.v").is_file():
         raise UbchainError(f"compare: {work}/6_final.v is missing; ubchain block inc16_arb8 writes it")
-    library = ROOT / "lib" / f"ubchain__{corner}.lib"
+    library = out / "lib" / f"ubchain__{corner}.lib"
     if not library.is_file():
-        raise UbchainError(f"compare: {library.relative_to(ROOT)} is missing, so the block cannot be timed at {corner}")
+        raise UbchainError(f"compare: {library} is missing, so the block cannot be timed at {corner}; "
+                           f"ubchain char {out} --corner {corner} writes it")
     return report(OURS, work / "6_final.v", work / "6_final.sdc", work / "6_final.spef", [library], work,
                   f"report_{corner}.txt")
 
