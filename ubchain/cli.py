@@ -1,5 +1,9 @@
 import argparse
+import multiprocessing
+import os
+import signal
 import sys
+import threading
 
 from ubchain import UbchainError
 
@@ -158,13 +162,34 @@ def parser():
     return top
 
 
+def interrupt_handler(owner):
+    """Ctrl-C ends the command's workers before it stops the command, since a process pool would otherwise wait
+    for its queued jobs; a forked worker ignores it."""
+    def interrupted(number, frame):
+        if os.getpid() != owner:
+            return
+        for child in multiprocessing.active_children():
+            child.terminate()
+        raise KeyboardInterrupt
+    return interrupted
+
+
 def main(argv=None):
     args = parser().parse_args(argv)
+    main_thread = threading.current_thread() is threading.main_thread()
+    if main_thread:
+        previous = signal.signal(signal.SIGINT, interrupt_handler(os.getpid()))
     try:
         status = args.run(args)
     except UbchainError as error:
         print(f"ubchain: {error}", file=sys.stderr)
         return 1
+    except KeyboardInterrupt:
+        print("ubchain: interrupted", file=sys.stderr)
+        return 130
+    finally:
+        if main_thread:
+            signal.signal(signal.SIGINT, previous)
     return status or 0
 
 
