@@ -122,3 +122,26 @@ def test_a_specification_without_the_typical_corner_fails(tmp_path):
 
 def test_the_committed_specification_times_five_corners():
     assert len(compare.corners()) == 5
+
+
+# the block is timed on its own folder's Liberty
+
+def test_block_is_timed_on_the_folder_liberty(tmp_path, monkeypatch):
+    out = Path("folder")
+    monkeypatch.chdir(tmp_path)
+    work = out / "block" / "inc16_arb8"
+    work.mkdir(parents=True)
+    (work / "6_final.v").write_text("module inc16_arb8; endmodule\n")
+    seen = {}
+    monkeypatch.setattr(compare, "report", lambda run, netlist, sdc, spef, libraries, folder, name: seen.update(
+        libraries=libraries, folder=folder))
+    with pytest.raises(UbchainError, match="folder/lib/ubchain__ss_n40C_1v60.lib is missing, so the block cannot be "
+                                           "timed at ss_n40C_1v60; ubchain char folder --corner ss_n40C_1v60 writes it"):
+        compare.ours(out, "ss_n40C_1v60")
+
+    (out / "lib").mkdir()
+    (out / "lib" / "ubchain__ss_n40C_1v60.lib").write_text("library (ubchain__ss_n40C_1v60) {}\n")
+    compare.ours(out, "ss_n40C_1v60")
+    # OpenSTA runs in the block's folder, so the Liberty goes to it by its whole path
+    assert seen["libraries"] == [tmp_path / "folder" / "lib" / "ubchain__ss_n40C_1v60.lib"]
+    assert seen["folder"] == tmp_path / "folder" / "block" / "inc16_arb8"

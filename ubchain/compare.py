@@ -159,7 +159,7 @@ def ours(out, corner=TYPICAL):
     if not library.is_file():
         raise UbchainError(f"compare: {library} is missing, so the block cannot be timed at {corner}; "
                            f"ubchain char {out} --corner {corner} writes it")
-    return report(OURS, work / "6_final.v", work / "6_final.sdc", work / "6_final.spef", [library], work,
+    return report(OURS, work / "6_final.v", work / "6_final.sdc", work / "6_final.spef", [library.resolve()], work,
                   f"report_{corner}.txt")
 
 
