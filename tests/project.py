@@ -1,3 +1,4 @@
+import os
 import shutil
 import subprocess
 import sys
@@ -28,3 +29,9 @@ def ubchain(project, *arguments, minutes=10):
 def last_line(text):
     lines = [line for line in text.splitlines() if line.strip()]
     return lines[-1] if lines else ""
+
+
+def make_environment(**changes):
+    """The environment for make, without what a make that runs pytest passes down (its level, flags and OUT)."""
+    inherited = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")
+    return {name: value for name, value in os.environ.items() if name not in inherited} | changes

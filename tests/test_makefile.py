@@ -4,6 +4,7 @@ import subprocess
 from pathlib import Path
 
 import pytest
+from project import make_environment
 
 from ubchain import cli
 from ubchain.build import CELLS
@@ -17,7 +18,7 @@ def make(*arguments, environment=None):
     if shutil.which("make") is None:
         pytest.fail("make is not on PATH")
     done = subprocess.run(["make", "--no-print-directory", *map(str, arguments)], cwd=ROOT, capture_output=True,
-                          text=True, env=environment)
+                          text=True, env=environment or make_environment())
     assert done.returncode == 0, done.stdout + done.stderr
     return [line for line in done.stdout.splitlines() if line.strip()]
 
@@ -66,7 +67,7 @@ def test_only_stale_netlists_are_extracted_again(built, tmp_path):
     os.utime(netlists / "CARRYN_1.spice", (1000, 1000))
     (netlists / "sky130_fd_sc_hd__ha_1.spice").unlink()
 
-    environment = {**os.environ, "PATH": f"{tools}{os.pathsep}{os.environ['PATH']}"}
+    environment = make_environment(PATH=f"{tools}{os.pathsep}{os.environ['PATH']}")
     lines = make("extract", f"OUT={built}", environment=environment)
     assert lines[-1].startswith("stage extract: ")
     words = log.read_text().split()

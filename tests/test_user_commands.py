@@ -4,7 +4,7 @@ import sys
 
 import pytest
 from liberty.parser import parse_liberty
-from project import ROOT, copy_project, last_line
+from project import ROOT, copy_project, last_line, make_environment
 
 from ubchain.build import CELLS
 
@@ -67,7 +67,8 @@ def session(tmp_path_factory):
     for command in RUN:
         if command == "make corners":
             before_corners = {folder: modified(project / "build" / folder) for folder in ("gds", "extracted")}
-        done = subprocess.run(arguments(command), cwd=project, capture_output=True, text=True, timeout=40 * 60)
+        done = subprocess.run(arguments(command), cwd=project, capture_output=True, text=True, timeout=40 * 60,
+                              env=make_environment())
         results[command] = done.returncode, done.stdout, done.stderr
         if done.returncode:
             break
