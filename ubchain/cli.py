@@ -1,5 +1,9 @@
 import argparse
+import multiprocessing
+import os
+import signal
 import sys
+import threading
 
 from ubchain import UbchainError
 
@@ -15,7 +19,7 @@ def rules_command(args):
 
 def build_command(args):
     from ubchain import build
-    build.build(args.cells, args.out, everything=args.all, rule_files=args.rules)
+    build.build(args.cells, args.out, everything=args.all, rule_files=args.rules, template_file=args.template)
 
 
 def check_command(args):
@@ -73,7 +77,10 @@ def parser():
     build_parser.add_argument("cells", nargs="*")
     build_parser.add_argument("--all", action="store_true", help="every library cell")
     build_parser.add_argument("--out", default="build")
-    build_parser.add_argument("--rules", action="append", help="rule tables in place of rules/*.csv")
+    build_parser.add_argument("--rules", action="append", metavar="FILE",
+                              help="kit rule tables in place of rules/sky130_cells.csv")
+    build_parser.add_argument("--template", metavar="FILE",
+                              help="a row template table in place of rules/ubchain_template.csv")
     build_parser.set_defaults(run=build_command)
 
     check_parser = commands.add_parser(
@@ -157,13 +164,34 @@ def parser():
     return top
 
 
+def interrupt_handler(owner):
+    """Ctrl-C ends the command's workers before it stops the command, since a process pool would otherwise wait
+    for its queued jobs; a forked worker ignores it."""
+    def interrupted(number, frame):
+        if os.getpid() != owner:
+            return
+        for child in multiprocessing.active_children():
+            child.terminate()
+        raise KeyboardInterrupt
+    return interrupted
+
+
 def main(argv=None):
     args = parser().parse_args(argv)
+    main_thread = threading.current_thread() is threading.main_thread()
+    if main_thread:
+        previous = signal.signal(signal.SIGINT, interrupt_handler(os.getpid()))
     try:
         status = args.run(args)
     except UbchainError as error:
         print(f"ubchain: {error}", file=sys.stderr)
         return 1
+    except KeyboardInterrupt:
+        print("ubchain: interrupted", file=sys.stderr)
+        return 130
+    finally:
+        if main_thread:
+            signal.signal(signal.SIGINT, previous)
     return status or 0
 
 
