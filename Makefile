@@ -70,7 +70,7 @@ $(CORNER_LIBS) &: $(LAYOUT) $(CHARACTERISER)
 	@$(call stage,corners,$(UBCHAIN) char $(OUT) --corner ss_n40C --corner ff_n40C --corner ff_125C --no-verilog)
 
 # one page a cell beside the kit's cell, from the Liberty of all five corners
-$(DATASHEETS) &: $(TYPICAL_LIBS) $(CORNER_LIBS) $(LAYOUT) ubchain/datasheet.py | packages
+$(DATASHEETS) &: $(TYPICAL_LIBS) $(CORNER_LIBS) $(LAYOUT) ubchain/datasheet.py ubchain/compare.py ubchain/char/liberty.py study/kit_energy/figures.txt | packages
 	@$(call stage,datasheet,$(UBCHAIN) datasheet $(OUT) --out $(OUT)/datasheets)
 
 # settling and rest levels of every logic cell at both slow corners
