@@ -1,4 +1,4 @@
-.. written by ubchain datasheet from ubchain's Liberty, signoff's lvs and pex report and the kit's Liberty; do not edit
+.. written by ubchain datasheet from ubchain's Liberty, signoff's lvs, pex and bench runs and the kit's Liberty; do not edit
 
 BUF_2
 =====
@@ -55,10 +55,10 @@ Every figure below comes from the Liberty of ubchain char and of the kit, read a
      - 62.2 / 48.8
      - 26.3
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
    * - ss_n40C_1v60
      - A to X
      - 150 / 173
@@ -85,10 +85,10 @@ Every figure below comes from the Liberty of ubchain char and of the kit, read a
      - 40.7 / 31.0
      - 43.7
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
 
 The kit ships no Liberty of sky130_fd_sc_hd at ss_125C_1v60 and ff_125C_1v95, so those rows have no kit figure.
 
@@ -112,6 +112,18 @@ The kit ships no Liberty of sky130_fd_sc_hd at ss_125C_1v60 and ff_125C_1v95, so
      - 33.7
      - 0.946
 
+The kit's Liberty energies are not all reproduced by simulation of the kit's own cells, extracted from its layout, at tt_025C_1v80, 100 ps and 5 fF (study/kit_energy). The table gives each kit Liberty's internal energy a cycle over the simulated one. An energy ratio above is set against the kit's Liberty, so it is only as true as that Liberty. Energy is judged by signoff's benches, which simulate the kit's extracted circuits.
+
+.. list-table:: Kit Liberty energy over simulation, a cycle
+   :header-rows: 1
+
+   * - Kit cell
+     - sky130_fd_sc_hd
+     - sky130_fd_sc_hs
+   * - buf_2
+     - 0.92
+     - 0.97
+
 .. list-table:: Leakage, the Liberty's cell_leakage_power
    :header-rows: 1
 
@@ -133,32 +145,32 @@ The kit ships no Liberty of sky130_fd_sc_hd at ss_125C_1v60 and ff_125C_1v95, so
      - 12.8
      - buf_2
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
    * - ss_n40C_1v60
      - 0.00820
      - buf_2
      - 0.000872
      - 9.41
-     - n/a
-     - n/a
+     - 
+     - 
    * - ff_n40C_1v95
      - 0.190
      - buf_2
      - 0.0102
      - 18.6
-     - n/a
-     - n/a
+     - 
+     - 
    * - ff_125C_1v95
      - 601
      - buf_2
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
 
-The pull-up devices of sky130_fd_sc_hd are pfet_01v8_hvt, while sky130_fd_sc_hs and ubchain use pfet_01v8, so leakage and pull-up speed compare like for like only with sky130_fd_sc_hs.
+The pull-up devices of sky130_fd_sc_hd are pfet_01v8_hvt, while sky130_fd_sc_hs and ubchain use pfet_01v8, so leakage and pull-up speed compare like for like only with sky130_fd_sc_hs. The kit's sky130hs platform holds a Liberty of sky130_fd_sc_hs at tt_025C_1v80 alone, so the other corners have no sky130_fd_sc_hs figure.
 
 .. image:: BUF_2.svg
    :alt: delay of A to X against load at tt_025C_1v80
@@ -166,6 +178,22 @@ The pull-up devices of sky130_fd_sc_hd are pfet_01v8_hvt, while sky130_fd_sc_hs 
 Spread
 ------
 
-The rise and fall delays of every arc must not differ by more than 25% of the larger one at the middle table point at tt_025C_1v80.
+The rise and fall delays of every arc must not differ by more than 25% of the larger one at the middle table point at tt_025C_1v80. The limit is the project's own, and holds for ubchain's arcs only. The comparable kit cells are read at the same point.
+
+.. list-table:: Spread at tt_025C_1v80, 100 ps and 10.0 fF
+   :header-rows: 1
+
+   * - Arc
+     - Rise (ps)
+     - Fall (ps)
+     - Spread
+     - sky130_fd_sc_hd
+     - sky130_fd_sc_hs
+   * - A to X
+     - 105
+     - 119
+     - 11.6%
+     - 13.0% (buf_2)
+     - 13.1% (buf_2)
 
 No arc misses the limit.

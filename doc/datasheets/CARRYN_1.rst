@@ -1,4 +1,4 @@
-.. written by ubchain datasheet from ubchain's Liberty, signoff's lvs and pex report and the kit's Liberty; do not edit
+.. written by ubchain datasheet from ubchain's Liberty, signoff's lvs, pex and bench runs and the kit's Liberty; do not edit
 
 CARRYN_1
 ========
@@ -83,30 +83,30 @@ Every figure below comes from the Liberty of ubchain char and of the kit, read a
      - 168 / 106
      - 14.3
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
    * - ss_125C_1v60
      - B to CON
      - 183 / 141
      - 164 / 106
      - 16.2
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
    * - ss_125C_1v60
      - CI to CON
      - 155 / 129
      - 178 / 101
      - 10.9
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
    * - ss_n40C_1v60
      - A to CON
      - 241 / 115
@@ -173,30 +173,30 @@ Every figure below comes from the Liberty of ubchain char and of the kit, read a
      - 109 / 63.6
      - 21.2
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
    * - ff_125C_1v95
      - B to CON
      - 102 / 76.8
      - 104 / 63.6
      - 23.6
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
    * - ff_125C_1v95
      - CI to CON
      - 92.8 / 77.1
      - 114 / 63.8
      - 17.1
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
 
 The kit ships no Liberty of sky130_fd_sc_hd at ss_125C_1v60 and ff_125C_1v95, so those rows have no kit figure.
 
@@ -236,6 +236,18 @@ The kit ships no Liberty of sky130_fd_sc_hd at ss_125C_1v60 and ff_125C_1v95, so
      - 43.0
      - 0.296
 
+The kit's Liberty energies are not all reproduced by simulation of the kit's own cells, extracted from its layout, at tt_025C_1v80, 100 ps and 5 fF (study/kit_energy). The table gives each kit Liberty's internal energy a cycle over the simulated one. An energy ratio above is set against the kit's Liberty, so it is only as true as that Liberty. Energy is judged by signoff's benches, which simulate the kit's extracted circuits.
+
+.. list-table:: Kit Liberty energy over simulation, a cycle
+   :header-rows: 1
+
+   * - Kit cell
+     - sky130_fd_sc_hd
+     - sky130_fd_sc_hs
+   * - maj3_1
+     - 1.00
+     - 1.09
+
 .. list-table:: Leakage, the Liberty's cell_leakage_power
    :header-rows: 1
 
@@ -257,32 +269,32 @@ The kit ships no Liberty of sky130_fd_sc_hd at ss_125C_1v60 and ff_125C_1v95, so
      - 5.66
      - maj3_1
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
    * - ss_n40C_1v60
      - 0.00759
      - maj3_1
      - 0.000325
      - 23.4
-     - n/a
-     - n/a
+     - 
+     - 
    * - ff_n40C_1v95
      - 0.0715
      - maj3_1
      - 0.00323
      - 22.1
-     - n/a
-     - n/a
+     - 
+     - 
    * - ff_125C_1v95
      - 232
      - maj3_1
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
 
-The pull-up devices of sky130_fd_sc_hd are pfet_01v8_hvt, while sky130_fd_sc_hs and ubchain use pfet_01v8, so leakage and pull-up speed compare like for like only with sky130_fd_sc_hs.
+The pull-up devices of sky130_fd_sc_hd are pfet_01v8_hvt, while sky130_fd_sc_hs and ubchain use pfet_01v8, so leakage and pull-up speed compare like for like only with sky130_fd_sc_hs. The kit's sky130hs platform holds a Liberty of sky130_fd_sc_hs at tt_025C_1v80 alone, so the other corners have no sky130_fd_sc_hs figure.
 
 .. image:: CARRYN_1.svg
    :alt: delay of CI to CON against load at tt_025C_1v80
@@ -290,7 +302,35 @@ The pull-up devices of sky130_fd_sc_hd are pfet_01v8_hvt, while sky130_fd_sc_hs 
 Spread
 ------
 
-The rise and fall delays of every arc must not differ by more than 25% of the larger one at the middle table point at tt_025C_1v80.
+The rise and fall delays of every arc must not differ by more than 25% of the larger one at the middle table point at tt_025C_1v80. The limit is the project's own, and holds for ubchain's arcs only. The comparable kit cells are read at the same point.
+
+.. list-table:: Spread at tt_025C_1v80, 100 ps and 5.00 fF
+   :header-rows: 1
+
+   * - Arc
+     - Rise (ps)
+     - Fall (ps)
+     - Spread
+     - sky130_fd_sc_hd
+     - sky130_fd_sc_hs
+   * - A to CON
+     - 144
+     - 94.8
+     - 34.2%
+     - 52.6% (maj3_1)
+     - 34.4% (maj3_1)
+   * - B to CON
+     - 150
+     - 91.0
+     - 39.4%
+     - 50.7% (maj3_1)
+     - 28.3% (maj3_1)
+   * - CI to CON
+     - 129
+     - 87.0
+     - 32.5%
+     - 50.5% (maj3_1)
+     - 27.8% (maj3_1)
 
 .. list-table:: Misses
    :header-rows: 1

@@ -1,4 +1,4 @@
-.. written by ubchain datasheet from ubchain's Liberty, signoff's lvs and pex report and the kit's Liberty; do not edit
+.. written by ubchain datasheet from ubchain's Liberty, signoff's lvs, pex and bench runs and the kit's Liberty; do not edit
 
 GPC_1
 =====
@@ -91,70 +91,70 @@ Every figure below comes from the Liberty of ubchain char and of the kit, read a
      - 80.7 / 39.2
      - 17.6
      - no comparable arc
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
    * - tt_025C_1v80
      - PL to P
      - 147 / 153
      - 80.6 / 40.0
      - 18.6
      - no comparable arc
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
    * - ss_125C_1v60
      - GH to G
      - 183 / 240
      - 106 / 65.6
      - 23.4
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
    * - ss_125C_1v60
      - GL to G
      - 198 / 208
      - 108 / 65.6
      - 19.0
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
    * - ss_125C_1v60
      - PH to G
      - 193 / 186
      - 108 / 64.3
      - 17.2
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
    * - ss_125C_1v60
      - PH to P
      - 213 / 187
      - 109 / 59.7
      - 14.7
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
    * - ss_125C_1v60
      - PL to P
      - 224 / 206
      - 109 / 60.8
      - 15.3
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
    * - ss_n40C_1v60
      - GH to G
      - 204 / 291
@@ -191,20 +191,20 @@ Every figure below comes from the Liberty of ubchain char and of the kit, read a
      - 138 / 52.5
      - 13.9
      - no comparable arc
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
    * - ss_n40C_1v60
      - PL to P
      - 240 / 241
      - 137 / 53.3
      - 14.6
      - no comparable arc
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
    * - ff_n40C_1v95
      - GH to G
      - 99.1 / 144
@@ -241,70 +241,70 @@ Every figure below comes from the Liberty of ubchain char and of the kit, read a
      - 62.7 / 28.9
      - 20.1
      - no comparable arc
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
    * - ff_n40C_1v95
      - PL to P
      - 106 / 119
      - 62.6 / 29.4
      - 21.2
      - no comparable arc
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
    * - ff_125C_1v95
      - GH to G
      - 104 / 126
      - 60.5 / 39.0
      - 35.4
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
    * - ff_125C_1v95
      - GL to G
      - 103 / 116
      - 61.2 / 39.1
      - 29.7
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
    * - ff_125C_1v95
      - PH to G
      - 104 / 103
      - 61.5 / 38.4
      - 27.4
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
    * - ff_125C_1v95
      - PH to P
      - 108 / 100
      - 61.5 / 34.8
      - 22.8
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
    * - ff_125C_1v95
      - PL to P
      - 107 / 111
      - 61.3 / 35.3
      - 23.7
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
 
 The kit ships no Liberty of sky130_fd_sc_hd at ss_125C_1v60 and ff_125C_1v95, so those rows have no kit figure.
 
@@ -347,18 +347,30 @@ The kit ships no Liberty of sky130_fd_sc_hd at ss_125C_1v60 and ff_125C_1v95, so
      - 146 / 139
      - 17.6
      - no comparable arc
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
    * - PL to P
      - 147 / 153
      - 18.6
      - no comparable arc
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
+
+The kit's Liberty energies are not all reproduced by simulation of the kit's own cells, extracted from its layout, at tt_025C_1v80, 100 ps and 5 fF (study/kit_energy). The table gives each kit Liberty's internal energy a cycle over the simulated one. An energy ratio above is set against the kit's Liberty, so it is only as true as that Liberty. Energy is judged by signoff's benches, which simulate the kit's extracted circuits.
+
+.. list-table:: Kit Liberty energy over simulation, a cycle
+   :header-rows: 1
+
+   * - Kit cell
+     - sky130_fd_sc_hd
+     - sky130_fd_sc_hs
+   * - a21o_1
+     - 0.89
+     - 1.22
 
 .. list-table:: Leakage, the Liberty's cell_leakage_power
    :header-rows: 1
@@ -381,32 +393,32 @@ The kit ships no Liberty of sky130_fd_sc_hd at ss_125C_1v60 and ff_125C_1v95, so
      - 9.18
      - a21o_1
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
    * - ss_n40C_1v60
      - 0.0180
      - a21o_1
      - 0.000482
      - 37.3
-     - n/a
-     - n/a
+     - 
+     - 
    * - ff_n40C_1v95
      - 0.109
      - a21o_1
      - 0.00561
      - 19.5
-     - n/a
-     - n/a
+     - 
+     - 
    * - ff_125C_1v95
      - 319
      - a21o_1
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
 
-The pull-up devices of sky130_fd_sc_hd are pfet_01v8_hvt, while sky130_fd_sc_hs and ubchain use pfet_01v8, so leakage and pull-up speed compare like for like only with sky130_fd_sc_hs.
+The pull-up devices of sky130_fd_sc_hd are pfet_01v8_hvt, while sky130_fd_sc_hs and ubchain use pfet_01v8, so leakage and pull-up speed compare like for like only with sky130_fd_sc_hs. The kit's sky130hs platform holds a Liberty of sky130_fd_sc_hs at tt_025C_1v80 alone, so the other corners have no sky130_fd_sc_hs figure.
 
 .. image:: GPC_1.svg
    :alt: delay of GL to G against load at tt_025C_1v80
@@ -414,7 +426,47 @@ The pull-up devices of sky130_fd_sc_hd are pfet_01v8_hvt, while sky130_fd_sc_hs 
 Spread
 ------
 
-The rise and fall delays of every arc must not differ by more than 25% of the larger one at the middle table point at tt_025C_1v80.
+The rise and fall delays of every arc must not differ by more than 25% of the larger one at the middle table point at tt_025C_1v80. The limit is the project's own, and holds for ubchain's arcs only. The comparable kit cells are read at the same point.
+
+.. list-table:: Spread at tt_025C_1v80, 100 ps and 5.00 fF
+   :header-rows: 1
+
+   * - Arc
+     - Rise (ps)
+     - Fall (ps)
+     - Spread
+     - sky130_fd_sc_hd
+     - sky130_fd_sc_hs
+   * - GH to G
+     - 134
+     - 180
+     - 25.2%
+     - 42.1% (a21o_1)
+     - 40.7% (a21o_1)
+   * - GL to G
+     - 138
+     - 157
+     - 12.2%
+     - 34.6% (a21o_1)
+     - 32.2% (a21o_1)
+   * - PH to G
+     - 137
+     - 139
+     - 2.0%
+     - 29.1% (a21o_1)
+     - 27.1% (a21o_1)
+   * - PH to P
+     - 146
+     - 139
+     - 4.5%
+     - no comparable arc
+     - no comparable arc
+   * - PL to P
+     - 147
+     - 153
+     - 3.9%
+     - no comparable arc
+     - no comparable arc
 
 .. list-table:: Misses
    :header-rows: 1

@@ -1,4 +1,4 @@
-.. written by ubchain datasheet from ubchain's Liberty, signoff's lvs and pex report and the kit's Liberty; do not edit
+.. written by ubchain datasheet from ubchain's Liberty, signoff's lvs, pex and bench runs and the kit's Liberty; do not edit
 
 INCB_1
 ======
@@ -93,40 +93,40 @@ Every figure below comes from the Liberty of ubchain char and of the kit, read a
      - 222 / 126
      - 17.2
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
    * - ss_125C_1v60
      - CI to S
      - 363 / 380
      - 222 / 126
      - 16.4
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
    * - ss_125C_1v60
      - A to CO
      - 162 / 200
      - 77.5 / 66.3
      - 15.3
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
    * - ss_125C_1v60
      - CI to CO
      - 154 / 168
      - 77.6 / 62.8
      - 13.7
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
    * - ss_n40C_1v60
      - A to S
      - 507 / 473
@@ -213,40 +213,40 @@ Every figure below comes from the Liberty of ubchain char and of the kit, read a
      - 121 / 66.5
      - 26.4
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
    * - ff_125C_1v95
      - CI to S
      - 193 / 177
      - 121 / 66.5
      - 25.5
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
    * - ff_125C_1v95
      - A to CO
      - 90.9 / 114
      - 51.2 / 39.1
      - 23.4
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
    * - ff_125C_1v95
      - CI to CO
      - 89.2 / 97.2
      - 51.6 / 37.9
      - 21.9
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
 
 The kit ships no Liberty of sky130_fd_sc_hd at ss_125C_1v60 and ff_125C_1v95, so those rows have no kit figure.
 
@@ -294,6 +294,18 @@ The kit ships no Liberty of sky130_fd_sc_hd at ss_125C_1v60 and ff_125C_1v95, so
      - 72.7
      - 0.229
 
+The kit's Liberty energies are not all reproduced by simulation of the kit's own cells, extracted from its layout, at tt_025C_1v80, 100 ps and 5 fF (study/kit_energy). The table gives each kit Liberty's internal energy a cycle over the simulated one. An energy ratio above is set against the kit's Liberty, so it is only as true as that Liberty. Energy is judged by signoff's benches, which simulate the kit's extracted circuits.
+
+.. list-table:: Kit Liberty energy over simulation, a cycle
+   :header-rows: 1
+
+   * - Kit cell
+     - sky130_fd_sc_hd
+     - sky130_fd_sc_hs
+   * - ha_1
+     - 0.65
+     - 2.66
+
 .. list-table:: Leakage, the Liberty's cell_leakage_power
    :header-rows: 1
 
@@ -315,32 +327,32 @@ The kit ships no Liberty of sky130_fd_sc_hd at ss_125C_1v60 and ff_125C_1v95, so
      - 10.9
      - ha_1
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
    * - ss_n40C_1v60
      - 0.0166
      - ha_1
      - 0.000715
      - 23.2
-     - n/a
-     - n/a
+     - 
+     - 
    * - ff_n40C_1v95
      - 0.152
      - ha_1
      - 0.00791
      - 19.2
-     - n/a
-     - n/a
+     - 
+     - 
    * - ff_125C_1v95
      - 460
      - ha_1
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
 
-The pull-up devices of sky130_fd_sc_hd are pfet_01v8_hvt, while sky130_fd_sc_hs and ubchain use pfet_01v8, so leakage and pull-up speed compare like for like only with sky130_fd_sc_hs.
+The pull-up devices of sky130_fd_sc_hd are pfet_01v8_hvt, while sky130_fd_sc_hs and ubchain use pfet_01v8, so leakage and pull-up speed compare like for like only with sky130_fd_sc_hs. The kit's sky130hs platform holds a Liberty of sky130_fd_sc_hs at tt_025C_1v80 alone, so the other corners have no sky130_fd_sc_hs figure.
 
 .. image:: INCB_1.svg
    :alt: delay of CI to CO against load at tt_025C_1v80
@@ -348,6 +360,40 @@ The pull-up devices of sky130_fd_sc_hd are pfet_01v8_hvt, while sky130_fd_sc_hs 
 Spread
 ------
 
-The rise and fall delays of every arc must not differ by more than 25% of the larger one at the middle table point at tt_025C_1v80.
+The rise and fall delays of every arc must not differ by more than 25% of the larger one at the middle table point at tt_025C_1v80. The limit is the project's own, and holds for ubchain's arcs only. The comparable kit cells are read at the same point.
+
+.. list-table:: Spread at tt_025C_1v80, 100 ps and 5.00 fF
+   :header-rows: 1
+
+   * - Arc
+     - Rise (ps)
+     - Fall (ps)
+     - Spread
+     - sky130_fd_sc_hd
+     - sky130_fd_sc_hs
+   * - A to S
+     - 296
+     - 265
+     - 10.7%
+     - 52.3% (ha_1)
+     - 13.1% (ha_1)
+   * - CI to S
+     - 272
+     - 257
+     - 5.6%
+     - 52.9% (ha_1)
+     - 21.6% (ha_1)
+   * - A to CO
+     - 116
+     - 152
+     - 23.7%
+     - 26.5% (ha_1)
+     - 18.2% (ha_1)
+   * - CI to CO
+     - 111
+     - 128
+     - 13.5%
+     - 21.3% (ha_1)
+     - 13.9% (ha_1)
 
 No arc misses the limit.

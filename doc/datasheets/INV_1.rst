@@ -1,4 +1,4 @@
-.. written by ubchain datasheet from ubchain's Liberty, signoff's lvs and pex report and the kit's Liberty; do not edit
+.. written by ubchain datasheet from ubchain's Liberty, signoff's lvs, pex and bench runs and the kit's Liberty; do not edit
 
 INV_1
 =====
@@ -55,10 +55,10 @@ Every figure below comes from the Liberty of ubchain char and of the kit, read a
      - 66.2 / 47.6
      - 4.90
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
    * - ss_n40C_1v60
      - A to Y
      - 111 / 74.0
@@ -85,10 +85,10 @@ Every figure below comes from the Liberty of ubchain char and of the kit, read a
      - 55.0 / 39.9
      - 9.89
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
 
 The kit ships no Liberty of sky130_fd_sc_hd at ss_125C_1v60 and ff_125C_1v95, so those rows have no kit figure.
 
@@ -112,6 +112,18 @@ The kit ships no Liberty of sky130_fd_sc_hd at ss_125C_1v60 and ff_125C_1v95, so
      - 13.7
      - 0.413
 
+The kit's Liberty energies are not all reproduced by simulation of the kit's own cells, extracted from its layout, at tt_025C_1v80, 100 ps and 5 fF (study/kit_energy). The table gives each kit Liberty's internal energy a cycle over the simulated one. An energy ratio above is set against the kit's Liberty, so it is only as true as that Liberty. Energy is judged by signoff's benches, which simulate the kit's extracted circuits.
+
+.. list-table:: Kit Liberty energy over simulation, a cycle
+   :header-rows: 1
+
+   * - Kit cell
+     - sky130_fd_sc_hd
+     - sky130_fd_sc_hs
+   * - inv_1
+     - 0.91
+     - 2.05
+
 .. list-table:: Leakage, the Liberty's cell_leakage_power
    :header-rows: 1
 
@@ -133,32 +145,32 @@ The kit ships no Liberty of sky130_fd_sc_hd at ss_125C_1v60 and ff_125C_1v95, so
      - 4.31
      - inv_1
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
    * - ss_n40C_1v60
      - 0.00274
      - inv_1
      - 0.000271
      - 10.1
-     - n/a
-     - n/a
+     - 
+     - 
    * - ff_n40C_1v95
      - 0.0659
      - inv_1
      - 0.00315
      - 21.0
-     - n/a
-     - n/a
+     - 
+     - 
    * - ff_125C_1v95
      - 210
      - inv_1
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
 
-The pull-up devices of sky130_fd_sc_hd are pfet_01v8_hvt, while sky130_fd_sc_hs and ubchain use pfet_01v8, so leakage and pull-up speed compare like for like only with sky130_fd_sc_hs.
+The pull-up devices of sky130_fd_sc_hd are pfet_01v8_hvt, while sky130_fd_sc_hs and ubchain use pfet_01v8, so leakage and pull-up speed compare like for like only with sky130_fd_sc_hs. The kit's sky130hs platform holds a Liberty of sky130_fd_sc_hs at tt_025C_1v80 alone, so the other corners have no sky130_fd_sc_hs figure.
 
 .. image:: INV_1.svg
    :alt: delay of A to Y against load at tt_025C_1v80
@@ -166,6 +178,22 @@ The pull-up devices of sky130_fd_sc_hd are pfet_01v8_hvt, while sky130_fd_sc_hs 
 Spread
 ------
 
-The rise and fall delays of every arc must not differ by more than 25% of the larger one at the middle table point at tt_025C_1v80.
+The rise and fall delays of every arc must not differ by more than 25% of the larger one at the middle table point at tt_025C_1v80. The limit is the project's own, and holds for ubchain's arcs only. The comparable kit cells are read at the same point.
+
+.. list-table:: Spread at tt_025C_1v80, 100 ps and 5.00 fF
+   :header-rows: 1
+
+   * - Arc
+     - Rise (ps)
+     - Fall (ps)
+     - Spread
+     - sky130_fd_sc_hd
+     - sky130_fd_sc_hs
+   * - A to Y
+     - 74.8
+     - 56.1
+     - 25.0%
+     - 30.1% (inv_1)
+     - 30.8% (inv_1)
 
 No arc misses the limit.

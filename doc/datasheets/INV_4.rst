@@ -1,4 +1,4 @@
-.. written by ubchain datasheet from ubchain's Liberty, signoff's lvs and pex report and the kit's Liberty; do not edit
+.. written by ubchain datasheet from ubchain's Liberty, signoff's lvs, pex and bench runs and the kit's Liberty; do not edit
 
 INV_4
 =====
@@ -55,10 +55,10 @@ Every figure below comes from the Liberty of ubchain char and of the kit, read a
      - 63.5 / 45.7
      - 15.2
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
    * - ss_n40C_1v60
      - A to Y
      - 107 / 72.1
@@ -85,10 +85,10 @@ Every figure below comes from the Liberty of ubchain char and of the kit, read a
      - 53.3 / 38.9
      - 34.6
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
 
 The kit ships no Liberty of sky130_fd_sc_hd at ss_125C_1v60 and ff_125C_1v95, so those rows have no kit figure.
 
@@ -112,6 +112,18 @@ The kit ships no Liberty of sky130_fd_sc_hd at ss_125C_1v60 and ff_125C_1v95, so
      - 39.3
      - 0.448
 
+The kit's Liberty energies are not all reproduced by simulation of the kit's own cells, extracted from its layout, at tt_025C_1v80, 100 ps and 5 fF (study/kit_energy). The table gives each kit Liberty's internal energy a cycle over the simulated one. An energy ratio above is set against the kit's Liberty, so it is only as true as that Liberty. Energy is judged by signoff's benches, which simulate the kit's extracted circuits.
+
+.. list-table:: Kit Liberty energy over simulation, a cycle
+   :header-rows: 1
+
+   * - Kit cell
+     - sky130_fd_sc_hd
+     - sky130_fd_sc_hs
+   * - inv_4
+     - 0.95
+     - 1.97
+
 .. list-table:: Leakage, the Liberty's cell_leakage_power
    :header-rows: 1
 
@@ -133,32 +145,32 @@ The kit ships no Liberty of sky130_fd_sc_hd at ss_125C_1v60 and ff_125C_1v95, so
      - 17.2
      - inv_4
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
    * - ss_n40C_1v60
      - 0.0109
      - inv_4
      - 0.00105
      - 10.4
-     - n/a
-     - n/a
+     - 
+     - 
    * - ff_n40C_1v95
      - 0.264
      - inv_4
      - 0.0125
      - 21.2
-     - n/a
-     - n/a
+     - 
+     - 
    * - ff_125C_1v95
      - 840
      - inv_4
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
 
-The pull-up devices of sky130_fd_sc_hd are pfet_01v8_hvt, while sky130_fd_sc_hs and ubchain use pfet_01v8, so leakage and pull-up speed compare like for like only with sky130_fd_sc_hs.
+The pull-up devices of sky130_fd_sc_hd are pfet_01v8_hvt, while sky130_fd_sc_hs and ubchain use pfet_01v8, so leakage and pull-up speed compare like for like only with sky130_fd_sc_hs. The kit's sky130hs platform holds a Liberty of sky130_fd_sc_hs at tt_025C_1v80 alone, so the other corners have no sky130_fd_sc_hs figure.
 
 .. image:: INV_4.svg
    :alt: delay of A to Y against load at tt_025C_1v80
@@ -166,7 +178,23 @@ The pull-up devices of sky130_fd_sc_hd are pfet_01v8_hvt, while sky130_fd_sc_hs 
 Spread
 ------
 
-The rise and fall delays of every arc must not differ by more than 25% of the larger one at the middle table point at tt_025C_1v80.
+The rise and fall delays of every arc must not differ by more than 25% of the larger one at the middle table point at tt_025C_1v80. The limit is the project's own, and holds for ubchain's arcs only. The comparable kit cells are read at the same point.
+
+.. list-table:: Spread at tt_025C_1v80, 100 ps and 20.0 fF
+   :header-rows: 1
+
+   * - Arc
+     - Rise (ps)
+     - Fall (ps)
+     - Spread
+     - sky130_fd_sc_hd
+     - sky130_fd_sc_hs
+   * - A to Y
+     - 72.6
+     - 54.3
+     - 25.2%
+     - 41.3% (inv_4)
+     - 40.7% (inv_4)
 
 .. list-table:: Misses
    :header-rows: 1

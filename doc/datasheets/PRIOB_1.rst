@@ -1,4 +1,4 @@
-.. written by ubchain datasheet from ubchain's Liberty, signoff's lvs and pex report and the kit's Liberty; do not edit
+.. written by ubchain datasheet from ubchain's Liberty, signoff's lvs, pex and bench runs and the kit's Liberty; do not edit
 
 PRIOB_1
 =======
@@ -93,40 +93,40 @@ Every figure below comes from the Liberty of ubchain char and of the kit, read a
      - 161 / 84.2
      - 14.7
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
    * - ss_125C_1v60
      - REQ to GRANT
      - 248 / 205
      - 161 / 82.7
      - 21.7
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
    * - ss_125C_1v60
      - EN_IN to EN_OUT
      - 140 / 149
      - 61.9 / 51.1
      - 17.2
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
    * - ss_125C_1v60
      - REQ to EN_OUT
      - 224 / 293
      - 62.3 / 66.0
      - 21.7
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
    * - ss_n40C_1v60
      - EN_IN to GRANT
      - 281 / 251
@@ -213,40 +213,40 @@ Every figure below comes from the Liberty of ubchain char and of the kit, read a
      - 84.6 / 43.9
      - 22.2
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
    * - ff_125C_1v95
      - REQ to GRANT
      - 120 / 105
      - 84.6 / 43.4
      - 34.2
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
    * - ff_125C_1v95
      - EN_IN to EN_OUT
      - 80.5 / 86.4
      - 40.5 / 31.5
      - 28.4
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
    * - ff_125C_1v95
      - REQ to EN_OUT
      - 125 / 145
      - 39.2 / 37.8
      - 34.2
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
+     - 
 
 The kit ships no Liberty of sky130_fd_sc_hd at ss_125C_1v60 and ff_125C_1v95, so those rows have no kit figure.
 
@@ -294,6 +294,21 @@ The kit ships no Liberty of sky130_fd_sc_hd at ss_125C_1v60 and ff_125C_1v95, so
      - 40.9
      - 0.645
 
+The kit's Liberty energies are not all reproduced by simulation of the kit's own cells, extracted from its layout, at tt_025C_1v80, 100 ps and 5 fF (study/kit_energy). The table gives each kit Liberty's internal energy a cycle over the simulated one. An energy ratio above is set against the kit's Liberty, so it is only as true as that Liberty. Energy is judged by signoff's benches, which simulate the kit's extracted circuits.
+
+.. list-table:: Kit Liberty energy over simulation, a cycle
+   :header-rows: 1
+
+   * - Kit cell
+     - sky130_fd_sc_hd
+     - sky130_fd_sc_hs
+   * - and2_1
+     - 0.95
+     - 0.96
+   * - and2b_1
+     - 0.94
+     - 0.98
+
 .. list-table:: Leakage, the Liberty's cell_leakage_power
    :header-rows: 1
 
@@ -322,60 +337,60 @@ The kit ships no Liberty of sky130_fd_sc_hd at ss_125C_1v60 and ff_125C_1v95, so
      - 11.4
      - and2_1
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
    * - ss_125C_1v60
      - 11.4
      - and2b_1
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
    * - ss_n40C_1v60
      - 0.0176
      - and2_1
      - 0.000416
      - 42.3
-     - n/a
-     - n/a
+     - 
+     - 
    * - ss_n40C_1v60
      - 0.0176
      - and2b_1
      - 0.000437
      - 40.3
-     - n/a
-     - n/a
+     - 
+     - 
    * - ff_n40C_1v95
      - 0.163
      - and2_1
      - 0.00472
      - 34.6
-     - n/a
-     - n/a
+     - 
+     - 
    * - ff_n40C_1v95
      - 0.163
      - and2b_1
      - 0.00476
      - 34.2
-     - n/a
-     - n/a
+     - 
+     - 
    * - ff_125C_1v95
      - 498
      - and2_1
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
    * - ff_125C_1v95
      - 498
      - and2b_1
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
 
-The pull-up devices of sky130_fd_sc_hd are pfet_01v8_hvt, while sky130_fd_sc_hs and ubchain use pfet_01v8, so leakage and pull-up speed compare like for like only with sky130_fd_sc_hs.
+The pull-up devices of sky130_fd_sc_hd are pfet_01v8_hvt, while sky130_fd_sc_hs and ubchain use pfet_01v8, so leakage and pull-up speed compare like for like only with sky130_fd_sc_hs. The kit's sky130hs platform holds a Liberty of sky130_fd_sc_hs at tt_025C_1v80 alone, so the other corners have no sky130_fd_sc_hs figure.
 
 .. image:: PRIOB_1.svg
    :alt: delay of EN_IN to EN_OUT against load at tt_025C_1v80
@@ -383,6 +398,40 @@ The pull-up devices of sky130_fd_sc_hd are pfet_01v8_hvt, while sky130_fd_sc_hs 
 Spread
 ------
 
-The rise and fall delays of every arc must not differ by more than 25% of the larger one at the middle table point at tt_025C_1v80.
+The rise and fall delays of every arc must not differ by more than 25% of the larger one at the middle table point at tt_025C_1v80. The limit is the project's own, and holds for ubchain's arcs only. The comparable kit cells are read at the same point.
+
+.. list-table:: Spread at tt_025C_1v80, 100 ps and 5.00 fF
+   :header-rows: 1
+
+   * - Arc
+     - Rise (ps)
+     - Fall (ps)
+     - Spread
+     - sky130_fd_sc_hd
+     - sky130_fd_sc_hs
+   * - EN_IN to GRANT
+     - 169
+     - 158
+     - 6.2%
+     - 21.5% (and2_1)
+     - 16.6% (and2_1)
+   * - REQ to GRANT
+     - 169
+     - 146
+     - 13.5%
+     - 13.6% (and2_1)
+     - 11.6% (and2_1)
+   * - EN_IN to EN_OUT
+     - 101
+     - 115
+     - 12.3%
+     - 23.6% (and2b_1)
+     - 17.3% (and2b_1)
+   * - REQ to EN_OUT
+     - 168
+     - 201
+     - 16.7%
+     - 11.7% (and2b_1)
+     - 16.8% (and2b_1)
 
 No arc misses the limit.

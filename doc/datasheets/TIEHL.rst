@@ -1,4 +1,4 @@
-.. written by ubchain datasheet from ubchain's Liberty, signoff's lvs and pex report and the kit's Liberty; do not edit
+.. written by ubchain datasheet from ubchain's Liberty, signoff's lvs, pex and bench runs and the kit's Liberty; do not edit
 
 TIEHL
 =====
@@ -45,36 +45,34 @@ The comparable kit cell sky130_fd_sc_hd__conb_1 is 3.7536 um², and TIEHL is 1.2
      - 0
      - conb_1
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
    * - ss_n40C_1v60
      - 0
      - conb_1
      - 0.00256
      - 0
-     - n/a
-     - n/a
+     - 
+     - 
    * - ff_n40C_1v95
      - 0
      - conb_1
      - 0.00380
      - 0
-     - n/a
-     - n/a
+     - 
+     - 
    * - ff_125C_1v95
      - 0
      - conb_1
      - no kit Liberty
-     - n/a
-     - n/a
-     - n/a
+     - 
+     - 
+     - 
 
-The pull-up devices of sky130_fd_sc_hd are pfet_01v8_hvt, while sky130_fd_sc_hs and ubchain use pfet_01v8, so leakage and pull-up speed compare like for like only with sky130_fd_sc_hs.
+The pull-up devices of sky130_fd_sc_hd are pfet_01v8_hvt, while sky130_fd_sc_hs and ubchain use pfet_01v8, so leakage and pull-up speed compare like for like only with sky130_fd_sc_hs. The kit's sky130hs platform holds a Liberty of sky130_fd_sc_hs at tt_025C_1v80 alone, so the other corners have no sky130_fd_sc_hs figure.
 
 Spread
 ------
-
-The rise and fall delays of every arc must not differ by more than 25% of the larger one at the middle table point at tt_025C_1v80.
 
 TIEHL has no timing arc, so it has no spread.
