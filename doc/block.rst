@@ -91,7 +91,11 @@ Every figure comes from the same OpenSTA script (block/inc16_arb8/report.tcl) on
 6_final.sdc and 6_final.spef, with the tt_025C_1v80 Liberty of the run's cells. Logic cells are
 those with an output pin, so taps, fillers, decaps and diodes are left out. The worst path is the
 data arrival time less the 0.3 ns input delay. Power is report_power with every input at an
-activity of 0.1 a period of the 3 ns virtual clock.
+activity of 0.1 a period of the 3 ns virtual clock. The sky130hs runs' power comes from the
+internal energies of the sky130_fd_sc_hs Liberty, which for the nine cells that study/kit_energy
+simulated are 0.96 to 2.66 times the energy a cycle of the kit's own extracted cells (0.65 to 1.00
+for sky130_fd_sc_hd), so a power ratio to sky130hs is only as true as that Liberty. ``ubchain
+compare`` prints this under its table.
 
 .. list-table:: ``make compare`` on 2026-12-20, 6 cores of an 8-core machine; the ubchain row from ``ubchain compare --runs sky130hs-abc sky130hd-abc`` after the cells' redraw, the same day, whose ABC rows were unchanged
    :header-rows: 1
