@@ -180,6 +180,7 @@ def test_datasheet_writes_a_page_for_every_cell(session):
     folders = {folder for folder, _ in written}
     assert len(folders) == 1, folders
     folder = session[0] / folders.pop()
+    assert folder == session[0] / "build" / "datasheets"
     for name in CELLS:
         assert (folder / f"{name}.rst").read_text() == pages[f"{name}.rst"], f"{name}.rst differs from doc/datasheets"
 
