@@ -13,7 +13,9 @@ OTHERS = ["ss_n40C", "ff_n40C", "ff_125C"]
 
 
 def recipe(target):
-    done = subprocess.run(["make", "-n", "--no-print-directory", target], cwd=ROOT, capture_output=True, text=True)
+    # every target taken as stale, since a built folder leaves make nothing to print
+    done = subprocess.run(["make", "-n", "-B", "--no-print-directory", target], cwd=ROOT, capture_output=True,
+                          text=True)
     assert done.returncode == 0, done.stderr
     lines = [line for line in done.stdout.splitlines() if "ubchain.cli char" in line]
     assert len(lines) == 1, done.stdout
