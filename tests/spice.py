@@ -27,12 +27,19 @@ def extracted(cell):
     return path
 
 
+def one_thread(folder):
+    """The environment of an ngspice run on one thread. ngspice starts two OpenMP threads unless its init file
+    says otherwise, and their busy waiting stalls every run once there are more runs than cores."""
+    (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
+    return {**os.environ, "OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(folder)}
+
+
 def run_deck(path, label=None):
     label = label or path.name
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=path.parent, capture_output=True,
-                            text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
+                            text=True, env=one_thread(path.parent))
     output = result.stdout + result.stderr
     if result.returncode or "Error" in output or "failed" in output:
         pytest.fail(f"{label}: ngspice failed with exit status {result.returncode}\n"

@@ -6,6 +6,7 @@ import subprocess
 from pathlib import Path
 
 import pytest
+from spice import one_thread
 
 from ubchain import ROOT, pending
 from ubchain.build import build
@@ -36,7 +37,7 @@ def kit_models():
 def simulate(deck, label):
     """{name: value} of every 'name = value' line that ngspice prints for the deck."""
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
-                          env={**os.environ, "OMP_NUM_THREADS": "1"})
+                          env=one_thread(deck.parent))
     output = done.stdout + done.stderr
     if done.returncode or re.search(r"(?m)^\s*Error|failed", output):
         pytest.fail(f"{label} failed with status {done.returncode}\n{output[-3000:]}")
