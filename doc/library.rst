@@ -337,9 +337,14 @@ Characterisation
 the netlist that ``signoff extract`` writes (DIR/extracted/NAME.spice, extracted first where it is
 missing or older than the layout), with the kit's combined models at the corner. One ngspice
 session runs each cell at each corner. It loads the models once and steps the input ramp and the
-load with ``alter`` between transients, never with ``reset``. Sessions run in a pool of at most ``nproc`` workers, each in DIR/char/CORNER/NAME/
-with one thread, and each prints its model-load time, its transient count and its time a
-transient.
+load with ``alter`` between transients, never with ``reset``. Sessions run in a pool of at most
+``nproc`` workers, each in DIR/char/CORNER/NAME/ with one thread, and each prints its model-load
+time, its transient count and its time a transient.
+
+Every ngspice run of the project, the tests' decks included, sets ``num_threads=1`` in its init
+file as well as OMP_NUM_THREADS=1. ngspice otherwise starts two OpenMP threads whatever
+OMP_NUM_THREADS says, and their busy waiting stalls every run once more runs than cores share the
+machine: two bench decks on two cores took 121 s together against 11.7 s with one thread each.
 
 .. list-table::
    :header-rows: 1
