@@ -344,7 +344,8 @@ time, its transient count and its time a transient.
 Every ngspice run of the project, the tests' decks included, sets ``num_threads=1`` in its init
 file as well as OMP_NUM_THREADS=1. ngspice otherwise starts two OpenMP threads whatever
 OMP_NUM_THREADS says, and their busy waiting stalls every run once more runs than cores share the
-machine: two bench decks on two cores took 121 s together against 11.7 s with one thread each.
+machine: the two decks of tests/test_benches.py's carry energy test, run together on two cores
+(taskset -c 6,7), took 121 s with the default and 13.6 s with ``num_threads=1``.
 
 .. list-table::
    :header-rows: 1
