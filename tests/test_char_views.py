@@ -6,7 +6,6 @@ import re
 from pathlib import Path
 
 import pytest
-from liberty.parser import parse_liberty
 
 from ubchain import ROOT, UbchainError, build
 from ubchain.char import cells, liberty, run, session, tables, verilog
@@ -419,7 +418,7 @@ def held_folder(folder):
 
 
 def library_cells(path):
-    return [str(group.args[0]).strip('"') for group in parse_liberty(path.read_text()).get_groups("cell")]
+    return [liberty.name(group) for group in liberty.read(path).get_groups("cell")]
 
 
 def test_current_sessions_are_held(tmp_path):

@@ -8,6 +8,7 @@ from pathlib import Path
 from ubchain import ROOT, UbchainError, cores, pending
 from ubchain.build import CELLS, build
 from ubchain.char import cells as cell_views
+from ubchain.char import liberty
 from ubchain.char import run as char_run
 
 BLOCKS = ["inc16_arb8"]
@@ -74,16 +75,13 @@ def cell_lef(paths):
 
 def library_cells(path):
     """The cell names of a Liberty file, or none where the file is missing."""
-    from liberty.parser import parse_liberty
-
     if not path.is_file():
         return []
     try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        reason = str(error).strip().splitlines() or [type(error).__name__]
-        raise UbchainError(f"block: cannot read {path}: {reason[0]}") from None
-    return [str(group.args[0]).strip('"') for group in library.get_groups("cell")]
+        library = liberty.read(path)
+    except UbchainError as error:
+        raise UbchainError(f"block: {error}") from None
+    return [liberty.name(group) for group in library.get_groups("cell")]
 
 
 def lacking_cells(out, corner_name):
