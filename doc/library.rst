@@ -723,14 +723,49 @@ arc a plot of delay against load at tt_025C_1v80 beside the kit's hd and hs cell
 
 ``ubchain datasheet DIR`` reads the Liberty of all five corners in DIR/lib with the liberty-parser
 package, the area (lvs) and extracted wiring (pex) of a ``signoff run --only lvs,pex`` on DIR's
-cells, and the kit's Liberty of sky130_fd_sc_hd at the corners it ships (tt_025C_1v80,
+cells, the tap and fill benches of ``signoff sim`` for TAP and FILL_1, and the kit's Liberty of sky130_fd_sc_hd at the corners it ships (tt_025C_1v80,
 ss_n40C_1v60 and ff_n40C_1v95) and of sky130_fd_sc_hs at tt_025C_1v80. Every figure is read at the
 middle point of the cell's tables, 100 ps input slew and 5 fF a unit of drive (10 fF for BUF_2
 and CARRYN_2, 20 fF for INV_4), and the kit's tables are interpolated to that point as a timer
 reads them. A kit delay is that of the same input edge, a delay ratio
 compares the slower edges of ubchain and the kit, and energy is the internal energy of a rising and
 a falling output together. Where an arc has no when-less table, the worst of its state tables is
-taken.
+taken. Before any run it checks that DIR/lib holds every cell at every corner, and names the cells,
+corners and the command that writes them where it does not. The pages go to DIR/datasheets unless
+``--out`` says otherwise, and doc/datasheets is written only from a folder of the whole library.
+
+The kit's Liberty energies are not all reproduced by simulation. study/kit_energy extracts nine kit
+cells of each library from the kit's layout and simulates them at tt_025C_1v80, 100 ps and 5 fF,
+as the characteriser drives ubchain's cells. Its figures (``study/kit_energy/run.sh``) give the
+Liberty's internal energy a cycle over the simulated one:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit cell
+     - sky130_fd_sc_hd
+     - sky130_fd_sc_hs
+   * - inv_1, inv_4
+     - 0.91, 0.95
+     - 2.05, 1.97
+   * - maj3_1, maj3_2
+     - 1.00, 0.91
+     - 1.09, 1.11
+   * - ha_1
+     - 0.65
+     - 2.66
+   * - and2_1, and2b_1
+     - 0.95, 0.94
+     - 0.96, 0.98
+   * - a21o_1, buf_2
+     - 0.89, 0.92
+     - 1.22, 0.97
+
+So an energy ratio against sky130_fd_sc_hs inv_1, inv_4, ha_1 or a21o_1, and against
+sky130_fd_sc_hd ha_1, reads low by the same factor. Each page prints the study's figures of its kit
+cells under the sky130_fd_sc_hs table, and energy is judged only by signoff's benches, which
+simulate the kit's extracted circuits. Each page also prints the spread of the comparable hd and
+hs kit arcs beside every arc's own, read at the same point.
 
 The pages end with the misses against the spread limit: at tt_025C_1v80, the rise and fall
 delays of an arc must not differ by more than 25% of the larger. Every cell with a miss stands in
