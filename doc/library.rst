@@ -762,7 +762,7 @@ Liberty's internal energy a cycle over the simulated one:
      - 1.22, 0.97
 
 So an energy ratio against sky130_fd_sc_hs inv_1, inv_4, ha_1 or a21o_1, and against
-sky130_fd_sc_hd ha_1, reads low by the same factor. Each page prints the study's figures of its kit
+sky130_fd_sc_hd ha_1, reads low by that factor. Each page prints the study's figures of its kit
 cells under the sky130_fd_sc_hs table, and energy is judged only by signoff's benches, which
 simulate the kit's extracted circuits. Each page also prints the spread of the comparable hd and
 hs kit arcs beside every arc's own, read at the same point.
