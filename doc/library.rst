@@ -399,7 +399,8 @@ run without tt_025C writes no Verilog.
 ``make corners`` characterises ss_n40C_1v60, ff_n40C_1v95 and ff_125C_1v95 the same way with
 ``--no-verilog``, and ``make test`` runs both stages, so that signoff's logic, liberty and arcs
 checks judge every cell at all five corners. The times below were taken while another job held two
-of the machine's eight cores. On 2 cores in CI the two stages took 186 s and 322 s.
+of the machine's eight cores. In the CI run of 2026-12-21 on a clean clone of 5d13903 (``.ci/run``
+on 2 cores, taskset -c 0,1) the two stages took 263 s and 354 s.
 
 .. list-table:: ``make views`` on 6 workers, 2026-12-20: the char stage (first two corners) in 76 s and the corners stage in 109 s
    :header-rows: 1
