@@ -9,6 +9,12 @@ import sys
 import time
 from pathlib import Path
 
+# the checkout's own package, whatever copy is installed
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from ubchain import UbchainError
+from ubchain.functions import Expression
+
 VDD = 1.8
 TEMPERATURE = 25
 SLEW = 100e-12
@@ -334,70 +340,15 @@ class Library:
 
 
 def holds(expression, levels, where):
-    """A Liberty boolean expression at the given pin levels."""
-    tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|[01]|[!&|^*+()']|\S", expression)
-    at = 0
-
-    def peek():
-        return tokens[at] if at < len(tokens) else None
-
-    def take():
-        nonlocal at
-        at += 1
-        return tokens[at - 1]
-
-    def either():
-        value = exclusive()
-        while peek() in ("|", "+"):
-            take()
-            value = exclusive() | value
-        return value
-
-    def exclusive():
-        value = both()
-        while peek() == "^":
-            take()
-            value ^= both()
-        return value
-
-    def both():
-        value = negated()
-        while peek() is not None and peek() not in ("|", "+", "^", ")"):
-            if peek() in ("&", "*"):
-                take()
-            value = negated() & value
-        return value
-
-    def negated():
-        if peek() == "!":
-            take()
-            return 1 - negated()
-        value = primary()
-        while peek() == "'":
-            take()
-            value = 1 - value
-        return value
-
-    def primary():
-        token = take() if peek() is not None else None
-        if token == "(":
-            value = either()
-            if take() != ")":
-                raise StudyError(f"{where}: unbalanced parentheses in {expression!r}")
-            return value
-        if token in ("0", "1"):
-            return int(token)
-        if token in levels:
-            return int(levels[token])
-        raise StudyError(f"{where}: {expression!r} names {token!r}, which has no level here")
-
+    """A Liberty boolean expression at the given pin levels, read by the characteriser's own parser."""
     try:
-        value = either()
-    except IndexError:
-        raise StudyError(f"{where}: {expression!r} ends too early") from None
-    if at != len(tokens):
-        raise StudyError(f"{where}: {expression!r} has more after {tokens[at - 1]!r}")
-    return value
+        parsed = Expression(expression)
+    except UbchainError as error:
+        raise StudyError(f"{where}: {error}") from None
+    missing = [name for name in parsed.names() if name not in levels]
+    if missing:
+        raise StudyError(f"{where}: {expression!r} names {', '.join(missing)}, which has no level here")
+    return parsed.value({name: int(level) for name, level in levels.items()})
 
 
 # deck
