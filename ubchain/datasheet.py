@@ -13,6 +13,7 @@ from pathlib import Path
 from ubchain import ROOT, UbchainError, cores, pending
 from ubchain.build import CELLS
 from ubchain.char import liberty
+from ubchain.char.liberty import text
 from ubchain.check import PROJECT_CONFIG, VERDICTS, from_root, project_config
 from ubchain import compare
 from ubchain.compare import LIMITS, TYPICAL, corners
@@ -70,12 +71,6 @@ UNITS = {"time": {"1ns": 1000.0, "1ps": 1.0}, "leakage": {"1nW": 1.0, "1uW": 100
 
 
 # liberty
-
-def text(value):
-    """An attribute as plain text, without the quotes that the parser keeps."""
-    value = getattr(value, "value", value)
-    return str(value).strip().strip('"')
-
 
 def rises(axis):
     return len(axis) >= 2 and all(math.isfinite(value) for value in axis) and all(

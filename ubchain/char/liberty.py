@@ -233,8 +233,8 @@ def read(path):
 
 
 def text(value):
-    """An attribute or argument as plain text, without its quotes."""
-    return str(getattr(value, "value", value))
+    """An attribute or argument as plain text, without the quotes that the parser may keep."""
+    return str(getattr(value, "value", value)).strip().strip('"')
 
 
 def name(group):
