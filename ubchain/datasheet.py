@@ -196,13 +196,8 @@ def combined(groups, kind, templates, scale, time, farads, where):
     return Table(first.slews, first.loads, values, f"{where} {kind}")
 
 
-def read_library(path, names):
-    """The figures of the named cells in one Liberty file, in ps, fF, fJ and nW."""
-    try:
-        library = liberty.read(path)
-    except UbchainError as error:
-        raise UbchainError(f"datasheet: {error}") from None
-
+def scales(library, path):
+    """(time, load, leakage, energy) of a library's units in ps, fF, nW and fJ."""
     def unit(kind, value):
         key = text(value)
         if key not in UNITS[kind]:
@@ -217,12 +212,25 @@ def read_library(path, names):
     leakage = unit("leakage", library["leakage_power_unit"])
     volts = unit("voltage", library["voltage_unit"])
     # internal energy tables are in the load unit times the voltage unit squared: fF V^2 is fJ
-    energy = farads * volts * volts
+    return time, farads, leakage, farads * volts * volts
 
+
+def templates_of(library):
     templates = {}
     for kind in ("lu_table_template", "power_lut_template"):
         for group in library.get_groups(kind):
             templates[text(group.args[0])] = group
+    return templates
+
+
+def read_library(path, names):
+    """The figures of the named cells in one Liberty file, in ps, fF, fJ and nW."""
+    try:
+        library = liberty.read(path)
+    except UbchainError as error:
+        raise UbchainError(f"datasheet: {error}") from None
+    time, farads, leakage, energy = scales(library, path)
+    templates = templates_of(library)
 
     cells = {}
     for cell in library.get_groups("cell"):
