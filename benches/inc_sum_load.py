@@ -86,15 +86,15 @@ def state_tables(path, cell, output, related, sides):
 # simulation
 
 def instances(cell, order, output, other, arcs, cases):
-    """One copy of the cell per arc and case, and the measures on each."""
-    lines, measures = [], []
-    for input_name, sides in arcs:
+    """One copy of the cell per arc and case, the measures on each and the index of each measure's arc."""
+    lines, measures, owners = [], [], []
+    for index, (input_name, sides) in enumerate(arcs):
         missing = [port for port in order if port not in SUPPLY and port not in (output, other, input_name, *sides)]
         if input_name not in order or missing or any(side not in order for side in sides):
             raise UbchainError(f"{cell} has ports {' '.join(order)}; the arc from {input_name} with "
                                f"{', '.join(sides) or 'no side input'} does not drive them all")
         for number, (load, other_load) in enumerate(cases):
-            tag = f"{input_name.lower()}{number}"
+            tag = f"{input_name.lower()}{index}{number}"
             nets = {input_name: f"in_{input_name.lower()}", output: f"out_{tag}", other: f"other_{tag}"}
             nets.update({side: "vdd" if level else "0" for side, level in sides.items()})
             lines.append(f"x{tag} " + " ".join(nets.get(port, SUPPLY.get(port)) for port in order) + f" {cell}")
@@ -102,10 +102,12 @@ def instances(cell, order, output, other, arcs, cases):
             if other_load is not None:
                 lines.append(f"cother_{tag} other_{tag} 0 {other_load:g}f")
             measures.append((input_name, sides, load, other_load, tag))
-    return lines, measures
+            owners.append(index)
+    return lines, measures, owners
 
 
-def deck(header, netlist, cell, order, output, other, arcs, cases, vdd):
+def deck(header, netlist, cell, order, output, other, arcs, cases, vdd, senses=None):
+    """senses gives each arc's timing_sense in order (default negative_unate), which sets the output's edges."""
     ramp = SLEW_PS / 0.6 * 1e-12
     rise, fall, end = 0.5e-9, 5.5e-9, 10.5e-9
     lines = [f"* {output} of {cell} with {other} loaded apart", f".include {header}", f".include {netlist}",
@@ -113,13 +115,15 @@ def deck(header, netlist, cell, order, output, other, arcs, cases, vdd):
     for input_name in dict.fromkeys(name for name, _ in arcs):
         lines.append(f"v{input_name.lower()} in_{input_name.lower()} 0 pwl(0 0 {rise:g} 0 {rise + ramp:g} {{vdd}} "
                      f"{fall:g} {{vdd}} {fall + ramp:g} 0)")
-    body, measures = instances(cell, order, output, other, arcs, cases)
+    body, measures, owners = instances(cell, order, output, other, arcs, cases)
     lines += body + [".control", f"tran 1p {end:g} 0 5p"]
     low, half, high = 0.2 * vdd, 0.5 * vdd, 0.8 * vdd
-    for input_name, sides, load, other_load, tag in measures:
+    senses = senses or ["negative_unate"] * len(arcs)
+    for (input_name, sides, load, other_load, tag), owner in zip(measures, owners):
         node, source = f"out_{tag}", f"in_{input_name.lower()}"
-        # output edges named by the input edge that causes them; the sense picks the table later
-        for edge, out in (("rise", "fall"), ("fall", "rise")):
+        positive = senses[owner] == "positive_unate"
+        # output edges named by the input edge that causes them
+        for edge, out in (("rise", "rise"), ("fall", "fall")) if positive else (("rise", "fall"), ("fall", "rise")):
             lines.append(f"meas tran delay_{edge}_{tag} trig v({source}) val={half:g} {edge}=1 "
                          f"targ v({node}) val={half:g} {out}=1")
             first, second = (low, high) if out == "rise" else (high, low)
@@ -190,10 +194,9 @@ def run(cell, output, other, arcs, liberty_path, header, netlist, folder, vdd, c
     for name in (output, other):
         if name not in order:
             raise UbchainError(f"{cell} has no port {name}")
-    text_of_deck, measures = deck(header, netlist, cell, order, output, other, arcs, cases, vdd)
     # every table is read before the run, so a missing one stops it at once
-    for input_name, sides in arcs:
-        state_tables(liberty_path, cell, output, input_name, sides)
+    senses = [state_tables(liberty_path, cell, output, input_name, sides)[0] for input_name, sides in arcs]
+    text_of_deck, measures = deck(header, netlist, cell, order, output, other, arcs, cases, vdd, senses)
     return judge(measures, simulate(folder, text_of_deck), liberty_path, cell, output)
 
 

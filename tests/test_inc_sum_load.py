@@ -135,3 +135,15 @@ def test_same_load_on_both_outputs_reproduces_the_liberty(tmp_path):
     assert len(rows) == 16
     assert {row["kind"] for row in rows} == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
     assert all(row["error"] < 1 for row in rows), [bench.describe(row, "S", "CO") for row in rows]
+
+
+@pytest.mark.parametrize("sense, edges", [("negative_unate", ("fall", "rise")), ("positive_unate", ("rise", "fall"))])
+def test_sense_sets_the_edges_measured(sense, edges):
+    order = ["A", "CI", "S", "CO", "VPWR", "VGND", "VPB", "VNB"]
+    text, measures = bench.deck("header.spice", "cells.spice", "INCB_1", order, "S", "CO", [("CI", {"A": 1})],
+                                [(5.0, None)], 1.8, [sense])
+    rising = next(line for line in text.splitlines() if line.startswith("meas tran delay_rise_"))
+    falling = next(line for line in text.splitlines() if line.startswith("meas tran delay_fall_"))
+    assert rising.endswith(f"{edges[0]}=1") and " rise=1 targ" in rising
+    assert falling.endswith(f"{edges[1]}=1") and " fall=1 targ" in falling
+    assert "cother" not in text
