@@ -97,7 +97,7 @@ simulated are 0.96 to 2.66 times the energy a cycle of the kit's own extracted c
 for sky130_fd_sc_hd), so a power ratio to sky130hs is only as true as that Liberty. ``ubchain
 compare`` prints this under its table.
 
-.. list-table:: ``make compare`` on 2026-12-20, 6 cores of an 8-core machine; the ubchain row from ``ubchain compare --runs sky130hs-abc sky130hd-abc`` after the cells' redraw, the same day, whose ABC rows were unchanged
+.. list-table:: ``make compare`` on 2026-12-20, 6 cores of an 8-core machine; the ubchain row from ``ubchain compare --runs sky130hs-abc sky130hd-abc`` in ``make test`` after INCB_1's redraw, on 2026-12-21, whose ABC rows were unchanged
    :header-rows: 1
 
    * - Run
@@ -109,9 +109,9 @@ compare`` prints this under its table.
    * - ubchain
      - 42
      - 618.6
-     - 1.131
+     - 1.122
      - A[3] to S[12]
-     - 52.9
+     - 53.3
    * - sky130hs, ABC
      - 50
      - 521.1
@@ -144,16 +144,16 @@ compare`` prints this under its table.
      - Worst path (ns)
      - Path
    * - ss_125C_1v60
-     - 1.682
+     - 1.689
      - A[3] to S[12]
    * - ss_n40C_1v60
-     - 1.893
+     - 1.898
      - A[3] to S[12]
    * - ff_n40C_1v95
-     - 0.837
+     - 0.826
      - A[3] to S[12]
    * - ff_125C_1v95
-     - 0.849
+     - 0.835
      - A[3] to S[12]
 
 The kit's platforms ship Liberty at full voltage for tt_025C_1v80 alone, so the runs are compared
@@ -171,16 +171,17 @@ Targets
      - Measured
    * - worst path at tt_025C_1v80
      - at most 1.0
-     - 1.520, missed
+     - 1.508, missed
    * - logic cell area
      - at most 1.15
      - 1.187, missed
    * - power at the stated activity
      - reported
-     - 0.940
+     - 0.947
 
 ``ubchain compare`` fails when a missed target is not in signoff/pending, or when a met one still
 is. Both misses stand there with their measured reasons. The worst path is set by the cells:
-INCB_1's sum follows its own CO through a nor, and every cell on the path but the tied CARRYN_1
-(the CO ripple steps and the GPC_1 ANDs) has two stages. Single-stage NAND2 and NOR2
-prefix cells and a faster XOR, which the next release adds, are the way to a faster block.
+it runs through two tied CARRYN_1, two GPC_1 ANDs, three INCB_1 CO ripple steps and INCB_1's sum,
+and every cell on it but the CARRYN_1 and the sum, whose aoi21 switches in one stage while A is
+high, has two stages. Single-stage NAND2 and NOR2 prefix cells and a faster XOR, which the next
+release adds, are the way to a faster block.

@@ -325,3 +325,20 @@ Findings
      - Split the ties, check TIEHL at power-up.
      - Outside this structure. signoff's logic check finds TIEHL's HI and LO at their rails in
        ngspice at tt_025C_1v80 and ss_125C_1v60; a power-up ramp was not simulated.
+
+Findings after the second landing
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - INCB_1's S was nor(CO, nor(A, CI)), so its delays followed the load on CO, which no table
+       indexed by S's load holds.
+     - S is an aoi21 of A, CI and nor(A, CI).
+     - Row inc_sum_load at every corner; study/incb_sum.

@@ -56,9 +56,10 @@ diffusion islands, or at a rail contact, whose li1 stops short of the channel ro
 of one input stand side by side, a poly bridge in the band joins them. Two gates of one input
 further apart join along the band's high row over the low pads of the gates between them, and a
 node that both channel rows must leave free joins on an outer met1 track. Internal met1 keeps off
-the band's two tracks, so that a full pad offers the router both of them. The exceptions are two
-internal nets that drop from an outer track onto their own pads, INCB_1's both_low and PRIOB_1's
-request_bar; neither blocks a pin.
+the band's two tracks, so that a full pad offers the router both of them. The exceptions are
+PRIOB_1's request_bar, which drops from an outer track onto its own pad, and INCB_1's A, whose
+three pads join on the low band track because A's gates alternate with CI's; neither leaves a pin
+with fewer than two tracks.
 
 Logic cells have no taps. TAP ties the n-well to VPWR and the substrate to VGND, and its ntap and
 ptap sit in implant islands 0.48 by 1.095 um, so that the hole each island leaves in the other
@@ -86,8 +87,9 @@ Cells
    * - INCB_1
      - S = A ^ CI, CO = A & CI
      - 10
-     - nand2 and inverter for CO (CI on top of the n stack), and S as the nor of CO and
-       nor(A, CI), so that with A high only the carry nodes and S switch
+     - nand2 and inverter for CO (CI on top of the n stack), and S as an aoi21 of A, CI and
+       nor(A, CI), so that the CO pin drives nothing inside the cell and its load never reaches S;
+       CI's gates join by a poly bridge and the high row, A's on met1
    * - PRIOB_1
      - GRANT = REQ & EN_IN, EN_OUT = EN_IN & !REQ
      - 11
@@ -141,8 +143,8 @@ signoff/ubchain.toml.
 Results
 -------
 
-Figures from ``signoff run signoff/ubchain.toml -D out=build`` on a build by ``make views`` (report in
-build/signoff/ubchain/report.json), run on 2026-12-20 on 6 cores of an 8-core machine.
+Figures from ``signoff run signoff/ubchain.toml -D out=build`` in ``make test`` on a build by
+``make views`` (report in build/signoff/ubchain/report.json), run on 2026-12-21 on an 8-core machine.
 
 .. list-table::
    :header-rows: 1
@@ -166,7 +168,7 @@ build/signoff/ubchain/report.json), run on 2026-12-20 on 6 cores of an 8-core ma
      - 10
      - 15.9840
      - 15.984
-     - 6.81
+     - 7.24
    * - PRIOB_1
      - 11
      - 17.5824
@@ -221,35 +223,35 @@ build/signoff/ubchain/report.json), run on 2026-12-20 on 6 cores of an 8-core ma
    * - tt_025C_1v80
      - 870.6
      - 1279
-     - 908.0
+     - 854.2
      - 1002
      - 782.0
      - 820
    * - ss_125C_1v60
      - 1280.6
      - 2207
-     - 1334.6
+     - 1245.6
      - 1639
      - 1143.5
      - 1344
    * - ss_n40C_1v60
      - 1384.2
      - 2526
-     - 1410.5
+     - 1343.1
      - 1794
      - 1201.4
      - 1455
    * - ff_n40C_1v95
      - 647.9
      - 845
-     - 677.5
+     - 649.5
      - 695
      - 595.8 (missed)
      - 567
    * - ff_125C_1v95
      - 676.2
      - 870
-     - 706.6
+     - 672.8
      - 713
      - 623.8 (missed)
      - 583
@@ -265,10 +267,10 @@ build/signoff/ubchain/report.json), run on 2026-12-20 on 6 cores of an 8-core ma
      - 0.693
    * - inc_sum
      - INCB_1 CI to S against ha_1 B to SUM
-     - 0.892
+     - 0.782
    * - inc_energy
      - INCB_1 against ha_1, energy a CI cycle
-     - 0.872
+     - 0.805
    * - prio_grant
      - PRIOB_1 EN_IN to GRANT against and2_1
      - 0.906
@@ -304,6 +306,13 @@ Every comparison bench drives 5 fF on each output (20 fF for CARRYN_2 and INV_4)
 ramp and holds the other inputs at the states named in its deck under benches/. INV_4 leaks through
 its standard-threshold pfets where the kit's inv_4 uses hvt ones, which decides inv4_energy at
 ff_125C_1v95.
+
+The row inc_sum_load holds INCB_1's S to its own tables while CO carries another load. A command
+bench (benches/inc_sum_load.py) drives CI and A, each with the other input high, through a 100 ps
+ramp, with S at 1 fF and CO at 5 fF, S at 5 fF and CO at 20 fF, and S at 1 and 5 fF with CO open.
+Every delay and slew of S must lie within 5% or 2 ps of the Liberty's entry for that side state at
+the load on S. Its figure is the worst distance in units of that tolerance, at most 1, and in the run
+above it is 0.27 at ff_125C_1v95.
 
 .. list-table:: The second drives against the kit's high-speed cells
    :header-rows: 1
@@ -473,7 +482,7 @@ status, an error line, or a missing or garbled table), which the report names as
 as a functional failure. The report is written to DIR/margins/report.txt, and
 ``make test`` runs it on build/ and prints it.
 
-.. list-table:: ``ubchain margins build`` after ``make views``, 2026-12-20, 6 workers (42 s)
+.. list-table:: ``ubchain margins build`` in ``make test``, 2026-12-21, 8 workers (75 s)
    :header-rows: 1
 
    * - Cell
@@ -495,10 +504,10 @@ as a functional failure. The report is written to DIR/margins/report.txt, and
      - 136.000 / 284.724
      - ss_n40C_1v60
    * - INCB_1
-     - 744.0
-     - 593.0
-     - A 1->0 with CI=1
-     - 23.966 / 54.438
+     - 660.1
+     - 546.1
+     - CI 0->1 with A=0
+     - 83.000 / 111.000
      - ss_n40C_1v60
    * - PRIOB_1
      - 437.3
@@ -839,7 +848,7 @@ leaves 0.125 um beside an M1M2_PR pad, under m1.2.
      - A on 1.295, 1.665 and 2.035; B (1.20, 0.925), (1.20, 1.295)
    * - INCB_1
      - A, CI
-     - A (1.20, 0.925), (1.20, 1.295); CI on 1.295 and 1.665
+     - A (4.56, 1.295), (4.56, 1.665); CI on 1.665 and 2.035
    * - TIEHL
      - HI, LO
      - HI (1.20, 1.295), (0.72, 2.035); LO (0.72, 0.925), (0.24, 1.665)

@@ -1,22 +1,24 @@
 * INCB_1: S = A ^ CI, CO = A & CI
-* the sum is nor(CO, nor(A, CI)): with A held high, both_low stays low, only
-* carry_bar, CO and S switch, and carry_bar drives the carry inverter alone
-* CI is on top of the nand stack and CO next to S in the sum nor, so that no
-* device that stays on adds its channel to a switching node
+* S is an aoi21 of A, CI and both_low and takes nothing from the CO pin, so the load on CO
+* never reaches S, and carry_bar drives the CO inverter alone
+* CI is on top of both n stacks; the CO nfet (0.75) and the nand's A devices (0.86, 0.84) are
+* widened so that the carry ripple's two edges, and A to CO's, stay level (study/incb_sum)
 .SUBCKT INCB_1 A CI S CO VPWR VGND VPB VNB
 *.PININFO A:I CI:I S:O CO:O VPWR:P VGND:G VPB:P VNB:G
 MN1 carry_bar CI carry_stack VNB sky130_fd_pr__nfet_01v8 w=0.86 l=0.15
-MN2 carry_stack A VGND VNB sky130_fd_pr__nfet_01v8 w=0.69 l=0.15
+MN2 carry_stack A VGND VNB sky130_fd_pr__nfet_01v8 w=0.86 l=0.15
 MP1 carry_bar CI VPWR VPB sky130_fd_pr__pfet_01v8 w=0.74 l=0.15
-MP2 carry_bar A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
-MN3 CO carry_bar VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+MP2 carry_bar A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+MN3 CO carry_bar VGND VNB sky130_fd_pr__nfet_01v8 w=0.75 l=0.15
 MP3 CO carry_bar VPWR VPB sky130_fd_pr__pfet_01v8 w=1.15 l=0.15
 MN4 both_low CI VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 MN5 both_low A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 MP4 both_low CI low_stack VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 MP5 low_stack A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-MN6 S CO VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-MN7 S both_low VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-MP6 S CO sum_stack VPB sky130_fd_pr__pfet_01v8 w=0.54 l=0.15
-MP7 sum_stack both_low VPWR VPB sky130_fd_pr__pfet_01v8 w=0.74 l=0.15
+MN6 S both_low VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+MN7 S CI aoi_stack VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+MN8 aoi_stack A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+MP6 sum_up both_low VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+MP7 S CI sum_up VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+MP8 S A sum_up VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 .ENDS INCB_1

@@ -12,50 +12,50 @@ MACRO INCB_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.3255 ;
+    ANTENNAGATEAREA 0.5070 ;
     PORT
       LAYER li1 ;
-        RECT 1.085 0.840 1.285 1.010 ;
-        RECT 1.085 1.010 1.255 1.210 ;
-        RECT 1.005 1.210 1.335 1.380 ;
+        RECT 0.995 1.210 1.165 1.750 ;
+        RECT 2.705 1.210 3.035 1.380 ;
+        RECT 4.465 1.210 4.645 1.750 ;
+      LAYER met1 ;
+        RECT 4.435 1.150 4.665 1.440 ;
+        RECT 0.935 1.180 4.435 1.410 ;
     END
   END A
   PIN CI
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.3660 ;
+    ANTENNAGATEAREA 0.4920 ;
     PORT
       LAYER li1 ;
-        RECT 0.425 1.210 0.595 1.580 ;
-        RECT 0.595 1.210 0.805 1.380 ;
-        RECT 1.805 1.210 1.975 1.750 ;
-        RECT 0.425 1.580 1.805 1.750 ;
+        RECT 2.305 1.210 2.475 1.580 ;
+        RECT 3.785 1.210 3.955 1.750 ;
+        RECT 2.305 1.580 3.785 1.750 ;
+        RECT 2.555 1.750 2.725 2.120 ;
     END
   END CI
   PIN S
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.2790 ;
+    ANTENNADIFFAREA 0.2520 ;
     PORT
       LAYER li1 ;
-        RECT 3.955 0.440 4.125 1.010 ;
-        RECT 3.515 0.840 3.955 1.010 ;
-        RECT 3.515 1.010 3.685 1.950 ;
-        RECT 3.505 1.950 3.685 2.120 ;
-        RECT 3.505 2.120 3.675 2.770 ;
+        RECT 3.545 0.440 3.715 1.010 ;
+        RECT 3.715 0.840 4.295 1.010 ;
+        RECT 4.125 1.010 4.295 1.950 ;
+        RECT 3.995 1.950 4.295 2.120 ;
+        RECT 3.995 2.120 4.165 2.890 ;
     END
   END S
   PIN CO
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.4680 ;
+    ANTENNADIFFAREA 0.4940 ;
     PORT
       LAYER li1 ;
-        RECT 2.955 0.670 3.125 1.010 ;
-        RECT 3.125 0.840 3.335 1.010 ;
-        RECT 3.165 1.010 3.335 1.950 ;
-        RECT 2.955 1.950 3.125 2.280 ;
-        RECT 3.125 1.950 3.335 2.120 ;
+        RECT 0.175 0.680 0.345 2.280 ;
+        RECT 0.155 0.840 0.175 2.120 ;
     END
   END CO
   PIN VPWR
@@ -95,26 +95,27 @@ MACRO INCB_1
   OBS
     LAYER li1 ;
         RECT 0.000 -0.085 4.800 0.085 ;
-        RECT 0.215 0.085 0.385 0.655 ;
-        RECT 1.085 0.085 1.255 0.655 ;
-        RECT 2.535 0.085 2.705 0.655 ;
-        RECT 3.505 0.085 3.675 0.655 ;
-        RECT 4.405 0.085 4.575 0.655 ;
-        RECT 0.635 0.440 0.805 1.010 ;
-        RECT 2.015 0.680 2.185 0.840 ;
-        RECT 0.085 0.840 0.635 1.010 ;
-        RECT 2.015 0.840 2.455 1.010 ;
-        RECT 0.085 1.010 0.255 1.950 ;
-        RECT 2.285 1.010 2.455 1.950 ;
-        RECT 4.195 1.210 4.365 1.750 ;
-        RECT 0.085 1.950 0.385 2.120 ;
-        RECT 1.565 1.950 1.735 2.670 ;
-        RECT 1.735 1.950 2.455 2.120 ;
-        RECT 0.215 2.120 0.385 2.890 ;
-        RECT 2.015 2.320 2.185 3.245 ;
-        RECT 2.535 2.320 2.705 3.245 ;
-        RECT 4.405 2.320 4.575 3.245 ;
-        RECT 1.085 2.625 1.255 3.245 ;
+        RECT 0.660 0.085 0.830 0.655 ;
+        RECT 2.145 0.085 2.315 0.655 ;
+        RECT 3.045 0.085 3.215 0.655 ;
+        RECT 4.415 0.085 4.585 0.655 ;
+        RECT 2.570 0.440 2.740 0.840 ;
+        RECT 1.625 0.680 1.795 1.010 ;
+        RECT 0.515 0.840 1.625 1.010 ;
+        RECT 1.965 0.840 3.205 1.010 ;
+        RECT 3.205 0.840 3.375 1.210 ;
+        RECT 0.515 1.010 0.685 1.950 ;
+        RECT 1.965 1.010 2.135 1.950 ;
+        RECT 3.205 1.210 3.535 1.380 ;
+        RECT 0.515 1.950 1.175 2.120 ;
+        RECT 1.175 1.950 1.345 2.570 ;
+        RECT 1.965 1.950 2.315 2.120 ;
+        RECT 2.145 2.120 2.315 2.890 ;
+        RECT 0.660 2.320 0.830 3.245 ;
+        RECT 1.625 2.320 1.795 3.245 ;
+        RECT 3.045 2.625 3.215 3.245 ;
+        RECT 3.545 2.625 3.715 2.955 ;
+        RECT 4.415 2.625 4.585 2.955 ;
         RECT 0.000 3.245 4.800 3.415 ;
     LAYER mcon ;
         RECT 0.155 -0.085 0.325 0.085 ;
@@ -127,8 +128,11 @@ MACRO INCB_1
         RECT 3.515 -0.085 3.685 0.085 ;
         RECT 3.995 -0.085 4.165 0.085 ;
         RECT 4.475 -0.085 4.645 0.085 ;
-        RECT 4.195 1.580 4.365 1.750 ;
-        RECT 0.215 2.690 0.385 2.860 ;
+        RECT 0.995 1.210 1.165 1.380 ;
+        RECT 2.785 1.210 2.955 1.380 ;
+        RECT 4.465 1.210 4.635 1.380 ;
+        RECT 3.545 2.690 3.715 2.860 ;
+        RECT 4.415 2.690 4.585 2.860 ;
         RECT 0.155 3.245 0.325 3.415 ;
         RECT 0.635 3.245 0.805 3.415 ;
         RECT 1.115 3.245 1.285 3.415 ;
@@ -140,8 +144,7 @@ MACRO INCB_1
         RECT 3.995 3.245 4.165 3.415 ;
         RECT 4.475 3.245 4.645 3.415 ;
     LAYER met1 ;
-        RECT 4.165 1.520 4.395 2.890 ;
-        RECT 0.155 2.660 4.165 2.890 ;
+        RECT 3.485 2.660 4.645 2.890 ;
   END
 END INCB_1
 

@@ -16,9 +16,9 @@ module INCB_1 (A, CI, S, CO, VPWR, VGND, VPB, VNB);
 
     // delays of the when-less tables at slew 0.1 ns and load 0.005 pF (index 3 of each axis)
     specify
-        (A => S) = (0.29637, 0.26456);
-        (CI => S) = (0.27212, 0.25697);
-        (A => CO) = (0.11581, 0.15174);
-        (CI => CO) = (0.11080, 0.12808);
+        (A => S) = (0.22021, 0.25520);
+        (CI => S) = (0.22719, 0.24655);
+        (A => CO) = (0.10358, 0.12786);
+        (CI => CO) = (0.10046, 0.11977);
     endspecify
 endmodule

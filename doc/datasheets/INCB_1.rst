@@ -5,7 +5,7 @@ INCB_1
 
 INCB_1 is a half adder for incrementers: sum and carry of A and CI. Its function is S = A^CI, CO = A&CI.
 
-It is 10 sites wide, 15.9840 um² (signoff lvs), with 6.81 fF of extracted wiring (signoff pex).
+It is 10 sites wide, 15.9840 um² (signoff lvs), with 7.24 fF of extracted wiring (signoff pex).
 The comparable kit cell sky130_fd_sc_hd__ha_1 is 12.5120 um², and INCB_1 is 1.28 of it.
 
 .. list-table:: Pins at tt_025C_1v80
@@ -17,11 +17,11 @@ The comparable kit cell sky130_fd_sc_hd__ha_1 is 12.5120 um², and INCB_1 is 1.2
      - Function
    * - A
      - input
-     - 3.46
+     - 6.17
      - 
    * - CI
      - input
-     - 3.85
+     - 5.22
      - 
    * - S
      - output
@@ -49,49 +49,49 @@ Every figure below comes from the Liberty of ubchain char and of the kit, read a
      - Energy ratio
    * - tt_025C_1v80
      - A to S
-     - 296 / 265
-     - 169 / 77.4
-     - 20.8
+     - 220 / 255
+     - 200 / 76.6
+     - 20.4
      - ha_1
      - 153 / 321
-     - 0.924
+     - 0.796
      - 14.0
-     - 1.49
+     - 1.46
    * - tt_025C_1v80
      - CI to S
-     - 272 / 257
-     - 169 / 77.3
-     - 19.8
+     - 227 / 247
+     - 200 / 78.0
+     - 19.5
      - ha_1
      - 142 / 302
-     - 0.901
+     - 0.816
      - 14.1
-     - 1.40
+     - 1.39
    * - tt_025C_1v80
      - A to CO
-     - 116 / 152
-     - 60.0 / 43.5
-     - 18.5
+     - 104 / 128
+     - 48.0 / 31.4
+     - 17.0
      - ha_1
      - 166 / 226
-     - 0.671
+     - 0.565
      - 14.6
-     - 1.27
+     - 1.17
    * - tt_025C_1v80
      - CI to CO
-     - 111 / 128
-     - 60.3 / 40.9
-     - 16.6
+     - 100 / 120
+     - 48.3 / 32.0
+     - 13.8
      - ha_1
      - 165 / 210
-     - 0.611
+     - 0.572
      - 14.6
-     - 1.14
+     - 0.947
    * - ss_125C_1v60
      - A to S
-     - 396 / 394
-     - 222 / 126
-     - 17.2
+     - 306 / 381
+     - 269 / 140
+     - 17.0
      - no kit Liberty
      - 
      - 
@@ -99,9 +99,9 @@ Every figure below comes from the Liberty of ubchain char and of the kit, read a
      - 
    * - ss_125C_1v60
      - CI to S
-     - 363 / 380
-     - 222 / 126
-     - 16.4
+     - 316 / 366
+     - 269 / 140
+     - 16.3
      - no kit Liberty
      - 
      - 
@@ -109,9 +109,9 @@ Every figure below comes from the Liberty of ubchain char and of the kit, read a
      - 
    * - ss_125C_1v60
      - A to CO
-     - 162 / 200
-     - 77.5 / 66.3
-     - 15.3
+     - 147 / 164
+     - 62.8 / 47.5
+     - 14.2
      - no kit Liberty
      - 
      - 
@@ -119,9 +119,9 @@ Every figure below comes from the Liberty of ubchain char and of the kit, read a
      - 
    * - ss_125C_1v60
      - CI to CO
-     - 154 / 168
-     - 77.6 / 62.8
-     - 13.7
+     - 140 / 156
+     - 62.9 / 48.3
+     - 11.6
      - no kit Liberty
      - 
      - 
@@ -129,89 +129,89 @@ Every figure below comes from the Liberty of ubchain char and of the kit, read a
      - 
    * - ss_n40C_1v60
      - A to S
-     - 507 / 473
-     - 297 / 108
-     - 15.8
+     - 377 / 449
+     - 342 / 104
+     - 15.5
      - ha_1
      - 270 / 757
-     - 0.670
+     - 0.593
      - 9.56
-     - 1.66
+     - 1.63
    * - ss_n40C_1v60
      - CI to S
-     - 462 / 457
-     - 297 / 108
-     - 15.3
+     - 394 / 431
+     - 342 / 104
+     - 15.0
      - ha_1
      - 256 / 723
-     - 0.638
+     - 0.597
      - 9.54
-     - 1.60
+     - 1.58
    * - ss_n40C_1v60
      - A to CO
-     - 168 / 235
-     - 90.9 / 56.8
-     - 14.3
+     - 152 / 191
+     - 74.1 / 40.8
+     - 13.3
      - ha_1
      - 298 / 480
-     - 0.489
+     - 0.398
      - 9.83
-     - 1.46
+     - 1.35
    * - ss_n40C_1v60
      - CI to CO
-     - 162 / 190
-     - 90.9 / 52.7
-     - 13.0
+     - 147 / 181
+     - 74.1 / 42.1
+     - 11.0
      - ha_1
      - 292 / 448
-     - 0.425
+     - 0.404
      - 9.78
-     - 1.33
+     - 1.12
    * - ff_n40C_1v95
      - A to S
-     - 227 / 189
-     - 130 / 55.7
-     - 23.7
+     - 162 / 183
+     - 155 / 54.8
+     - 23.1
      - ha_1
      - 102 / 203
-     - 1.12
+     - 0.903
      - 14.4
-     - 1.65
+     - 1.60
    * - ff_n40C_1v95
      - CI to S
-     - 209 / 187
-     - 130 / 55.7
-     - 22.6
+     - 166 / 180
+     - 155 / 58.5
+     - 22.1
      - ha_1
      - 93.8 / 192
-     - 1.09
+     - 0.936
      - 14.6
-     - 1.55
+     - 1.51
    * - ff_n40C_1v95
      - A to CO
-     - 88.9 / 119
-     - 52.7 / 32.0
-     - 21.1
+     - 78.4 / 105
+     - 41.4 / 24.0
+     - 19.3
      - ha_1
      - 111 / 156
-     - 0.762
+     - 0.673
      - 15.2
-     - 1.39
+     - 1.27
    * - ff_n40C_1v95
      - CI to CO
-     - 84.0 / 102
-     - 53.2 / 30.6
-     - 19.1
+     - 75.5 / 96.0
+     - 41.7 / 24.5
+     - 15.8
      - ha_1
      - 109 / 145
-     - 0.703
+     - 0.664
      - 15.3
-     - 1.25
+     - 1.03
    * - ff_125C_1v95
      - A to S
-     - 210 / 174
-     - 121 / 66.5
-     - 26.4
+     - 149 / 170
+     - 145 / 70.5
+     - 26.0
      - no kit Liberty
      - 
      - 
@@ -219,9 +219,9 @@ Every figure below comes from the Liberty of ubchain char and of the kit, read a
      - 
    * - ff_125C_1v95
      - CI to S
-     - 193 / 177
-     - 121 / 66.5
-     - 25.5
+     - 151 / 173
+     - 144 / 73.6
+     - 25.3
      - no kit Liberty
      - 
      - 
@@ -229,9 +229,9 @@ Every figure below comes from the Liberty of ubchain char and of the kit, read a
      - 
    * - ff_125C_1v95
      - A to CO
-     - 90.9 / 114
-     - 51.2 / 39.1
-     - 23.4
+     - 81.2 / 98.0
+     - 40.6 / 29.1
+     - 22.0
      - no kit Liberty
      - 
      - 
@@ -239,9 +239,9 @@ Every figure below comes from the Liberty of ubchain char and of the kit, read a
      - 
    * - ff_125C_1v95
      - CI to CO
-     - 89.2 / 97.2
-     - 51.6 / 37.9
-     - 21.9
+     - 80.4 / 89.9
+     - 41.0 / 29.7
+     - 18.8
      - no kit Liberty
      - 
      - 
@@ -262,37 +262,37 @@ The kit ships no Liberty of sky130_fd_sc_hd at ss_125C_1v60 and ff_125C_1v95, so
      - Kit energy (fJ)
      - Energy ratio
    * - A to S
-     - 296 / 265
-     - 20.8
+     - 220 / 255
+     - 20.4
      - ha_1
      - 194 / 169
-     - 1.53
+     - 1.31
      - 76.2
-     - 0.273
+     - 0.268
    * - CI to S
-     - 272 / 257
-     - 19.8
+     - 227 / 247
+     - 19.5
      - ha_1
      - 199 / 156
-     - 1.37
+     - 1.24
      - 76.1
-     - 0.260
+     - 0.257
    * - A to CO
-     - 116 / 152
-     - 18.5
+     - 104 / 128
+     - 17.0
      - ha_1
      - 112 / 137
-     - 1.11
+     - 0.931
      - 70.0
-     - 0.265
+     - 0.243
    * - CI to CO
-     - 111 / 128
-     - 16.6
+     - 100 / 120
+     - 13.8
      - ha_1
      - 112 / 130
-     - 0.983
+     - 0.919
      - 72.7
-     - 0.229
+     - 0.190
 
 The kit's Liberty energies are not all reproduced by simulation of the kit's own cells, extracted from its layout, at tt_025C_1v80, 100 ps and 5 fF (study/kit_energy). The table gives each kit Liberty's internal energy a cycle over the simulated one. An energy ratio above is set against the kit's Liberty, so it is only as true as that Liberty. Energy is judged by signoff's benches, which simulate the kit's extracted circuits.
 
@@ -317,35 +317,35 @@ The kit's Liberty energies are not all reproduced by simulation of the kit's own
      - sky130_fd_sc_hs (nW)
      - Ratio
    * - tt_025C_1v80
-     - 0.609
+     - 0.654
      - ha_1
      - 0.00781
-     - 77.9
+     - 83.7
      - 0.157
-     - 3.88
+     - 4.17
    * - ss_125C_1v60
-     - 10.9
+     - 11.4
      - ha_1
      - no kit Liberty
      - 
      - 
      - 
    * - ss_n40C_1v60
-     - 0.0166
+     - 0.0193
      - ha_1
      - 0.000715
-     - 23.2
+     - 27.1
      - 
      - 
    * - ff_n40C_1v95
-     - 0.152
+     - 0.167
      - ha_1
      - 0.00791
-     - 19.2
+     - 21.1
      - 
      - 
    * - ff_125C_1v95
-     - 460
+     - 501
      - ha_1
      - no kit Liberty
      - 
@@ -372,27 +372,27 @@ The rise and fall delays of every arc must not differ by more than 25% of the la
      - sky130_fd_sc_hd
      - sky130_fd_sc_hs
    * - A to S
-     - 296
-     - 265
-     - 10.7%
+     - 220
+     - 255
+     - 13.7%
      - 52.3% (ha_1)
      - 13.1% (ha_1)
    * - CI to S
-     - 272
-     - 257
-     - 5.6%
+     - 227
+     - 247
+     - 7.9%
      - 52.9% (ha_1)
      - 21.6% (ha_1)
    * - A to CO
-     - 116
-     - 152
-     - 23.7%
+     - 104
+     - 128
+     - 19.0%
      - 26.5% (ha_1)
      - 18.2% (ha_1)
    * - CI to CO
-     - 111
-     - 128
-     - 13.5%
+     - 100
+     - 120
+     - 16.1%
      - 21.3% (ha_1)
      - 13.9% (ha_1)
 
