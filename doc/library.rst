@@ -368,7 +368,8 @@ machine: the two decks of tests/test_benches.py's carry energy test, run togethe
    * - Tables
      - slews 0.01, 0.02, 0.05, 0.1, 0.2, 0.5 and 1 ns by loads 0.0005 to 0.05 pF a unit of
        drive (doubled for BUF_2 and CARRYN_2, four times for INV_4); both output edges from one transient, the second edge after the longest energy
-       window of the first
+       window of the first; the other output of INCB_1, PRIOB_1 and GPC_1 carries the same load
+       as the output whose table is taken
    * - Side states
      - every state of the other inputs of the output's function under which the input
        toggles the output; one timing group with ``when`` for each, and a default group that
