@@ -3,12 +3,11 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from ubchain import UbchainError
-from ubchain.char import liberty
+from ubchain.char import liberty, session
 from ubchain.char.liberty import text
 from ubchain.datasheet import scales, table_of, templates_of
 
@@ -16,8 +15,6 @@ SLEW_PS = 100.0
 # (load on the output, load on the other output or None for open), fF
 CASES = [(1.0, 5.0), (5.0, 20.0), (1.0, None), (5.0, None)]
 SHARE, FLOOR_PS = 0.05, 2.0
-FATAL = re.compile(r"timestep too small|simulation\(s\) aborted|singular matrix|gmin stepping failed|"
-                   r"no such command|unable to open|could not find|^\s*error|^\s*fatal|unknown subckt", re.I | re.M)
 SUPPLY = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 
 
@@ -50,12 +47,17 @@ def worst(rows):
 
 # liberty
 
-def state_tables(path, cell, output, related, sides):
-    """The delay and slew tables of the timing group whose when is exactly the side state, in ps and fF, and its
-    sense."""
+def state_tables(path, cell, output, arcs):
+    """For each (input, side state) of arcs, the sense and the delay and slew tables (ps and fF) of the timing group
+    whose when is exactly that side state, from one read of the Liberty."""
     library = liberty.read(path)
     time, farads, _, _ = scales(library, path)
     templates = templates_of(library)
+    return [state_group(library, path, time, farads, templates, cell, output, related, sides)
+            for related, sides in arcs]
+
+
+def state_group(library, path, time, farads, templates, cell, output, related, sides):
     wanted = {name if level else f"!{name}" for name, level in sides.items()}
     for group in library.get_groups("cell"):
         if text(group.args[0]) != cell:
@@ -86,8 +88,9 @@ def state_tables(path, cell, output, related, sides):
 # simulation
 
 def instances(cell, order, output, other, arcs, cases):
-    """One copy of the cell per arc and case, the measures on each and the index of each measure's arc."""
-    lines, measures, owners = [], [], []
+    """One copy of the cell per arc and case, and the measures on each: (input, sides, load, other load, tag,
+    index of the arc)."""
+    lines, measures = [], []
     for index, (input_name, sides) in enumerate(arcs):
         missing = [port for port in order if port not in SUPPLY and port not in (output, other, input_name, *sides)]
         if input_name not in order or missing or any(side not in order for side in sides):
@@ -101,9 +104,8 @@ def instances(cell, order, output, other, arcs, cases):
             lines.append(f"cout_{tag} out_{tag} 0 {load:g}f")
             if other_load is not None:
                 lines.append(f"cother_{tag} other_{tag} 0 {other_load:g}f")
-            measures.append((input_name, sides, load, other_load, tag))
-            owners.append(index)
-    return lines, measures, owners
+            measures.append((input_name, sides, load, other_load, tag, index))
+    return lines, measures
 
 
 def deck(header, netlist, cell, order, output, other, arcs, cases, vdd, senses=None):
@@ -115,11 +117,11 @@ def deck(header, netlist, cell, order, output, other, arcs, cases, vdd, senses=N
     for input_name in dict.fromkeys(name for name, _ in arcs):
         lines.append(f"v{input_name.lower()} in_{input_name.lower()} 0 pwl(0 0 {rise:g} 0 {rise + ramp:g} {{vdd}} "
                      f"{fall:g} {{vdd}} {fall + ramp:g} 0)")
-    body, measures, owners = instances(cell, order, output, other, arcs, cases)
+    body, measures = instances(cell, order, output, other, arcs, cases)
     lines += body + [".control", f"tran 1p {end:g} 0 5p"]
     low, half, high = 0.2 * vdd, 0.5 * vdd, 0.8 * vdd
     senses = senses or ["negative_unate"] * len(arcs)
-    for (input_name, sides, load, other_load, tag), owner in zip(measures, owners):
+    for input_name, sides, load, other_load, tag, owner in measures:
         node, source = f"out_{tag}", f"in_{input_name.lower()}"
         positive = senses[owner] == "positive_unate"
         # output edges named by the input edge that causes them
@@ -137,37 +139,37 @@ def deck(header, netlist, cell, order, output, other, arcs, cases, vdd, senses=N
 
 
 def values(output):
+    """The printed measures; a failed one prints no value and is left out, so that judge names it."""
     found = {}
-    for name, value in re.findall(r"^MEASURE (\w+) (\S+)$", output, re.M):
-        try:
-            found[name] = float(value)
-        except ValueError:
-            raise UbchainError(f"ngspice printed {name} as {value!r}, which is not a number") from None
+    for line in output.splitlines():
+        match = re.match(r"\s*MEASURE (\w+)(?: (.*))?$", line)
+        if not match or not (match[2] or "").strip():
+            continue
+        value = match[2].strip()
+        if not session.NUMBER.fullmatch(value):
+            raise UbchainError(f"ngspice printed {match[1]} as {value!r}, which is not a number")
+        found[match[1]] = float(value)
     return found
 
 
 def simulate(folder, text):
-    folder = Path(folder)
-    (folder / "inc_sum_load.sp").write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    environment = {**os.environ, "OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(folder)}
-    result = subprocess.run(["ngspice", "-b", "inc_sum_load.sp"], cwd=folder, capture_output=True, text=True,
-                            env=environment)
-    output = result.stdout + result.stderr
-    (folder / "inc_sum_load.out").write_text(output)
-    fatal = FATAL.search(output)
-    if result.returncode or fatal:
-        reason = fatal.group(0).strip() if fatal else f"exit status {result.returncode}"
-        raise UbchainError(f"ngspice failed on {folder / 'inc_sum_load.sp'}: {reason}")
+    deck = Path(folder) / "inc_sum_load.sp"
+    deck.write_text(text)
+    output, status, _ = session.run(deck)
+    (deck.parent / "inc_sum_load.out").write_text(output)
+    said = next((line.strip() for line in output.splitlines() if session.FATAL.search(line)), None)
+    if status or said:
+        raise UbchainError(f"ngspice failed on {deck}: {said or f'exit status {status}'}")
     return values(output)
 
 
-def judge(measures, found, liberty_path, cell, output):
+def judge(measures, found, states, cell, output):
+    """Each measure against its arc's entry of states (from state_tables)."""
     rows = []
-    for input_name, sides, load, other_load, tag in measures:
-        sense, tables = state_tables(liberty_path, cell, output, input_name, sides)
+    for input_name, sides, load, other_load, tag, owner in measures:
+        sense, tables = states[owner]
         if sense not in ("positive_unate", "negative_unate"):
-            raise UbchainError(f"{liberty_path}: {cell} {input_name} to {output} is {sense} in its side state")
+            raise UbchainError(f"{cell} {input_name} to {output} is {sense} in its side state")
         for edge in ("rise", "fall"):
             out = edge if sense == "positive_unate" else ("fall" if edge == "rise" else "rise")
             for what, kind in (("delay", f"cell_{out}"), ("slew", f"{out}_transition")):
@@ -195,9 +197,10 @@ def run(cell, output, other, arcs, liberty_path, header, netlist, folder, vdd, c
         if name not in order:
             raise UbchainError(f"{cell} has no port {name}")
     # every table is read before the run, so a missing one stops it at once
-    senses = [state_tables(liberty_path, cell, output, input_name, sides)[0] for input_name, sides in arcs]
-    text_of_deck, measures = deck(header, netlist, cell, order, output, other, arcs, cases, vdd, senses)
-    return judge(measures, simulate(folder, text_of_deck), liberty_path, cell, output)
+    states = state_tables(liberty_path, cell, output, arcs)
+    text_of_deck, measures = deck(header, netlist, cell, order, output, other, arcs, cases, vdd,
+                                  [sense for sense, _ in states])
+    return judge(measures, simulate(folder, text_of_deck), states, cell, output)
 
 
 def main(argv=None, environment=None):

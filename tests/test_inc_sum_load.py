@@ -37,12 +37,12 @@ def test_no_case_measured_fails():
 # liberty
 
 def test_table_of_the_side_state():
-    sense, tables = bench.state_tables(CASES / "two_states.lib", "INCB_1", "S", "CI", {"A": 1})
+    (sense, tables), (other, _) = bench.state_tables(CASES / "two_states.lib", "INCB_1", "S",
+                                                      [("CI", {"A": 1}), ("CI", {"A": 0})])
     assert sense == "negative_unate"
     # by hand: the when A group, 1 ns units to ps, between the two slews 50 and 200 ps at 5 fF
     assert tables["cell_fall"].at(100.0, 5.0) == pytest.approx(20 + (40 - 20) / 3)
     assert tables["rise_transition"].at(50.0, 1.0) == pytest.approx(50.0)
-    other, _ = bench.state_tables(CASES / "two_states.lib", "INCB_1", "S", "CI", {"A": 0})
     assert other == "positive_unate"
 
 
@@ -54,14 +54,18 @@ def test_table_of_the_side_state():
 ])
 def test_liberty_without_the_state_table_fails(case, cell, says):
     with pytest.raises(UbchainError, match=says):
-        bench.state_tables(CASES / case, cell, "S", "CI", {"A": 1})
+        bench.state_tables(CASES / case, cell, "S", [("CI", {"A": 1})])
+
+
+def states(case):
+    return bench.state_tables(CASES / case, "INCB_1", "S", [("CI", {"A": 1})])
 
 
 def test_non_unate_side_state_fails():
-    measures = [("CI", {"A": 1}, 5.0, None, "ci0")]
+    measures = [("CI", {"A": 1}, 5.0, None, "ci0", 0)]
     found = {f"{what}_{edge}_ci0": 1e-10 for what in ("delay", "slew") for edge in ("rise", "fall")}
     with pytest.raises(UbchainError, match="non_unate"):
-        bench.judge(measures, found, CASES / "non_unate_state.lib", "INCB_1", "S")
+        bench.judge(measures, found, states("non_unate_state.lib"), "INCB_1", "S")
 
 
 # simulation output
@@ -69,10 +73,10 @@ def test_non_unate_side_state_fails():
 def test_rising_input_is_judged_against_the_falling_table():
     # by hand, at 100 ps and 5 fF of the when A group: cell_fall 26.67, fall_transition 6.67, cell_rise 266.7 and
     # rise_transition 66.67 ps, each a tenth or ten times what the swapped edge would read
-    measures = [("CI", {"A": 1}, 5.0, None, "ci0")]
+    measures = [("CI", {"A": 1}, 5.0, None, "ci0", 0)]
     found = {"delay_rise_ci0": 80e-12 / 3, "slew_rise_ci0": 20e-12 / 3, "delay_fall_ci0": 800e-12 / 3,
              "slew_fall_ci0": 200e-12 / 3}
-    rows = bench.judge(measures, found, CASES / "two_states.lib", "INCB_1", "S")
+    rows = bench.judge(measures, found, states("two_states.lib"), "INCB_1", "S")
     assert {(row["edge"], row["kind"]): round(row["error"], 6) for row in rows} == {
         ("rise", "cell_fall"): 0.0, ("rise", "fall_transition"): 0.0,
         ("fall", "cell_rise"): 0.0, ("fall", "rise_transition"): 0.0}
@@ -86,15 +90,25 @@ def test_rising_input_is_judged_against_the_falling_table():
      "delay_rise_ci0"),
 ])
 def test_missing_or_failed_measure_fails(found, says):
-    measures = [("CI", {"A": 1}, 5.0, None, "ci0")]
+    measures = [("CI", {"A": 1}, 5.0, None, "ci0", 0)]
     with pytest.raises(UbchainError, match=says):
-        bench.judge(measures, found, CASES / "two_states.lib", "INCB_1", "S")
+        bench.judge(measures, found, states("two_states.lib"), "INCB_1", "S")
 
 
 def test_garbled_measure_fails():
     with pytest.raises(UbchainError, match="not a number"):
         bench.values("MEASURE delay_rise_ci0 1.2e-1x\n")
-    assert bench.values("MEASURE delay_rise_ci0 1.5e-10\nother line\n") == {"delay_rise_ci0": 1.5e-10}
+    with pytest.raises(UbchainError, match="not a number"):
+        bench.values("MEASURE delay_rise_ci0 nan\n")
+    # a failed measure prints no value, and judge then names it as missing
+    assert bench.values("MEASURE delay_rise_ci0 1.5e-10\nMEASURE slew_rise_ci0 \nother line\n") == {
+        "delay_rise_ci0": 1.5e-10}
+
+
+def test_an_error_line_fails_the_run(tmp_path):
+    deck = "* garbled\n.include nowhere.spice\nvbias bias 0 1\n.control\nop\nquit\n.endc\n.end\n"
+    with pytest.raises(UbchainError, match="ngspice failed"):
+        bench.simulate(tmp_path, deck)
 
 
 def test_netlist_without_the_cell_fails(tmp_path):

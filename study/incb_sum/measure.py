@@ -10,15 +10,19 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests"))
+
+from project import copy_project  # noqa: E402
+from ubchain.char import run as characterise, session  # noqa: E402
+from ubchain.compare import corners  # noqa: E402
+
 STUDY = ROOT / "study" / "incb_sum"
-CORNERS = ["tt_025C_1v80", "ss_125C_1v60", "ss_n40C_1v60", "ff_n40C_1v95", "ff_125C_1v95"]
+CORNERS = corners()
+SECTIONS = {corner["name"]: corner for corner in characterise.corners(CORNERS)}
 BENCHES = ["inc8", "inc_sum", "inc_energy"]
-ROWS = {"inc8": [f"inc8_{corner}" for corner in CORNERS], "inc_sum": ["inc_sum"], "inc_energy": ["inc_energy"]}
 # S load, then CO load or None for open, fF; each case is set beside S at the same load with CO open
 ISOLATION = [(1.0, None), (1.0, 1.0), (1.0, 5.0), (5.0, None), (5.0, 5.0), (5.0, 20.0)]
-LIBRARY = "{pdk}/sky130A/libs.tech/combined/sky130.lib.spice"
-SECTIONS = {"tt_025C_1v80": ("tt", 25, 1.8), "ss_125C_1v60": ("ss", 125, 1.6), "ss_n40C_1v60": ("ss", -40, 1.6),
-            "ff_n40C_1v95": ("ff", -40, 1.95), "ff_125C_1v95": ("ff", 125, 1.95)}
 
 SPEC = importlib.util.spec_from_file_location("inc_sum_load", ROOT / "benches" / "inc_sum_load.py")
 bench = importlib.util.module_from_spec(SPEC)
@@ -38,16 +42,6 @@ def run(arguments, folder, log, misses=False):
         raise StudyError(f"{' '.join(map(str, arguments))} failed in {folder}; see {log}")
 
 
-def copy_project(folder):
-    listing = subprocess.run(["git", "ls-files", "-co", "--exclude-standard", "-z"], cwd=ROOT, capture_output=True,
-                             check=True).stdout.decode()
-    for name in filter(None, listing.split("\0")):
-        source = ROOT / name
-        if source.is_file():
-            (folder / name).parent.mkdir(parents=True, exist_ok=True)
-            shutil.copy2(source, folder / name)
-
-
 def wiring(netlist, nets):
     totals = dict.fromkeys(nets, 0.0)
     for line in Path(netlist).read_text().splitlines():
@@ -61,13 +55,13 @@ def wiring(netlist, nets):
 
 def run_folder(folder, kind, corner):
     """A folder for one deck, with the header that signoff would give it at the corner."""
-    process, temperature, vdd = SECTIONS[corner]
+    section = SECTIONS[corner]
     place = folder / kind / corner
     place.mkdir(parents=True, exist_ok=True)
     header = place / "header.spice"
-    header.write_text(f'.lib "{LIBRARY.format(pdk=os.environ["PDK_ROOT"])}" {process}\n.temp {temperature}\n'
-                      f".param vdd={vdd}\n")
-    return place, header, vdd
+    header.write_text(f'.lib "{session.models()}" {section["process"]}\n.temp {section["temp"]}\n'
+                      f".param vdd={section['vdd']}\n")
+    return place, header, section["vdd"]
 
 
 def delays_of(place, measures, found, key):
